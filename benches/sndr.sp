@@ -1,0 +1,151 @@
+MOUFLON-SAR SNDR at 31/64 of the clock, -1 dBFS
+.include $ROOT/cells/cic_array.spice
+.include $ROOT/cells/mouflon_adc.spice
+
+.param fclk=100e6
+.param duty=0.5
+.param fin={31/64*fclk}
+.param cm={vdd-0.2}
+.param diff_dc=0.05
+.param amp=0
+
+* supplies, VCIC through 10 ohm
+Vdd vdd 0 {vdd}
+Vcic vcic_source 0 {vcic}
+Rcic vcic_source vcic 10
+
+* clock through 50 ohm, 100 ps edges, first rising edge at 1 ns
+Vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p {duty/fclk-100p} {1/fclk})
+Rclk clk_source clk 50
+
+* differential input through 50 ohm per side
+Vinp inp_source 0 sin({cm+diff_dc/2} {amp/2} {fin})
+Vinn inn_source 0 sin({cm-diff_dc/2} {-amp/2} {fin})
+Rinp inp_source vinp 50
+Rinn inn_source vinn 50
+
+Xadc vinp vinn clk vcic d5 d4 d3 d2 d1 d0 dec5 dec4 dec3 dec2 dec1 dec0 vdd 0 mouflon_adc
+
+* output register inputs, estimated
+Cd5 d5 0 3f
+Cd4 d4 0 3f
+Cd3 d3 0 3f
+Cd2 d2 0 3f
+Cd1 d1 0 3f
+Cd0 d0 0 3f
+Cdec5 dec5 0 3f
+Cdec4 dec4 0 3f
+Cdec3 dec3 0 3f
+Cdec2 dec2 0 3f
+Cdec1 dec1 0 3f
+Cdec0 dec0 0 3f
+
+.control
+set num_threads=1
+rusage time
+save v(vdd) v(clk) v(xadc.dac_p) v(xadc.dac_n) v(xadc.track) v(xadc.sel5) v(xadc.sel4)
+save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dec5) v(dec4) v(dec3) v(dec2) v(dec1) v(dec0)
+save v(xadc.qp5) v(xadc.qp4) v(xadc.qp3) v(xadc.qp2) v(xadc.qp1) v(xadc.qp0)
+save v(xadc.valid5) v(xadc.valid4) v(xadc.valid3) v(xadc.valid2) v(xadc.valid1) v(xadc.valid0)
+save v(xadc.clk5) v(xadc.clk4) v(xadc.clk3) v(xadc.clk2) v(xadc.clk1) v(xadc.clk0)
+save i(vdd) i(vcic) v(vcic_source)
+
+* measure the full scale from the MSB event of the third conversion, up to comparator 4's start
+tran 50p 31n
+let half = v(vdd)[0]/2
+let vd = v(xadc.dac_p) - v(xadc.dac_n)
+let t_before = -1
+let t_after = -1
+meas tran t_before when v(xadc.sel5)=$&half rise=3
+meas tran t_after when v(xadc.clk4)=$&half rise=3
+if t_before < 0 or t_after < 0
+  echo "error: no MSB event in the full-scale run"
+  quit 1
+end
+meas tran vd_before find vd at=$&t_before
+meas tran vd_after find vd at=$&t_after
+let fs = 4*abs(vd_before - vd_after)
+let fs_vpp = fs
+echo "full_scale_vpp = $&fs_vpp"
+let amp_value = fs_vpp/2*10^(-1/20)
+let dc_value = 0
+alterparam amp = $&amp_value
+alterparam diff_dc = $&dc_value
+reset
+
+* 4 lead-in and 64 coherent conversions
+tran 50p 691n
+let half = v(vdd)[0]/2
+let period = 10n
+shell rm -f capture.txt decision.txt cm.txt
+echo "# time d5 d4 d3 d2 d1 d0 dec5 dec4 dec3 dec2 dec1 dec0" > capture.txt
+echo "# time qp5 qp4 qp3 qp2 qp1 qp0 valid5 valid4 valid3 valid2 valid1 valid0" > decision.txt
+echo "# conversion cm5 cm4 cm3 cm2 cm1 cm0" > cm.txt
+let dac_cm = (v(xadc.dac_p) + v(xadc.dac_n))/2
+let k = 4
+while k < 68
+  let t_clk = 1n + k*period
+  let t_read = t_clk + period - 0.3n
+
+  * captured outputs of conversion k, read just before the next edge
+  meas tran o5 find v(d5) at=$&t_read
+  meas tran o4 find v(d4) at=$&t_read
+  meas tran o3 find v(d3) at=$&t_read
+  meas tran o2 find v(d2) at=$&t_read
+  meas tran o1 find v(d1) at=$&t_read
+  meas tran o0 find v(d0) at=$&t_read
+  meas tran e5 find v(dec5) at=$&t_read
+  meas tran e4 find v(dec4) at=$&t_read
+  meas tran e3 find v(dec3) at=$&t_read
+  meas tran e2 find v(dec2) at=$&t_read
+  meas tran e1 find v(dec1) at=$&t_read
+  meas tran e0 find v(dec0) at=$&t_read
+  echo "$&t_read $&o5 $&o4 $&o3 $&o2 $&o1 $&o0 $&e5 $&e4 $&e3 $&e2 $&e1 $&e0" >> capture.txt
+
+  * decisions held in the stages when track rises
+  let t_track = -1
+  meas tran t_track when v(xadc.track)=$&half rise=1 from=$&t_clk
+  if t_track < t_clk
+    echo "error: no end of conversion after $&t_clk"
+    quit 1
+  end
+  meas tran q5 find v(xadc.qp5) at=$&t_track
+  meas tran q4 find v(xadc.qp4) at=$&t_track
+  meas tran q3 find v(xadc.qp3) at=$&t_track
+  meas tran q2 find v(xadc.qp2) at=$&t_track
+  meas tran q1 find v(xadc.qp1) at=$&t_track
+  meas tran q0 find v(xadc.qp0) at=$&t_track
+  meas tran v5 find v(xadc.valid5) at=$&t_track
+  meas tran v4 find v(xadc.valid4) at=$&t_track
+  meas tran v3 find v(xadc.valid3) at=$&t_track
+  meas tran v2 find v(xadc.valid2) at=$&t_track
+  meas tran v1 find v(xadc.valid1) at=$&t_track
+  meas tran v0 find v(xadc.valid0) at=$&t_track
+  echo "$&t_track $&q5 $&q4 $&q3 $&q2 $&q1 $&q0 $&v5 $&v4 $&v3 $&v2 $&v1 $&v0" >> decision.txt
+
+  * DAC common mode at each comparator's start
+  let m5 = -1
+  let m4 = -1
+  let m3 = -1
+  let m2 = -1
+  let m1 = -1
+  let m0 = -1
+  meas tran m5 find dac_cm when v(xadc.clk5)=$&half rise=1 from=$&t_clk
+  meas tran m4 find dac_cm when v(xadc.clk4)=$&half rise=1 from=$&t_clk
+  meas tran m3 find dac_cm when v(xadc.clk3)=$&half rise=1 from=$&t_clk
+  meas tran m2 find dac_cm when v(xadc.clk2)=$&half rise=1 from=$&t_clk
+  meas tran m1 find dac_cm when v(xadc.clk1)=$&half rise=1 from=$&t_clk
+  meas tran m0 find dac_cm when v(xadc.clk0)=$&half rise=1 from=$&t_clk
+  echo "$&k $&m5 $&m4 $&m3 $&m2 $&m1 $&m0" >> cm.txt
+  let k = k + 1
+end
+
+* power over the 64 conversions, VDD and VCIC together
+meas tran i_vdd avg i(vdd) from=41n to=681n
+meas tran i_vcic avg i(vcic) from=41n to=681n
+let p_mw = -1e3*(i_vdd*v(vdd)[0] + i_vcic*v(vcic_source)[0])
+let p_mw_value = p_mw
+echo "power_mw = $&p_mw_value"
+rusage time
+.endc
+.end

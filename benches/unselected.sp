@@ -1,0 +1,82 @@
+CIC charge from the unselected DAC node, decision toggling every conversion
+.include $ROOT/cells/cic_array.spice
+
+* supplies, VCIC through 10 ohm
+Vdd vdd 0 {vdd}
+Vcic vcic_source 0 {vcic}
+Rcic vcic_source vcic 10
+
+* both DAC nodes tracked to the common mode by the real samplers
+Vin input_source 0 {vdd-0.2}
+Rin input_source input 50
+Xsample_p input dac_p track vdd 0 bootstrap_switch
+Xsample_n input dac_n track vdd 0 bootstrap_switch
+.ic v(dac_p)={vdd-0.2} v(dac_n)={vdd-0.2}
+
+* comparator input load, estimated as linear capacitance to ground
+* Real comparators in reset couple the two DAC nodes through their floating tails, which
+* would hide the CIC's own share in this measurement.
+Ccomp_p dac_p 0 150f
+Ccomp_n dac_n 0 150f
+
+* stage 5 and its pulse generator fire the MSB event into all 16 cells
+Xstage outp outn sel5 rst capture done qp qn valid clk_comp d dec sel4 vdd 0 stage_ctrl
+Xpulse valid qp qn fire_p fire_n done vdd 0 pulse_gen
+Xarray dac_p dac_n fire_p fire_n 0 0 0 0 0 0 0 0 sel4 0 0 0 vcic vdd 0 cic_array
+Cload_clk clk_comp 0 30f
+Cload_d d 0 3f
+Cload_dec dec 0 3f
+
+* bench controls, 50 ohm and 50 ps edges, one conversion every 4 ns
+* The decision alternates: outp in conversions 1 and 3, outn in 2 and 4.
+Vtrack track_source 0 pwl(0 0 20p 0 70p {vdd} 1000p {vdd} 1050p 0 4000p 0 4050p {vdd} 5000p {vdd} 5050p 0 8000p 0 8050p {vdd} 9000p {vdd} 9050p 0 12000p 0 12050p {vdd} 13000p {vdd} 13050p 0)
+Vrst rst_source 0 pwl(0 {vdd} 1100p {vdd} 1150p 0 4100p 0 4150p {vdd} 5100p {vdd} 5150p 0 8100p 0 8150p {vdd} 9100p {vdd} 9150p 0 12100p 0 12150p {vdd} 13100p {vdd} 13150p 0)
+Vsel sel_source 0 pwl(0 0 1200p 0 1250p {vdd} 4050p {vdd} 4100p 0 5200p 0 5250p {vdd} 8050p {vdd} 8100p 0 9200p 0 9250p {vdd} 12050p {vdd} 12100p 0 13200p 0 13250p {vdd})
+Vcapture capture_source 0 0
+Voutp outp_source 0 pwl(0 0 1400p 0 1450p {vdd} 1600p {vdd} 1650p 0 9400p 0 9450p {vdd} 9600p {vdd} 9650p 0)
+Voutn outn_source 0 pwl(0 0 5400p 0 5450p {vdd} 5600p {vdd} 5650p 0 13400p 0 13450p {vdd} 13600p {vdd} 13650p 0)
+Rtrack track_source track 50
+Rrst rst_source rst 50
+Rsel sel_source sel5 50
+Rcapture capture_source capture 50
+Routp outp_source outp 50
+Routn outn_source outn 50
+Ctrack track 0 40f
+
+.control
+set num_threads=1
+save dac_p dac_n
+tran 20p 16n
+
+* each conversion: the selected node drops by a packet, the other must not move
+let worst = 0
+let k = 0
+while k < 4
+  let t_before = 1.3n + k*4n
+  let t_after = 3.9n + k*4n
+  let p_before = -1
+  let p_after = -1
+  meas tran p_before find v(dac_p) at=$&t_before
+  meas tran p_after find v(dac_p) at=$&t_after
+  meas tran n_before find v(dac_n) at=$&t_before
+  meas tran n_after find v(dac_n) at=$&t_after
+  if p_before < 0 or p_after < 0
+    echo "error: DAC node not read in conversion $&k"
+    quit 1
+  end
+  let drop_p = p_before - p_after
+  let drop_n = n_before - n_after
+  if abs(drop_p) > abs(drop_n)
+    let share = 100*abs(drop_n)/abs(drop_p)
+  else
+    let share = 100*abs(drop_p)/abs(drop_n)
+  end
+  echo "conversion $&k: dac_p drop $&drop_p V, dac_n drop $&drop_n V, unselected $&share %"
+  if share > worst
+    let worst = share
+  end
+  let k = k + 1
+end
+echo "unselected_share_pct = $&worst"
+.endc
+.end

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work, and the cases below were worked through it. The
+table keeps each failing case, how serious it is, what was done, and the test or run that
+covers it. "Not yet" names the step of work that brings the missing test.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - DEC was cleared by the reset before the output register's clock edge, so every
+       conversion read as undecided; D alone was a hold race.
+     - serious
+     - CAPTURE at TRACK's rising edge closes a capture latch per stage, and D and DEC are
+       held from one CAPTURE to the next.
+     - The ``capture_integrity`` row: the ``sndr`` run compares the captured D and DEC with
+       every stage's held decision in every conversion, at every corner. The 45% and 55%
+       duty runs at slow_cold and the Icarus bench: not yet (corner closure, output logic).
+   * - DR2
+     - A CIC mux gated by the held bit of the previous conversion sent part of a packet from
+       the wrong node.
+     - serious
+     - The cells take return-to-zero fire pulses, made from QP and QN (cleared at every
+       reset) and the transfer pulse; the held D feeds the output only.
+     - The stage, pulse and cell bench with D5 toggling: not yet (corner closure). Listed
+       in the open items.
+   * - DR3
+     - TRACK from the clock's falling edge left too little track time at 55% duty and hung
+       the chain at slow_cold.
+     - serious
+     - TRACK rises at the end of conversion, with the clock's falling edge plus t_d only as
+       a timeout.
+     - Visible in every ``sndr`` run (TRACK follows comparator 0). Duty runs at 45% and 55%:
+       not yet (corner closure).
+   * - DR4
+     - Six decided comparators kept their inverted input pairs on the DAC node.
+     - serious
+     - Each comparator is reset as soon as its stage holds the decision, which starts its
+       transfer pulse.
+     - Visible in every ``sndr`` run. The model's DNL row with measured factors: not yet
+       (model step).
+   * - DR5
+     - Comparator inversion charge added to the CIC drop and pulled the DAC common mode
+       outside the offset row's points.
+     - serious
+     - One comparator at a time loads the node (DR4).
+     - The ``dac_common_mode`` row: the ``sndr`` post script prints the DAC common mode at
+       every comparator's start. The one-off code-transition check of full scale: not yet.
+   * - DR6
+     - The CI budget was more than twice the 30 minutes.
+     - serious
+     - The top level runs once per corner, offsets come from one slow-ramp transient.
+     - The CPU time of each bench and the wall time of CI are recorded in the README.
+   * - DR7
+     - The noise budget cost 1 dB, and a model with noise would fail the agreement row.
+     - moderate
+     - Noise budget 0.06 LSB rms, agreement with noise off.
+     - Not yet (model step).
+   * - DR8
+     - The lowest DAC node was counted with the steps twice.
+     - moderate
+     - Lowest node is CM - 16 LSB - kickback.
+     - ``cic_step`` prints the step at the DAC common mode and 0.15, 0.25 and 0.35 V below.
+   * - DR9
+     - No run covered the fastest and the highest-common-mode crossings.
+     - moderate
+     - Both are in ``make crossings``.
+     - Not yet (corner closure).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2.1
+     - At ff, 1.08 V, 85 C the injector headroom at the lowest DAC node is far below the
+       fast_hot figure, and raising VCIC would remove it.
+     - serious
+     - VCIC stays at 0.70 V. ``cic_step`` at that crossing gives the step down to 0.35 V
+       below the common mode.
+     - ``cic_step`` run once at the crossing: not yet as a row (corner closure). Listed.
+   * - R2.2
+     - The edge that generates CAPTURE also cleared QP and QN, a race that nominal runs
+       hide.
+     - serious
+     - The clear (rst) is derived from the delayed TRACK and gated by the CAPTURE net
+       itself, so it cannot rise while a capture latch is open.
+     - The ``capture_integrity`` row on nominal devices. The hold margin with mismatch at
+       the fast and slow crossings: not yet. Listed.
+   * - R2.3
+     - No row held full scale to 0.6 Vpp at typical, so a larger packet could pass every
+       row while the receiver's signal filled less of the range.
+     - serious
+     - The ``full_scale_typical`` row holds ``sndr.full_scale_vpp`` within 0.57 to
+       0.63 V at tt.
+     - The ``full_scale_typical`` row. On the extracted array: not yet (layout step).

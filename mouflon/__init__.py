@@ -1,0 +1,1 @@
+"""MOUFLON-SAR measurement code"""

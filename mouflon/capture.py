@@ -1,0 +1,71 @@
+"""Captured ADC outputs"""
+
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+BITS = 6
+COLUMNS = 1 + 2 * BITS
+HIGH_FRACTION = 0.7
+LOW_FRACTION = 0.3
+
+
+class Capture(NamedTuple):
+    time: np.ndarray
+    codes: np.ndarray
+    decided: np.ndarray
+
+
+def logic_levels(volts, vdd):
+    """1 above 70% of vdd, 0 below 30%; anything between is an error."""
+    high = volts > HIGH_FRACTION * vdd
+    low = volts < LOW_FRACTION * vdd
+    garbled = ~(high | low)
+    if np.any(garbled):
+        row, column = np.argwhere(garbled)[0]
+        raise ValueError(f"level {volts[row, column]:.3f} V in row {row + 1} is neither 0 nor 1")
+    return high.astype(int)
+
+
+def read_rows(path, columns=COLUMNS):
+    """Numeric rows of a capture file, '#' lines skipped."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"can't read capture file {path}: {error}") from error
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != columns:
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: {error}") from error
+
+    if not rows:
+        raise ValueError(f"{path} holds no samples")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds a non-finite value")
+    return table
+
+
+def read_bits(path, vdd):
+    """Codes (offset binary, d5 the MSB) and decided flags dec5..dec0 per row.
+
+    Each row is "time d5 d4 d3 d2 d1 d0 dec5 dec4 dec3 dec2 dec1 dec0" in
+    seconds and volts. d5 is 1 when vinp > vinn.
+    """
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    table = read_rows(path)
+
+    bits = logic_levels(table[:, 1 : 1 + BITS], vdd)
+    decided = logic_levels(table[:, 1 + BITS :], vdd).astype(bool)
+    weights = 2 ** np.arange(BITS - 1, -1, -1)
+    return Capture(time=table[:, 0], codes=bits @ weights, decided=decided)

@@ -1,0 +1,103 @@
+"""Capture reader tests"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mouflon import capture
+
+CASES = Path(__file__).parent / "cases"
+EIGHT_CODES = CASES / "capture_eight_codes.txt"
+VDD = 1.2
+
+
+def row(time, bits, flags, high=VDD, low=0.0):
+    levels = [high if value else low for value in (*bits, *flags)]
+    return " ".join(f"{value:.6e}" for value in (time, *levels))
+
+
+def write(tmp_path, *lines):
+    path = tmp_path / "capture.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_reads_codes_msb_first():
+    result = capture.read_bits(EIGHT_CODES, VDD)
+    assert result.codes.tolist() == [0, 63, 32, 31, 1, 62, 21, 42]
+    assert result.time[0] == pytest.approx(8.5e-9)
+
+
+def test_reads_decided_flags_in_file_order():
+    result = capture.read_bits(EIGHT_CODES, VDD)
+    assert result.decided.shape == (8, 6)
+    assert result.decided[3].tolist() == [True, True, True, True, True, False]
+    assert result.decided[5].tolist() == [False, True, True, True, True, True]
+    assert result.decided[[0, 1, 2, 4, 6, 7]].all()
+
+
+def test_one_hot_rows(tmp_path):
+    lines = ["# one hot"]
+    for column in range(6):
+        bits = [index == column for index in range(6)]
+        lines.append(row(column * 1e-8, bits, [1] * 6))
+    codes = capture.read_bits(write(tmp_path, *lines), VDD).codes
+    assert codes.tolist() == [32, 16, 8, 4, 2, 1]
+
+
+def test_thresholds_scale_with_vdd(tmp_path):
+    path = write(tmp_path, row(0.0, [1, 0, 0, 0, 0, 0], [1] * 6, high=0.80, low=0.30))
+    assert capture.read_bits(path, 1.08).codes.tolist() == [32]
+    with pytest.raises(ValueError):
+        capture.read_bits(path, 1.32)
+
+
+@pytest.mark.parametrize("level", [0.37, 0.6, 0.83])
+def test_garbled_level_fails(tmp_path, level):
+    lines = [row(0.0, [1, 0, 1, 0, 1, 0], [1] * 6), row(1e-8, [1, 0, 1, 0, 1, 0], [1] * 6)]
+    fields = lines[1].split()
+    fields[3] = f"{level:.6e}"
+    lines[1] = " ".join(fields)
+    with pytest.raises(ValueError, match="row 2"):
+        capture.read_bits(write(tmp_path, *lines), VDD)
+
+
+def test_garbled_flag_fails(tmp_path):
+    fields = row(0.0, [0] * 6, [1] * 6).split()
+    fields[-1] = "0.6"
+    with pytest.raises(ValueError):
+        capture.read_bits(write(tmp_path, " ".join(fields)), VDD)
+
+
+def test_missing_column_fails(tmp_path):
+    fields = row(0.0, [0] * 6, [1] * 6).split()
+    with pytest.raises(ValueError, match="columns"):
+        capture.read_bits(write(tmp_path, " ".join(fields[:-1])), VDD)
+
+
+def test_extra_column_fails(tmp_path):
+    with pytest.raises(ValueError, match="columns"):
+        capture.read_bits(write(tmp_path, row(0.0, [0] * 6, [1] * 6) + " 0.0"), VDD)
+
+
+@pytest.mark.parametrize("field", ["high", "1.2V", "nan", "inf"])
+def test_non_numeric_field_fails(tmp_path, field):
+    fields = row(0.0, [0] * 6, [1] * 6).split()
+    fields[2] = field
+    with pytest.raises(ValueError):
+        capture.read_bits(write(tmp_path, " ".join(fields)), VDD)
+
+
+def test_empty_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no samples"):
+        capture.read_bits(write(tmp_path, "# header only", ""), VDD)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        capture.read_bits(tmp_path / "absent.txt", VDD)
+
+
+def test_codes_are_integers():
+    assert np.issubdtype(capture.read_bits(EIGHT_CODES, VDD).codes.dtype, np.integer)
