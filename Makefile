@@ -16,7 +16,7 @@ signoff:
 	for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run "$$config" || status=1; \
+	  signoff run -j $$(nproc) "$$config" || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

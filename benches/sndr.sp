@@ -51,13 +51,13 @@ save v(xadc.clk5) v(xadc.clk4) v(xadc.clk3) v(xadc.clk2) v(xadc.clk1) v(xadc.clk
 save i(vdd) i(vcic) v(vcic_source)
 
 * measure the full scale from the MSB event of the third conversion, up to comparator 4's start
-tran 50p 31n
+tran 20p 31n
 let half = v(vdd)[0]/2
 let vd = v(xadc.dac_p) - v(xadc.dac_n)
 let t_before = -1
 let t_after = -1
 meas tran t_before when v(xadc.sel5)=$&half rise=3
-meas tran t_after when v(xadc.clk4)=$&half rise=3
+meas tran t_after when v(xadc.clk4)=$&half rise=1 from=$&t_before
 if t_before < 0 or t_after < 0
   echo "error: no MSB event in the full-scale run"
   quit 1
@@ -74,7 +74,8 @@ alterparam diff_dc = $&dc_value
 reset
 
 * 4 lead-in and 64 coherent conversions
-tran 50p 691n
+* A 20 ps step limit keeps the charge packets within 0.3 mV of a 10 ps run.
+tran 20p 691n
 let half = v(vdd)[0]/2
 let period = 10n
 shell rm -f capture.txt decision.txt cm.txt

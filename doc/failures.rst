@@ -49,3 +49,77 @@ Input amplitude twice the intended level
 The first full SNDR run drove the differential input with a peak equal to the measured
 peak-to-peak full scale less 1 dB, so the codes clipped at 0 and 63 and SNDR read 18.9 dB.
 The peak is now half the full scale less 1 dB.
+
+Reservoir reset overlapping the falling injector gate
+-----------------------------------------------------
+With the reservoir reset driven straight from the idle gate drives, the reset switch turned on
+while the injector gates were still falling. Current then flowed from the DAC node through the
+injector and the reset switch to ground, and a quarter of the MSB step came from this crowbar,
+which made the packets depend on edge rates. The reset is now two gate delays later (a NAND of
+both drives and an inverter). An attempt to drive it from a NOR of the VCIC-level gates failed,
+because a VDD gate cannot turn off its PMOS with a 0.7 V input and the reset stayed half on.
+
+Next comparator started early where the select line was light
+-------------------------------------------------------------
+``sel4`` drives eight cells' select inputs, but ``sel1`` one and ``sel0`` none, so the later
+stages started their comparators sooner after their own transfer. Comparator 0 read the group-1
+step before it was complete (11.2 mV against 14.7 mV). Dummy select loads now give every
+``sel`` line eight cell inputs, and the next-start path has six inverters.
+
+Unequal packets from unequal fire-line loads
+--------------------------------------------
+Capacitor dummies sized by estimate on the fire lines of groups 3 to 1 made those pulses slower
+than the MSB event's. The dummies are now the AOI input gates themselves, scaled to the cells a
+group lacks, so every fire line carries the same kind of load.
+
+Injector transfer too slow
+--------------------------
+With 2 um / 0.5 um injectors the reservoir was still charging at the end of the pulse, so the
+packet depended on the pulse width and on the gate's turn-off. The injectors are now
+4 um / 0.5 um, and Cs was raised to 20 um x 20 um (about 600 fF) to keep the full scale near
+0.6 Vpp.
+
+Transient step too coarse for the charge packets
+------------------------------------------------
+The first SNDR runs used a 50 ps step limit at reltol 1e-3. The MSB step then differed by up to
+13 mV (1.3 LSB) from a 10 ps run, which showed up as missing codes in the sine record. A 20 ps
+limit agrees with the 10 ps run within 0.3 mV, as does 50 ps at reltol 1e-4; the ``sndr``
+bench uses 20 ps.
+
+Full scale read before the MSB event had ended
+----------------------------------------------
+The full-scale measurement first took the differential DAC voltage when ``sel4`` rose, which is
+before the injector gates have fallen, and read 0.57 Vpp where the steps added up to 0.61 Vpp.
+It now reads the DAC at comparator 4's start.
+
+Comparator offset above the limit
+---------------------------------
+The StrongARM comparator's offset sigma is 2.8 to 6.3 mV over the three common-mode points and
+corners (20 samples each), against 3 mV. At VDD - 0.2 V the input pair is in triode while the
+NMOS latch decides, so the latch's threshold mismatch reaches the input almost one to one; the
+kit's length mismatch adds about 1.35 mV a sigma at L = 0.5 um. A weak tail, extra drain
+capacitance, a clock boost, long-channel latch devices and a latch without NMOS were tried and
+did not bring the latch share below 0.55. This stays open; a double-tail comparator or the
+planned start-up trim are the candidates.
+
+Comparator outputs both high at small inputs
+--------------------------------------------
+With a weak PMOS latch both latch nodes dipped, and the losing output rose to 0.88 V at tt. A
+stronger PMOS latch and output inverters skewed low fixed it (the losing output now stays below
+0.34 V).
+
+Decision memory in the comparator
+---------------------------------
+1 um reset devices did not restore the latch within 0.6 ns, which showed as 7.65 mV of false
+offset in the slow-ramp bench. Wider reset devices removed it.
+
+Sampler pedestal and slow boost
+-------------------------------
+The first sampler (24 um switch, 296 fF boost capacitor) had a -51 mV pedestal and boosted its
+gate by only 0.76 VDD. A 16 um switch and a 490 fF boost capacitor give -40 mV and 0.85 VDD at
+tt.
+
+Wide single-finger PMOS
+-----------------------
+A single-finger sg13_lv_pmos wider than about 12 um gave three to five times less current per
+micron than a narrow one in these runs, so wide PMOS devices are drawn with fingers.
