@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mouflon import capture  # noqa: E402
 
 SUPPLY_90_PERCENT = 9e-9
-SETTLED_READS = 3
+SETTLED_READS = 5
 
 
 def row_code(levels, vdd):
@@ -30,14 +30,18 @@ def main():
     table = capture.read_rows(run_dir / "startup.txt")
     print(f"read {len(table)} clock edges from {run_dir}")
 
-    # the settled code is the one the last reads agree on
+    # the settled code is the median of the last reads; the input may sit on a transition,
+    # so a code one step from it is correct too
     codes = [row_code(row[1:], vdd) for row in table]
-    final = codes[-1]
-    if final is None or any(code != final for code in codes[-SETTLED_READS:]):
+    last = codes[-SETTLED_READS:]
+    if any(code is None for code in last):
+        raise SystemExit(f"the code did not settle: {codes}")
+    final = int(np.median(last))
+    if any(abs(code - final) > 1 for code in last):
         raise SystemExit(f"the code did not settle: {codes}")
 
     # count edges after the supply reached 90% until every later code is right
-    wrong = [index for index, code in enumerate(codes) if code != final]
+    wrong = [index for index, code in enumerate(codes) if code is None or abs(code - final) > 1]
     first_good = wrong[-1] + 1 if wrong else 0
     edges_before = int(np.count_nonzero(table[:first_good, 0] > SUPPLY_90_PERCENT))
     print(f"codes: {codes}")

@@ -28,10 +28,11 @@ Cload_d d 0 3f
 Cload_dec dec 0 3f
 
 * bench controls, 50 ohm and 50 ps edges, one conversion every 4 ns
-* The decision alternates: outp in conversions 1 and 3, outn in 2 and 4.
-Vtrack track_source 0 pwl(0 0 20p 0 70p {vdd} 1000p {vdd} 1050p 0 4000p 0 4050p {vdd} 5000p {vdd} 5050p 0 8000p 0 8050p {vdd} 9000p {vdd} 9050p 0 12000p 0 12050p {vdd} 13000p {vdd} 13050p 0)
-Vrst rst_source 0 pwl(0 {vdd} 1100p {vdd} 1150p 0 4100p 0 4150p {vdd} 5100p {vdd} 5150p 0 8100p 0 8150p {vdd} 9100p {vdd} 9150p 0 12100p 0 12150p {vdd} 13100p {vdd} 13150p 0)
-Vsel sel_source 0 pwl(0 0 1200p 0 1250p {vdd} 4050p {vdd} 4100p 0 5200p 0 5250p {vdd} 8050p {vdd} 8100p 0 9200p 0 9250p {vdd} 12050p {vdd} 12100p 0 13200p 0 13250p {vdd})
+* The decision alternates: outp in conversions 1 and 3, outn in 2 and 4. Conversion 5 has
+* no decision and gives the leakage droop of both nodes, which is taken off the others.
+Vtrack track_source 0 pwl(0 0 20p 0 70p {vdd} 1000p {vdd} 1050p 0 4000p 0 4050p {vdd} 5000p {vdd} 5050p 0 8000p 0 8050p {vdd} 9000p {vdd} 9050p 0 12000p 0 12050p {vdd} 13000p {vdd} 13050p 0 16000p 0 16050p {vdd} 17000p {vdd} 17050p 0)
+Vrst rst_source 0 pwl(0 {vdd} 1100p {vdd} 1150p 0 4100p 0 4150p {vdd} 5100p {vdd} 5150p 0 8100p 0 8150p {vdd} 9100p {vdd} 9150p 0 12100p 0 12150p {vdd} 13100p {vdd} 13150p 0 16100p 0 16150p {vdd} 17100p {vdd} 17150p 0)
+Vsel sel_source 0 pwl(0 0 1200p 0 1250p {vdd} 4050p {vdd} 4100p 0 5200p 0 5250p {vdd} 8050p {vdd} 8100p 0 9200p 0 9250p {vdd} 12050p {vdd} 12100p 0 13200p 0 13250p {vdd} 16050p {vdd} 16100p 0 17200p 0 17250p {vdd})
 Vcapture capture_source 0 0
 Voutp outp_source 0 pwl(0 0 1400p 0 1450p {vdd} 1600p {vdd} 1650p 0 9400p 0 9450p {vdd} 9600p {vdd} 9650p 0)
 Voutn outn_source 0 pwl(0 0 5400p 0 5450p {vdd} 5600p {vdd} 5650p 0 13400p 0 13450p {vdd} 13600p {vdd} 13650p 0)
@@ -46,7 +47,16 @@ Ctrack track 0 40f
 .control
 set num_threads=1
 save dac_p dac_n
-tran 20p 16n
+tran 20p 20n
+
+* leakage droop of both nodes in a conversion without a decision
+meas tran droop_p_before find v(dac_p) at=17.3n
+meas tran droop_p_after find v(dac_p) at=19.9n
+meas tran droop_n_before find v(dac_n) at=17.3n
+meas tran droop_n_after find v(dac_n) at=19.9n
+let droop_p = droop_p_before - droop_p_after
+let droop_n = droop_n_before - droop_n_after
+echo "leakage droop: dac_p $&droop_p V, dac_n $&droop_n V"
 
 * each conversion: the selected node drops by a packet, the other must not move
 let worst = 0
@@ -64,8 +74,8 @@ while k < 4
     echo "error: DAC node not read in conversion $&k"
     quit 1
   end
-  let drop_p = p_before - p_after
-  let drop_n = n_before - n_after
+  let drop_p = p_before - p_after - droop_p
+  let drop_n = n_before - n_after - droop_n
   if abs(drop_p) > abs(drop_n)
     let share = 100*abs(drop_n)/abs(drop_p)
   else

@@ -25,15 +25,25 @@ and no layout. Each names the run that made it.
 
 | Parameter | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|
-| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | SNDR_TT | | dB | `sndr` at tt |
-| SFDR, same record | | SFDR_TT | | dB | `sndr` at tt |
-| Full scale, differential, tt | 0.57 | FS_TT | 0.63 | Vpp | `sndr` at tt, from the MSB event |
-| Power, VDD and VCIC, tt | | POWER_TT | 3 | mW | `sndr` at tt |
-| Unit CIC step, at CM, tt | | 10.2 | | mV | `cic_step` at tt, nominal devices |
-| Unit CIC step sigma/mean | | see open items | 5 | % | `cic_step`, 20 samples |
-| Comparator offset sigma | | 2.8 to 6.3 | 3 | mV | `comp_offset`, 20 samples, unmet |
-| Charge from the unselected node | | 0.04 | 0.5 | % of packet | `unselected` at tt |
-| Start-up | | 2 | 4 | cycles | `startup` at tt |
+| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | 36.4 | | dB | `sndr` at tt |
+| SNDR, same bench, fast_hot | 30 | 33.2 | | dB | `sndr` at fast_hot |
+| SNDR, same bench, slow_cold | 30 | -5.5 (unmet) | | dB | `sndr` at slow_cold: every conversion times out |
+| SFDR, same record, tt | | 45.7 | | dB | `sndr` at tt |
+| ENOB, tt | | 5.76 | | bit | `sndr` at tt |
+| Full scale, differential, tt | 0.57 | 0.613 | 0.63 | Vpp | `sndr` at tt, from the MSB event |
+| Full scale, fast_hot / slow_cold | | 0.670 / 0.557 | | Vpp | `sndr` at those corners |
+| Power, VDD and VCIC, tt | | 1.05 | 3 | mW | `sndr` at tt |
+| DAC common-mode drop at a comparator's start | | 192 (tt), 234 (fast_hot) | 300 | mV | `sndr` |
+| Unit CIC step at the common mode, tt | | 10.2 | | mV | `cic_step` at tt, nominal devices |
+| Unit CIC step, 0.35 V below the common mode, tt | | 9.7 | | mV | `cic_step` at tt, nominal devices |
+| Unit CIC step sigma/mean, worst corner | | 2.9 | 5 | % | `cic_step`, 20 samples, slow_cold |
+| Comparator offset sigma | | 2.8 to 6.3 (unmet) | 3 | mV | `comp_offset`, 20 samples a point |
+| Charge from the unselected node | | 0.19 | 0.5 | % of packet | `unselected`, worst at fast_hot |
+| Start-up, tt and fast_hot | | 2 | 4 | cycles | `startup` |
+
+The captured outputs matched every stage's decision in every conversion at tt and fast_hot
+(`capture_integrity`). The spectrum at tt is in `doc/plots/sndr_tt.png`, made by
+`scripts/plot_spectrum.py` from the `sndr` run's capture file.
 
 The full list of what is met, unmet and not built yet is printed by the test command; the open
 items are in `signoff/pending`.
@@ -73,4 +83,15 @@ Run the tests (the measurement code's pytest suite, then `signoff run` on each c
 
 ## Run times
 
-CPU_TIMES
+Measured on one 8-core machine, one thread per ngspice run.
+
+| Bench | Runs in `make test` | Time per run |
+|---|---|---|
+| `sndr` | 3 | 990 to 1100 s of transient analysis, about 20 CPU-minutes with the operating point and the full-scale run |
+| `startup` | 3 | 85 to 121 s of transient analysis |
+| `cic_step` | 60 (20 samples at 3 corners) | about 20 s |
+| `comp_offset` | 180 (20 samples, 3 points, 3 corners) | about 12 s |
+| `unselected` | 3 | about 20 s |
+
+One `sndr` run takes longer than the 12 CPU-minutes that the plan allows. The whole
+`signoff run` took 34 minutes on 7 cores. CI_WALL
