@@ -32,16 +32,20 @@ Review of the plan
      - serious
      - The cells take return-to-zero fire pulses, made from QP and QN (cleared at every
        reset) and the transfer pulse; the held D feeds the output only.
-     - The stage, pulse and cell bench with D5 toggling: not yet (corner closure). Listed
-       in the open items.
+     - The ``unselected_charge`` row: the ``unselected`` bench (stage control, pulse
+       generator and array, the decision toggling every conversion) at every corner, against
+       0.5% of a packet. The crossings: not yet.
    * - DR3
      - TRACK from the clock's falling edge left too little track time at 55% duty and hung
        the chain at slow_cold.
      - serious
      - TRACK rises at the end of conversion, with the clock's falling edge plus t_d only as
        a timeout.
-     - Visible in every ``sndr`` run (TRACK follows comparator 0). Duty runs at 45% and 55%:
-       not yet (corner closure).
+     - Visible in every ``sndr`` run (TRACK follows comparator 0). ``sndr`` at tt with 45%
+       and 55% clock duty gave 36.4 dB, no undecided bit and no capture mismatch in both. At
+       45% TRACK rose 8.05 ns after the clock edge instead of 8.21 ns, so the timeout, not the
+       end of conversion, raised it just after the last decision: the conversion time leaves
+       no margin to the timeout there. The slow_cold duty runs: not yet.
    * - DR4
      - Six decided comparators kept their inverted input pairs on the DAC node.
      - serious

@@ -123,3 +123,13 @@ Wide single-finger PMOS
 -----------------------
 A single-finger sg13_lv_pmos wider than about 12 um gave three to five times less current per
 micron than a narrow one in these runs, so wide PMOS devices are drawn with fingers.
+
+Conversion too slow for the timeout (open)
+------------------------------------------
+A conversion takes about 8.2 ns from the clock edge at tt, about 1.3 ns a bit against the
+plan's 0.75 ns: roughly 0.45 ns from the comparator clock to its reset, then the fire path,
+a 380 ps pulse, the cells' turn-off and six inverters before the next comparator starts. At
+45% clock duty the timeout already raises TRACK at tt, just after the last decision, and at
+slow_cold every conversion times out, so ``sndr_corners``, ``startup`` and
+``capture_integrity`` fail there. A shorter transfer pulse and a faster comparator are the
+next steps; both move the full scale, which must then be set again with Cs.

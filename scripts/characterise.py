@@ -233,22 +233,20 @@ def write_delay(folder):
     conditions = (f"# min-length inverter Wn = {INVERTER_WN_UM} um, Wp = {INVERTER_WP_UM} um "
                   f"(PMOS/NMOS 2), tt, 27 C, VDD = {VDD} V, input edge from an equal inverter, "
                   "delays at VDD/2")
-    path = TABLES / "inverter_delay_fanout.csv"
-    with open(path, "w") as handle:
-        handle.write(HEADER + "\n" + conditions + "; each load is an equal inverter\n")
-        handle.write("fanout,fall_ps,rise_ps\n")
-        for fanout in FANOUTS:
-            fall, rise = results[("fo", fanout)]
-            handle.write(f"{fanout},{fall:.2f},{rise:.2f}\n")
-    log(f"wrote {path.relative_to(ROOT)}")
+    write_delay_table("inverter_delay_fanout.csv", conditions + "; each load is an equal inverter",
+                      "fanout", "fo", FANOUTS, results)
+    write_delay_table("inverter_delay_load.csv", conditions + "; load is a plain capacitor",
+                      "load_ff", "cl", LOADS_FF, results)
 
-    path = TABLES / "inverter_delay_load.csv"
+
+def write_delay_table(name, conditions, column, kind, values, results):
+    path = TABLES / name
     with open(path, "w") as handle:
-        handle.write(HEADER + "\n" + conditions + "; load is a plain capacitor\n")
-        handle.write("load_ff,fall_ps,rise_ps\n")
-        for load in LOADS_FF:
-            fall, rise = results[("cl", load)]
-            handle.write(f"{load},{fall:.2f},{rise:.2f}\n")
+        handle.write(HEADER + "\n" + conditions + "\n")
+        handle.write(f"{column},fall_ps,rise_ps\n")
+        for value in values:
+            fall, rise = results[(kind, value)]
+            handle.write(f"{value},{fall:.2f},{rise:.2f}\n")
     log(f"wrote {path.relative_to(ROOT)}")
 
 

@@ -94,4 +94,5 @@ Measured on one 8-core machine, one thread per ngspice run.
 | `unselected` | 3 | about 20 s |
 
 One `sndr` run takes longer than the 12 CPU-minutes that the plan allows. The whole
-`signoff run` took 34 minutes on 7 cores. CI_WALL
+`signoff run` took 34 minutes on 7 cores while other runs shared the machine, and `.ci/run`
+on a clean clone took 1214 s (20 minutes) on 8 cores.
