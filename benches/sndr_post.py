@@ -13,7 +13,6 @@ SIGNAL_BIN = 31
 COMPARATORS = 6
 
 
-
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
