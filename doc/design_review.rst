@@ -64,7 +64,9 @@ Review of the plan
      - The CI budget was more than twice the 30 minutes.
      - serious
      - The top level runs once per corner, offsets come from one slow-ramp transient.
-     - The CPU time of each bench and the wall time of CI are recorded in the README.
+     - The CPU time of each bench and the wall time of CI are recorded in the README. CI
+       took 20 minutes on 8 cores, but one ``sndr`` run takes about 20 CPU-minutes, over the
+       12 planned (listed as ``cpu-budget``).
    * - DR7
      - The noise budget cost 1 dB, and a model with noise would fail the agreement row.
      - moderate
