@@ -37,11 +37,15 @@ def main():
     if any(code is None for code in last):
         raise SystemExit(f"the code did not settle: {codes}")
     final = int(np.median(last))
-    if any(abs(code - final) > 1 for code in last):
+
+    def correct(code):
+        return code is not None and abs(code - final) <= 1
+
+    if not all(correct(code) for code in last):
         raise SystemExit(f"the code did not settle: {codes}")
 
     # count edges after the supply reached 90% until every later code is right
-    wrong = [index for index, code in enumerate(codes) if code is None or abs(code - final) > 1]
+    wrong = [index for index, code in enumerate(codes) if not correct(code)]
     first_good = wrong[-1] + 1 if wrong else 0
     edges_before = int(np.count_nonzero(table[:first_good, 0] > SUPPLY_90_PERCENT))
     print(f"codes: {codes}")

@@ -133,3 +133,16 @@ a 380 ps pulse, the cells' turn-off and six inverters before the next comparator
 slow_cold every conversion times out, so ``sndr_corners``, ``startup`` and
 ``capture_integrity`` fail there. A shorter transfer pulse and a faster comparator are the
 next steps; both move the full scale, which must then be set again with Cs.
+
+Leakage read as charge from the unselected node
+-----------------------------------------------
+At fast_hot the ``unselected`` bench first reported 1.68% of a packet on the unselected node,
+in both directions alike. A run without any decision showed both DAC nodes drooping by 3.2 mV
+over the same window, from injector and junction leakage at 85 C. The bench now adds a
+conversion without a decision and takes that droop off both nodes; the share is then 0.19%.
+
+Start-up read a code on a transition as unsettled
+-------------------------------------------------
+At fast_hot the start-up input sits on a code transition, and the code toggled between 40 and
+41, which the first post script took for a code that never settled. A code within one step of
+the median of the last five reads now counts as correct.
