@@ -1,9 +1,13 @@
 # MOUFLON-SAR
 
 CONFIG := signoff/mouflon.toml
+CROSSINGS := signoff/crossings/mouflon_crossings.toml
+CROSSING_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_high,ff_passives_slow,ss_passives_fast
+CROSSING_BENCHES := comp_offset cic_step unselected
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 
-.PHONY: test pytest signoff sndr tables clean
+.PHONY: test pytest signoff sndr tables crossings solver-table clean
 
 # README test command: measurement tests, then every configuration, then the open items
 test: pytest signoff
@@ -16,7 +20,7 @@ signoff:
 	for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run -j $$(nproc) "$$config" || status=1; \
+	  signoff run -j $(JOBS) "$$config" || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
@@ -28,6 +32,22 @@ sndr:
 # sizing tables from ngspice
 tables:
 	python3 scripts/characterise.py
+
+# each block's shortest bench at the crossings, nominal devices, and sndr at 45 and 55 % duty
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$bench | tee build/crossings/$$bench.txt; \
+	done
+	for duty in 0.45 0.55; do \
+	  signoff sim $(CROSSINGS) sndr --corner slow_cold,ss_hot_low --at duty=$$duty -j $(JOBS) \
+	    --out build/crossings/sndr_duty$$duty | tee build/crossings/sndr_duty$$duty.txt; \
+	done
+
+# sndr step limit and tolerances against a 10 ps reference
+solver-table:
+	python3 scripts/solver_table.py $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,7 +1,10 @@
 sampler settling and held-sample distortion
+.include $ROOT/cells/cic_array.spice
 
 * timing and -1 dBFS differential amplitude at the typical full scale
+* Track lasts 1.5 ns, the least that the timing bench's track_ns row allows at any corner.
 .param period=10n
+.param track_time=1.5n
 .param amplitude={0.3*10**(-1/20)}
 .param frequency={31/64/period}
 .param sine_start=20n
@@ -20,7 +23,7 @@ Rsource_p source_p vinp 50
 Rsource_n source_n vinn 50
 
 * track from a clock buffer, about 50 ps edges
-Vclock clock_source 0 pulse(0 {vdd} 0.4n 100p 100p {period/2-100p} {period})
+Vclock clock_source 0 pulse(0 {vdd} 0.4n 100p 100p {track_time-100p} {period})
 Rclock clock_source clock 50
 XMbuffer_p1 clock_b clock vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMbuffer_n1 clock_b clock 0 0 sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -33,11 +36,15 @@ Ctrack_wire track 0 10f
 Xswitch_p vinp dac_p track vdd 0 bootstrap_switch
 Xswitch_n vinn dac_n track vdd 0 bootstrap_switch
 
-* DAC nodes: sampling capacitor, plus estimated comparator inputs, injector drains and wiring
-XCs_p dac_p 0 cap_cmim w=17.3u l=17.3u
-XCs_n dac_n 0 cap_cmim w=17.3u l=17.3u
-Cdac_wire_p dac_p 0 40f
-Cdac_wire_n dac_n 0 40f
+* DAC nodes as in the converter: the CIC array with both Cs, idle, and six comparators in reset
+Xarray dac_p dac_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vcic vdd 0 cic_array
+Vcic vcic 0 {vcic}
+Xcomp0 dac_p dac_n 0 outp0 outn0 vdd 0 comparator
+Xcomp1 dac_p dac_n 0 outp1 outn1 vdd 0 comparator
+Xcomp2 dac_p dac_n 0 outp2 outn2 vdd 0 comparator
+Xcomp3 dac_p dac_n 0 outp3 outn3 vdd 0 comparator
+Xcomp4 dac_p dac_n 0 outp4 outn4 vdd 0 comparator
+Xcomp5 dac_p dac_n 0 outp5 outn5 vdd 0 comparator
 
 .control
 set num_threads=1

@@ -9,6 +9,16 @@ MOUFLON-SAR SNDR at 31/64 of the clock, -1 dBFS
 .param diff_dc=0.05
 .param amp=0
 
+* step limit and tolerances, varied by the solver comparison (make solver-table)
+.param tstep=20p
+.param solver_reltol=1e-3
+.param solver_chgtol=1e-14
+.param solver_klu=0
+.csparam tstep={tstep}
+.csparam solver_reltol={solver_reltol}
+.csparam solver_chgtol={solver_chgtol}
+.csparam solver_klu={solver_klu}
+
 * supplies, VCIC through 10 ohm
 Vdd vdd 0 {vdd}
 Vcic vcic_source 0 {vcic}
@@ -42,6 +52,10 @@ Cdec0 dec0 0 3f
 
 .control
 set num_threads=1
+option reltol=$&solver_reltol chgtol=$&solver_chgtol
+if solver_klu > 0
+  option klu
+end
 rusage time
 save v(vdd) v(clk) v(xadc.dac_p) v(xadc.dac_n) v(xadc.track) v(xadc.sel5) v(xadc.sel4)
 save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dec5) v(dec4) v(dec3) v(dec2) v(dec1) v(dec0)
@@ -51,7 +65,7 @@ save v(xadc.clk5) v(xadc.clk4) v(xadc.clk3) v(xadc.clk2) v(xadc.clk1) v(xadc.clk
 save i(vdd) i(vcic) v(vcic_source)
 
 * measure the full scale from the MSB event of the third conversion, up to comparator 4's start
-tran 20p 31n
+tran $&tstep 31n
 let half = v(vdd)[0]/2
 let vd = v(xadc.dac_p) - v(xadc.dac_n)
 let t_before = -1
@@ -73,9 +87,14 @@ alterparam amp = $&amp_value
 alterparam diff_dc = $&dc_value
 reset
 
+* reset drops the options, so set them again
+option reltol=$&solver_reltol chgtol=$&solver_chgtol
+if solver_klu > 0
+  option klu
+end
+
 * 4 lead-in and 64 coherent conversions
-* A 20 ps step limit keeps the charge packets within 0.3 mV of a 10 ps run.
-tran 20p 691n
+tran $&tstep 691n
 let half = v(vdd)[0]/2
 let period = 10n
 shell rm -f capture.txt decision.txt cm.txt
@@ -103,9 +122,10 @@ while k < 68
   meas tran e0 find v(dec0) at=$&t_read
   echo "$&t_read $&o5 $&o4 $&o3 $&o2 $&o1 $&o0 $&e5 $&e4 $&e3 $&e2 $&e1 $&e0" >> capture.txt
 
-  * decisions held in the stages when track rises
+  * decisions held in the stages when track rises, within this conversion's period
+  let t_next = t_clk + period
   let t_track = -1
-  meas tran t_track when v(xadc.track)=$&half rise=1 from=$&t_clk
+  meas tran t_track when v(xadc.track)=$&half rise=1 from=$&t_clk to=$&t_next
   if t_track < t_clk
     echo "error: no end of conversion after $&t_clk"
     quit 1
@@ -124,19 +144,19 @@ while k < 68
   meas tran v0 find v(xadc.valid0) at=$&t_track
   echo "$&t_track $&q5 $&q4 $&q3 $&q2 $&q1 $&q0 $&v5 $&v4 $&v3 $&v2 $&v1 $&v0" >> decision.txt
 
-  * DAC common mode at each comparator's start
+  * DAC common mode at each comparator's start, searched only up to this conversion's end
   let m5 = -1
   let m4 = -1
   let m3 = -1
   let m2 = -1
   let m1 = -1
   let m0 = -1
-  meas tran m5 find dac_cm when v(xadc.clk5)=$&half rise=1 from=$&t_clk
-  meas tran m4 find dac_cm when v(xadc.clk4)=$&half rise=1 from=$&t_clk
-  meas tran m3 find dac_cm when v(xadc.clk3)=$&half rise=1 from=$&t_clk
-  meas tran m2 find dac_cm when v(xadc.clk2)=$&half rise=1 from=$&t_clk
-  meas tran m1 find dac_cm when v(xadc.clk1)=$&half rise=1 from=$&t_clk
-  meas tran m0 find dac_cm when v(xadc.clk0)=$&half rise=1 from=$&t_clk
+  meas tran m5 find dac_cm when v(xadc.clk5)=$&half rise=1 from=$&t_clk to=$&t_track
+  meas tran m4 find dac_cm when v(xadc.clk4)=$&half rise=1 from=$&t_clk to=$&t_track
+  meas tran m3 find dac_cm when v(xadc.clk3)=$&half rise=1 from=$&t_clk to=$&t_track
+  meas tran m2 find dac_cm when v(xadc.clk2)=$&half rise=1 from=$&t_clk to=$&t_track
+  meas tran m1 find dac_cm when v(xadc.clk1)=$&half rise=1 from=$&t_clk to=$&t_track
+  meas tran m0 find dac_cm when v(xadc.clk0)=$&half rise=1 from=$&t_clk to=$&t_track
   echo "$&k $&m5 $&m4 $&m3 $&m2 $&m1 $&m0" >> cm.txt
   let k = k + 1
 end

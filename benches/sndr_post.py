@@ -35,15 +35,18 @@ def main():
     # DAC common mode at each comparator's start, against the input common mode
     cm_table = capture.read_rows(run_dir / "cm.txt", columns=1 + COMPARATORS)
     starts = cm_table[:, 1:]
-    if np.any(starts < 0):
-        raise SystemExit("a comparator did not start in some conversion")
-    drop_mv = 1e3 * ((vdd - 0.2) - starts)
+    started = starts >= 0
+    if not np.any(started):
+        raise SystemExit("no comparator started in any conversion")
+    drop_mv = np.where(started, 1e3 * ((vdd - 0.2) - starts), -np.inf)
 
     print(f"codes: {' '.join(str(code) for code in outputs.codes)}")
     for index in range(COMPARATORS):
         stage = COMPARATORS - 1 - index
-        print(f"dac_cm_drop{stage}_mv = {drop_mv[:, index].max():.2f}")
+        if np.any(started[:, index]):
+            print(f"dac_cm_drop{stage}_mv = {drop_mv[:, index].max():.2f}")
     print(f"dac_cm_drop_max_mv = {drop_mv.max():.2f}")
+    print(f"missing_starts = {int(np.count_nonzero(~started))}")
     print(f"capture_mismatches = {mismatches}")
     print(f"undecided_bits = {undecided}")
     print(f"sndr_db = {result.sndr_db:.3f}")
