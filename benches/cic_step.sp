@@ -85,6 +85,7 @@ meas tran tp_rise when v(fire_p1)=0.54 rise=1
 meas tran tp_fall when v(fire_p1)=0.54 fall=1
 meas tran vcic_charge integ i(Vcic) from=700p to=1950p
 let step = (before-after)*1000
+let step_cm0 = step
 let fire_width = (tp_fall-tp_rise)*1e12
 let charge = -vcic_charge*1e15
 echo "step_mv = $&step"
@@ -110,5 +111,9 @@ meas tran before find v(dac_p) at=6700p
 meas tran after find v(dac_p) at=7950p
 let step = (before-after)*1000
 echo "step_cm35_mv = $&step"
+
+* change of step at the lowest level, against the common mode
+let flatness = 100*abs(step - step_cm0)/step_cm0
+echo "step_flatness_pct = $&flatness"
 .endc
 .end
