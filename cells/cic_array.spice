@@ -61,21 +61,4 @@ XMdummy_sel2_p vdd sel2 vdd vdd sg13_lv_pmos w=40.8u l=0.13u as=11.83p ad=11.83p
 XMdummy_sel1_n vss sel1 vss vss sg13_lv_nmos w=30.8u l=0.13u as=8.932p ad=8.932p ps=62.18u pd=62.18u
 XMdummy_sel1_p vdd sel1 vdd vdd sg13_lv_pmos w=47.6u l=0.13u as=13.8p ad=13.8p ps=95.78u pd=95.78u
 
-* estimated wire loads until the array is drawn
-Cwire_dac_p dac_p vss 20f
-Cwire_dac_n dac_n vss 20f
-Cwire_fire_p5 fire_p5 vss 15f
-Cwire_fire_n5 fire_n5 vss 15f
-Cwire_fire_p4 fire_p4 vss 15f
-Cwire_fire_n4 fire_n4 vss 15f
-Cwire_fire_p3 fire_p3 vss 15f
-Cwire_fire_n3 fire_n3 vss 15f
-Cwire_fire_p2 fire_p2 vss 15f
-Cwire_fire_n2 fire_n2 vss 15f
-Cwire_fire_p1 fire_p1 vss 15f
-Cwire_fire_n1 fire_n1 vss 15f
-Cwire_sel4 sel4 vss 10f
-Cwire_sel3 sel3 vss 10f
-Cwire_sel2 sel2 vss 10f
-Cwire_sel1 sel1 vss 10f
 .ends cic_array

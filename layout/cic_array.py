@@ -199,7 +199,7 @@ def draw_mos(canvas, x_source, y_top, w, l, contact_gate=True):
     # source and drain contact columns, each dropped to a via below the active
     count = int((w - 0.14 - 0.16) / 0.34 + 1e-6) + 1
     span = (count - 1) * 0.34 + 0.16
-    first = y_top - w / 2 - span / 2
+    first = snap(y_top - w / 2 - span / 2)
     via_y = bottom - 0.25
     for x in (x_source, x_drain):
         for k in range(count):
@@ -403,8 +403,137 @@ def draw_cmim(canvas, x0, y0, w, l, x_plus, x_minus, y_plus, y_minus):
 
 
 def build_cell(name="cic_cell", swap=None):
-    devices = [d for d in CELL_DEVICES]
-    return Block(name, devices, CELL_THROUGH, CELL_RISERS, CELL_CAPACITORS, swap=swap)
+    return Block(name, CELL_DEVICES, CELL_THROUGH, CELL_RISERS, CELL_CAPACITORS, swap=swap)
+
+
+def dummy_fingers(kind):
+    """Dummy loads of one kind cut into fingers of at most DUMMY_FINGER_MAX; all fingers of one load are in parallel."""
+    fingers = []
+    for name, dummy_kind, gate, rail, w, l in DUMMIES:
+        if dummy_kind != kind:
+            continue
+        count = math.ceil(w / DUMMY_FINGER_MAX - 1e-9)
+        width = snap(w / count)
+        if abs(width * count - w) > 0.001 * w:
+            sys.exit(f"{name}: {w} um does not split into {count} fingers on the grid")
+        fingers += [(f"{name}_{k}", kind, rail, gate, rail, rail, width, l) for k in range(count)]
+    return fingers
+
+
+class Array:
+    """Four rows of four cells, common-centroid by group, dummy banks above and below, Cs at both sides."""
+
+    def __init__(self):
+        self.canvas = Canvas("cic_array")
+        canvas = self.canvas
+
+        # Cells of the lower half have dac_p and dac_n on each other's tracks, so each net sees both
+        # track positions and both sets of neighbours once over the array.
+        plain = build_cell("cic_cell")
+        swapped = build_cell("cic_cell_swapped", swap={"dac_p": "dac_n", "dac_n": "dac_p"})
+        self.cells = [plain, swapped]
+        rename = {"fire_p_msb": "fire_p5", "fire_n_msb": "fire_n5"}
+        gate_nets = list(dict.fromkeys(d[2] for d in DUMMIES))
+        bank_n = Block("dummy_bank_n", dummy_fingers("nmos"), ["vss", *gate_nets])
+        bank_p = Block("dummy_bank_p", dummy_fingers("pmos"), ["vdd", *gate_nets])
+        self.banks = [bank_n, bank_p]
+        width_cell, height_cell = plain.width, plain.height
+        row_width = 4 * width_cell
+
+        # vertical plan, bottom up: bank_p, row 3, channel, row 2, row 1, channel, row 0, bank_n
+        self.tracks = []     # (net, y) of every Metal3 line that reaches the straps
+        self.row_track = {}  # (row, net): y of that row's through track
+        self.bus_y = {}      # (row, net): y of the channel bus that the row's risers reach
+        tracks = self.tracks
+        risers = []          # (net, x, y_edge, row) of every cell riser
+        y = 0.0
+        bank_p_x = snap((row_width - bank_p.width) / 2)
+        self.place(bank_p, bank_p_x, y, False, "bank_p", {})
+        y += bank_p.height + 2.5
+        rows_y = {}
+        for row, mirrored, cell in ((3, True, swapped), (2, False, swapped), (1, True, plain), (0, False, plain)):
+            if row == 2 or row == 0:
+                channel_rows = (row + 1, row)
+                buses = self.channel_nets(channel_rows)
+                count = len(buses[0]) + len(buses[1])
+                channel_y = y + 0.6
+                for index, net in enumerate(buses[0] + buses[1]):
+                    # row+1's buses lie next to it, below row's own
+                    side = channel_rows[0] if index < len(buses[0]) else channel_rows[1]
+                    bus = channel_y + index * TRACK_PITCH
+                    self.bus_y[side, net] = bus
+                    tracks.append((net, bus))
+                y = channel_y + count * TRACK_PITCH + 0.4
+            rows_y[row] = y
+            for column, number in enumerate(ARRAY_GRID[row]):
+                self.place(cell, column * width_cell, y, mirrored, row if column == 0 else None, rename)
+                edge = y + cell.height if mirrored else y
+                for net, xr in cell.riser_x.items():
+                    risers.append((GROUP_NETS[CELL_GROUP[number]][CELL_RISERS.index(net)], column * width_cell + xr, edge, row))
+            y += cell.height + (2.5 if row == 1 else 1.5)
+        bank_n_x = snap((row_width - bank_n.width) / 2)
+        self.place(bank_n, bank_n_x, y, False, "bank_n", {})
+        top = y + bank_n.height
+
+        # risers down or up to their bus
+        for net, x, edge, row in risers:
+            bus = self.bus_y[row, net]
+            canvas.rect(METAL4, x - STRIP / 2, min(edge, bus) - 0.155, x + STRIP / 2, max(edge, bus) + 0.155)
+            canvas.via3(x, bus)
+
+        # straps at both sides, each tied to every line of its net
+        left0, right0 = -1.0, row_width + 1.0
+        strap_x = {}
+        for index, net in enumerate(ARRAY_PORTS):
+            strap_x[net] = (left0 - index * COLUMN, right0 + index * COLUMN)
+        outer_left = left0 - len(ARRAY_PORTS) * COLUMN
+        outer_right = right0 + len(ARRAY_PORTS) * COLUMN
+        for net, yt in tracks:
+            canvas.rect(METAL3, outer_left, yt - TRACK_WIDTH / 2, outer_right, yt + TRACK_WIDTH / 2)
+            for xs in strap_x[net]:
+                canvas.via3(xs, yt)
+        for net, (xl, xr) in strap_x.items():
+            for xs in (xl, xr):
+                canvas.rect(METAL4, xs - STRIP / 2, -0.5, xs + STRIP / 2, top + 0.5)
+            canvas.label(METAL4, net, xl, top)
+
+        # sampling capacitors beside the straps, on the dac tracks of row 1 (plain) and row 2 (swapped)
+        (name_p, plus_p, minus_p, w_p, l_p), (name_n, plus_n, minus_n, w_n, l_n) = ARRAY_CAPACITORS
+        y_p = self.row_track[1, plus_p]
+        y_n = self.row_track[2, plus_n]
+        vss_p, vss_n = self.row_track[1, "vss"], self.row_track[2, "vss"]
+        x_p = outer_left - 3.0 - w_p - 1.15 - 0.82
+        x_n = outer_right + 3.0
+        for (x0, w, l, plus, yp, yv) in ((x_p, w_p, l_p, plus_p, y_p, vss_p), (x_n, w_n, l_n, plus_n, y_n, vss_n)):
+            x_plus, x_minus = x0 + w + 1.15, x0 - 0.35
+            draw_cmim(canvas, x0, yp + 1.0 - l / 2 - 0.0, w, l, x_plus, x_minus, yp, yv)
+            for yt in (yp, yv):
+                xa, xb = sorted((x_plus if yt == yp else x_minus, outer_left if x0 < 0 else outer_right))
+                canvas.rect(METAL3, xa - 0.3, yt - TRACK_WIDTH / 2, xb, yt + TRACK_WIDTH / 2)
+        self.box = (x_p - 1.0, -0.5, x_n + w_n + 1.0, top + 0.5)
+
+    def channel_nets(self, rows):
+        """Group nets that the cells of each of the two rows need in their shared channel."""
+        found = []
+        for row in rows:
+            nets = []
+            for number in ARRAY_GRID[row]:
+                for net in GROUP_NETS[CELL_GROUP[number]]:
+                    if net not in nets:
+                        nets.append(net)
+            found.append(nets)
+        return found
+
+    def place(self, block, x, y, mirrored, key, rename):
+        """Place a block with its lower edge at y, and record its through tracks under key (once per row)."""
+        origin = (snap(x), snap(y + block.height if mirrored else y))
+        self.canvas.cell.add(gdstk.Reference(block.canvas.cell, origin, x_reflection=mirrored))
+        if key is None:
+            return
+        for net, yt in block.track_y.items():
+            global_y = snap(y + block.height - yt if mirrored else y + yt)
+            self.tracks.append((rename.get(net, net), global_y))
+            self.row_track[key, rename.get(net, net)] = global_y
 
 
 def write(cell, path, extra=()):
@@ -426,6 +555,12 @@ def main():
     cell.label_ports(["dac_p", "dac_n", "fire_p_msb", "fire_n_msb", "fire_p_bit", "fire_n_bit", "sel", "vcic", "vdd", "vss"])
     print(f"cic_cell: {cell.width:.2f} um x {cell.height:.2f} um")
     write(cell.canvas.cell, out / "cic_cell.gds")
+
+    # write the array
+    array = Array()
+    x0, y0, x1, y1 = array.box
+    print(f"cic_array: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+    write(array.canvas.cell, out / "cic_array.gds", [block.canvas.cell for block in array.cells + array.banks])
 
 
 if __name__ == "__main__":
