@@ -71,8 +71,13 @@ CELL_DEVICES = [
 ]
 CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 3.05, 3.05)]
 
+# Devices whose nets stay as they are in the swapped cell: a series stack that is not symmetric in P and N
+UNSWAPPED = {"Midle_n1", "Midle_n2"}
+
 # Ports of cic_cell that run through every cell of a row, and those that leave each cell on a riser
-CELL_THROUGH = ["vss", "vdd", "vcic", "fire_p_msb", "fire_n_msb", "dac_p", "dac_n"]
+# Empty slots (None) keep each DAC track away from its neighbours, which are supplies, and the VCIC
+# track lies between the two MSB fire lines.
+CELL_THROUGH = ["fire_p_msb", "vcic", "fire_n_msb", "vdd", None, "dac_p", None, "vss", None, "dac_n", None, None]
 CELL_RISERS = ["fire_p_bit", "fire_n_bit", "sel"]
 
 # Array: group of each cell, grid of cells (row 0 at the top) and group nets
@@ -85,6 +90,12 @@ ARRAY_GRID = [[8, 0, 1, 9],
               [10, 6, 7, 11]]
 ARRAY_PORTS = ["dac_p", "dac_n", "fire_p5", "fire_n5", "fire_p4", "fire_n4", "fire_p3", "fire_n3", "fire_p2",
                "fire_n2", "fire_p1", "fire_n1", "sel4", "sel3", "sel2", "sel1", "vcic", "vdd", "vss"]
+
+# Straps from the array outwards, left and right. Each DAC node has one strap, on its own side, so
+# the two are mirror images; an empty slot (None) keeps the next strap away from it.
+SHARED_STRAPS = ["vcic", "vss", "vdd", "fire_p5", "fire_n5", "fire_p4", "fire_n4", "fire_p3", "fire_n3",
+                 "fire_p2", "fire_n2", "fire_p1", "fire_n1", "sel4", "sel3", "sel2", "sel1"]
+STRAPS = {"left": ["dac_p", None, *SHARED_STRAPS], "right": ["dac_n", None, *SHARED_STRAPS]}
 
 # Dummy loads of cic_array: name, kind, gate, rail, total w, l
 DUMMIES = [
@@ -116,7 +127,7 @@ DUMMY_FINGER_MAX = 6.0
 
 # Rule-derived dimensions (um)
 DIFFUSION = 0.34      # gate to active end: 0.11 contact space, 0.16 contact, 0.07 enclosure
-COLUMN = 0.55         # pitch of Metal2 and Metal4 columns
+COLUMN = 0.47         # pitch of Metal2 and Metal4 columns: 0.26 wide, 0.21 apart
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 STRIP = 0.26          # Metal1 over a contact column, Metal2 and Metal4 column width
@@ -238,11 +249,10 @@ class Block:
     run the full width; nets in `risers` get a Metal4 riser from their track to the block's bottom edge.
     """
 
-    def __init__(self, name, devices, through, risers=(), capacitors=(), width=None, swap=None):
+    def __init__(self, name, devices, through, risers=(), capacitors=(), width=None):
         self.canvas = Canvas(name)
         self.name = name
         canvas = self.canvas
-        swap = swap or {}
         sections = [("vdd", [d for d in devices if d[1] == "pmos" and d[5] == "vdd"]),
                     ("vss", [d for d in devices if d[1] == "nmos"]),
                     ("vcic", [d for d in devices if d[1] == "pmos" and d[5] == "vcic"])]
@@ -286,11 +296,13 @@ class Block:
             intervals[net] = (min(low, xc), max(high, xc))
         local = {net: span for net, span in intervals.items() if net not in through}
         packed = pack_tracks(local)
-        order = [swap.get(net, net) for net in through]
+        order = list(through)
+        through = [net for net in through if net]
         count_local = max(packed.values(), default=-1) + 1
         self.track_y = {}
         for index, net in enumerate(order):
-            self.track_y[net] = 0.5 + TRACK_WIDTH / 2 + index * TRACK_PITCH
+            if net:
+                self.track_y[net] = 0.5 + TRACK_WIDTH / 2 + index * TRACK_PITCH
         base = 0.5 + TRACK_WIDTH / 2 + len(order) * TRACK_PITCH
         local_y = {net: base + index * TRACK_PITCH for net, index in packed.items()}
         top_track = base + (count_local - 1) * TRACK_PITCH if count_local else base - TRACK_PITCH
@@ -298,7 +310,7 @@ class Block:
         y_top = self.y_top
 
         # through tracks
-        for net in order:
+        for net in through:
             y = self.track_y[net]
             canvas.rect(METAL3, 0, y - TRACK_WIDTH / 2, self.width, y + TRACK_WIDTH / 2)
 
@@ -365,7 +377,10 @@ class Block:
 
 
 def draw_cmim(canvas, x0, y0, w, l, x_plus, x_minus, y_plus, y_minus):
-    """MIM with its Metal5 bottom plate, TopMetal1 top plate and a TopMetal1 strap out to a TopVia1 at x_plus."""
+    """MIM with its Metal5 bottom plate, TopMetal1 top plate and a TopMetal1 strap out to a TopVia1 at x_plus.
+
+    x_plus lies beside the bottom plate on either side; x_minus lies in the bottom plate's margin.
+    """
     canvas.rect(MIM, x0, y0, x0 + w, y0 + l)
     canvas.rect(METAL5, x0 - 0.6, y0 - 0.6, x0 + w + 0.6, y0 + l + 0.6)
 
@@ -389,7 +404,10 @@ def draw_cmim(canvas, x0, y0, w, l, x_plus, x_minus, y_plus, y_minus):
 
     # top plate out to a TopVia1 beside the bottom plate
     yc = (top[1] + top[3]) / 2
-    canvas.rect(TOPMETAL1, top[2] - 0.1, yc - 0.82, x_plus + 0.82, yc + 0.82)
+    if x_plus > x0:
+        canvas.rect(TOPMETAL1, top[2] - 0.1, yc - 0.82, x_plus + 0.82, yc + 0.82)
+    else:
+        canvas.rect(TOPMETAL1, x_plus - 0.82, yc - 0.82, top[0] + 0.1, yc + 0.82)
     canvas.square(TOPVIA1, x_plus, yc, 0.42)
     canvas.square(METAL5, x_plus, yc, 0.62)
     canvas.via4(x_plus, yc)
@@ -402,8 +420,18 @@ def draw_cmim(canvas, x0, y0, w, l, x_plus, x_minus, y_plus, y_minus):
     canvas.via3(x_minus, y_minus)
 
 
-def build_cell(name="cic_cell", swap=None):
-    return Block(name, CELL_DEVICES, CELL_THROUGH, CELL_RISERS, CELL_CAPACITORS, swap=swap)
+def swap_sides(net):
+    """The same net on the other side of the differential cell (dac_p and dac_n, gate_p and gate_n, ...)."""
+    return re.sub(r"_([pn])(?=_|$)", lambda found: "_n" if found[1] == "p" else "_p", net) if net else net
+
+
+def build_cell(name="cic_cell", swapped=False):
+    """The cell, or its mirror image in function: every P-side net drawn where the N-side net was."""
+    side = swap_sides if swapped else (lambda net: net)
+    devices = [(name, kind, side(d), side(g), side(s), body, w, l) if name not in UNSWAPPED else (name, kind, d, g, s, body, w, l)
+               for name, kind, d, g, s, body, w, l in CELL_DEVICES]
+    capacitors = [(name, side(plus), side(minus), w, l) for name, plus, minus, w, l in CELL_CAPACITORS]
+    return Block(name, devices, [side(net) for net in CELL_THROUGH], [side(net) for net in CELL_RISERS], capacitors)
 
 
 def dummy_fingers(kind):
@@ -427,10 +455,10 @@ class Array:
         self.canvas = Canvas("cic_array")
         canvas = self.canvas
 
-        # Cells of the lower half have dac_p and dac_n on each other's tracks, so each net sees both
-        # track positions and both sets of neighbours once over the array.
+        # Cells of the lower half are drawn with every P-side net where the N side is in the upper half,
+        # so dac_p and dac_n (and the fire lines) see the same wiring over the array.
         plain = build_cell("cic_cell")
-        swapped = build_cell("cic_cell_swapped", swap={"dac_p": "dac_n", "dac_n": "dac_p"})
+        swapped = build_cell("cic_cell_swapped", swapped=True)
         self.cells = [plain, swapped]
         rename = {"fire_p_msb": "fire_p5", "fire_n_msb": "fire_n5"}
         gate_nets = list(dict.fromkeys(d[2] for d in DUMMIES))
@@ -482,20 +510,28 @@ class Array:
             canvas.via3(x, bus)
 
         # straps at both sides, each tied to every line of its net
-        left0, right0 = -1.0, row_width + 1.0
         strap_x = {}
-        for index, net in enumerate(ARRAY_PORTS):
-            strap_x[net] = (left0 - index * COLUMN, right0 + index * COLUMN)
-        outer_left = left0 - len(ARRAY_PORTS) * COLUMN
-        outer_right = right0 + len(ARRAY_PORTS) * COLUMN
+        for index, net in enumerate(STRAPS["left"]):
+            strap_x.setdefault(net, []).append(-1.0 - index * COLUMN)
+        for index, net in enumerate(STRAPS["right"]):
+            strap_x.setdefault(net, []).append(row_width + 1.0 + index * COLUMN)
+        strap_x.pop(None)
+        outer_left = min(min(xs) for xs in strap_x.values())
+        outer_right = max(max(xs) for xs in strap_x.values())
+        spans = {}
         for net, yt in tracks:
-            canvas.rect(METAL3, outer_left, yt - TRACK_WIDTH / 2, outer_right, yt + TRACK_WIDTH / 2)
+            x0 = min(strap_x[net] + [0]) - 0.155
+            x1 = max(strap_x[net] + [row_width]) + 0.155
+            canvas.rect(METAL3, x0, yt - TRACK_WIDTH / 2, x1, yt + TRACK_WIDTH / 2)
             for xs in strap_x[net]:
                 canvas.via3(xs, yt)
-        for net, (xl, xr) in strap_x.items():
-            for xs in (xl, xr):
-                canvas.rect(METAL4, xs - STRIP / 2, -0.5, xs + STRIP / 2, top + 0.5)
-            canvas.label(METAL4, net, xl, top)
+            low, high = spans.get(net, (yt, yt))
+            spans[net] = (min(low, yt), max(high, yt))
+        for net, columns in strap_x.items():
+            low, high = spans[net]
+            for xs in columns:
+                canvas.rect(METAL4, xs - STRIP / 2, low - 0.155, xs + STRIP / 2, high + 0.155)
+            canvas.label(METAL4, net, columns[0], (low + high) / 2)
 
         # sampling capacitors beside the straps, on the dac tracks of row 1 (plain) and row 2 (swapped)
         (name_p, plus_p, minus_p, w_p, l_p), (name_n, plus_n, minus_n, w_n, l_n) = ARRAY_CAPACITORS
@@ -503,13 +539,13 @@ class Array:
         y_n = self.row_track[2, plus_n]
         vss_p, vss_n = self.row_track[1, "vss"], self.row_track[2, "vss"]
         x_p = outer_left - 3.0 - w_p - 1.15 - 0.82
-        x_n = outer_right + 3.0
+        x_n = outer_right + 3.0 + 1.15 + 0.82
         for (x0, w, l, plus, yp, yv) in ((x_p, w_p, l_p, plus_p, y_p, vss_p), (x_n, w_n, l_n, plus_n, y_n, vss_n)):
-            x_plus, x_minus = x0 + w + 1.15, x0 - 0.35
+            x_plus, x_minus = (x0 + w + 1.15, x0 - 0.35) if x0 < 0 else (x0 - 1.15, x0 + w + 0.35)
             draw_cmim(canvas, x0, yp + 1.0 - l / 2 - 0.0, w, l, x_plus, x_minus, yp, yv)
-            for yt in (yp, yv):
-                xa, xb = sorted((x_plus if yt == yp else x_minus, outer_left if x0 < 0 else outer_right))
-                canvas.rect(METAL3, xa - 0.3, yt - TRACK_WIDTH / 2, xb, yt + TRACK_WIDTH / 2)
+            for yt, xt in ((yp, x_plus), (yv, x_minus)):
+                xa, xb = (xt - 0.3, 0) if x0 < 0 else (row_width, xt + 0.3)
+                canvas.rect(METAL3, xa, yt - TRACK_WIDTH / 2, xb, yt + TRACK_WIDTH / 2)
         self.box = (x_p - 1.0, -0.5, x_n + w_n + 1.0, top + 0.5)
 
     def channel_nets(self, rows):
