@@ -35,7 +35,8 @@ LABEL_TYPE = 25
 GRID = 0.005
 
 # Devices of cic_cell: name, kind, drain, gate, source, body, w, l (um)
-# Order sets the placement along the row: vdd PMOS, then NMOS, then the PMOS on the VCIC well.
+# Order sets the placement along the row: vdd PMOS, then NMOS, then the PMOS on the VCIC well. The
+# injectors are drawn with the DAC node as source, on the column away from their own gate's column.
 CELL_DEVICES = [
     ("Msel_p", "pmos", "sel_b", "sel", "vdd", "vdd", 0.8, 0.13),
     ("Mmux_p1", "pmos", "mux_p_x", "fire_p_msb", "vdd", "vdd", 3.0, 0.13),
@@ -59,8 +60,8 @@ CELL_DEVICES = [
     ("Midle_n2", "nmos", "idle_x", "drive_n_b", "vss", "vss", 1.0, 0.13),
     ("Midle_n3", "nmos", "idle", "busy", "vss", "vss", 1.0, 0.13),
     ("Mreset", "nmos", "reservoir", "idle", "vss", "vss", 2.0, 0.13),
-    ("Minject_p", "nmos", "dac_p", "gate_p", "reservoir", "vss", 4.0, 0.5),
-    ("Minject_n", "nmos", "dac_n", "gate_n", "reservoir", "vss", 4.0, 0.5),
+    ("Minject_p", "nmos", "reservoir", "gate_p", "dac_p", "vss", 4.0, 0.5),
+    ("Minject_n", "nmos", "reservoir", "gate_n", "dac_n", "vss", 4.0, 0.5),
     ("Mgate_nn", "nmos", "gate_n", "drive_n_b", "vss", "vss", 4.0, 0.13),
     ("Mmux_n5", "nmos", "drive_n_b", "fire_n_msb", "mux_n_m", "vss", 2.0, 0.13),
     ("Mmux_n6", "nmos", "mux_n_m", "sel_b", "vss", "vss", 2.0, 0.13),
@@ -74,10 +75,16 @@ CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 3.05, 3.05)]
 # Devices whose nets stay as they are in the swapped cell: a series stack that is not symmetric in P and N
 UNSWAPPED = {"Midle_n1", "Midle_n2"}
 
+# Devices with an empty column on each side, so that no other column runs beside the DAC column
+ISOLATED = {"Minject_p", "Minject_n"}
+
 # Ports of cic_cell that run through every cell of a row, and those that leave each cell on a riser
-# Empty slots (None) keep each DAC track away from its neighbours, which are supplies, and the VCIC
-# track lies between the two MSB fire lines.
-CELL_THROUGH = ["fire_p_msb", "vcic", "fire_n_msb", "vdd", None, "dac_p", None, "vss", None, "dac_n", None, None]
+# Through tracks from the device row down, above the local tracks (near) and below them (far). Empty
+# slots (None) keep each long line 0.9 um from the next, which cuts its sidewall capacitance to a third.
+# The DAC tracks lie below every local track, so only the injector columns reach them, and have only
+# VCIC, which few columns reach, between them.
+CELL_NEAR = ["fire_p_msb", None, "vss", None, "fire_n_msb", None, "vdd", None]
+CELL_FAR = [None, "dac_p", None, "vcic", None, "dac_n", None, None]
 CELL_RISERS = ["fire_p_bit", "fire_n_bit", "sel"]
 
 # Array: group of each cell, grid of cells (row 0 at the top) and group nets
@@ -129,6 +136,8 @@ DUMMY_FINGER_MAX = 6.0
 DIFFUSION = 0.34      # gate to active end: 0.11 contact space, 0.16 contact, 0.07 enclosure
 COLUMN = 0.47         # pitch of Metal2 and Metal4 columns: 0.26 wide, 0.21 apart
 TRACK_PITCH = 0.6
+BUS_PITCH = 1.2       # channel buses and straps keep 0.9 um and 0.74 um of space
+STRAP_PITCH = 1.0
 TRACK_WIDTH = 0.3
 STRIP = 0.26          # Metal1 over a contact column, Metal2 and Metal4 column width
 TAP_HEIGHT = 0.34
@@ -249,7 +258,7 @@ class Block:
     run the full width; nets in `risers` get a Metal4 riser from their track to the block's bottom edge.
     """
 
-    def __init__(self, name, devices, through, risers=(), capacitors=(), width=None):
+    def __init__(self, name, devices, through, risers=(), capacitors=(), width=None, far=()):
         self.canvas = Canvas(name)
         self.name = name
         canvas = self.canvas
@@ -272,8 +281,9 @@ class Block:
             taps.append((rail, x))
             x += COLUMN + 0.15
             for device in group:
-                placed.append((device, x))
-                x = finger_columns(x, device[7])[2]
+                spare = COLUMN if device[0] in ISOLATED else 0
+                placed.append((device, x + spare))
+                x = finger_columns(x + spare, device[7])[2] + spare
             x += 0.9
         self.width = snap(max(width or 0, x + EDGE))
 
@@ -297,15 +307,21 @@ class Block:
         local = {net: span for net, span in intervals.items() if net not in through}
         packed = pack_tracks(local)
         order = list(through)
-        through = [net for net in through if net]
+        through = [net for net in [*through, *far] if net]
         count_local = max(packed.values(), default=-1) + 1
+        # Through tracks lie next to the devices, so the columns of the long lines are short; the
+        # local tracks lie below them.
         self.track_y = {}
-        for index, net in enumerate(order):
+        for index, net in enumerate(reversed(far)):
             if net:
                 self.track_y[net] = 0.5 + TRACK_WIDTH / 2 + index * TRACK_PITCH
-        base = 0.5 + TRACK_WIDTH / 2 + len(order) * TRACK_PITCH
-        local_y = {net: base + index * TRACK_PITCH for net, index in packed.items()}
-        top_track = base + (count_local - 1) * TRACK_PITCH if count_local else base - TRACK_PITCH
+        bottom = 0.5 + TRACK_WIDTH / 2 + len(far) * TRACK_PITCH
+        local_y = {net: bottom + (count_local - 1 - index) * TRACK_PITCH for net, index in packed.items()}
+        base = bottom + count_local * TRACK_PITCH
+        for index, net in enumerate(reversed(order)):
+            if net:
+                self.track_y[net] = base + index * TRACK_PITCH
+        top_track = base + (len(order) - 1) * TRACK_PITCH
         self.y_top = snap(top_track + tallest + 0.75)
         y_top = self.y_top
 
@@ -420,6 +436,11 @@ def draw_cmim(canvas, x0, y0, w, l, x_plus, x_minus, y_plus, y_minus):
     canvas.via3(x_minus, y_minus)
 
 
+def spaced(nets):
+    """Nets with an empty track slot after each."""
+    return [slot for net in nets for slot in (net, None)]
+
+
 def swap_sides(net):
     """The same net on the other side of the differential cell (dac_p and dac_n, gate_p and gate_n, ...)."""
     return re.sub(r"_([pn])(?=_|$)", lambda found: "_n" if found[1] == "p" else "_p", net) if net else net
@@ -431,7 +452,8 @@ def build_cell(name="cic_cell", swapped=False):
     devices = [(name, kind, side(d), side(g), side(s), body, w, l) if name not in UNSWAPPED else (name, kind, d, g, s, body, w, l)
                for name, kind, d, g, s, body, w, l in CELL_DEVICES]
     capacitors = [(name, side(plus), side(minus), w, l) for name, plus, minus, w, l in CELL_CAPACITORS]
-    return Block(name, devices, [side(net) for net in CELL_THROUGH], [side(net) for net in CELL_RISERS], capacitors)
+    return Block(name, devices, [side(net) for net in CELL_NEAR], [side(net) for net in CELL_RISERS], capacitors,
+                 far=[side(net) for net in CELL_FAR])
 
 
 def dummy_fingers(kind):
@@ -462,8 +484,8 @@ class Array:
         self.cells = [plain, swapped]
         rename = {"fire_p_msb": "fire_p5", "fire_n_msb": "fire_n5"}
         gate_nets = list(dict.fromkeys(d[2] for d in DUMMIES))
-        bank_n = Block("dummy_bank_n", dummy_fingers("nmos"), ["vss", *gate_nets])
-        bank_p = Block("dummy_bank_p", dummy_fingers("pmos"), ["vdd", *gate_nets])
+        bank_n = Block("dummy_bank_n", dummy_fingers("nmos"), spaced(["vss", *gate_nets]))
+        bank_p = Block("dummy_bank_p", dummy_fingers("pmos"), spaced(["vdd", *gate_nets]))
         self.banks = [bank_n, bank_p]
         width_cell, height_cell = plain.width, plain.height
         row_width = 4 * width_cell
@@ -488,10 +510,10 @@ class Array:
                 for index, net in enumerate(buses[0] + buses[1]):
                     # row+1's buses lie next to it, below row's own
                     side = channel_rows[0] if index < len(buses[0]) else channel_rows[1]
-                    bus = channel_y + index * TRACK_PITCH
+                    bus = channel_y + index * BUS_PITCH
                     self.bus_y[side, net] = bus
                     tracks.append((net, bus))
-                y = channel_y + count * TRACK_PITCH + 0.4
+                y = channel_y + (count - 1) * BUS_PITCH + 1.0
             rows_y[row] = y
             for column, number in enumerate(ARRAY_GRID[row]):
                 self.place(cell, column * width_cell, y, mirrored, row if column == 0 else None, rename)
@@ -512,9 +534,9 @@ class Array:
         # straps at both sides, each tied to every line of its net
         strap_x = {}
         for index, net in enumerate(STRAPS["left"]):
-            strap_x.setdefault(net, []).append(-1.0 - index * COLUMN)
+            strap_x.setdefault(net, []).append(-1.0 - index * STRAP_PITCH)
         for index, net in enumerate(STRAPS["right"]):
-            strap_x.setdefault(net, []).append(row_width + 1.0 + index * COLUMN)
+            strap_x.setdefault(net, []).append(row_width + 1.0 + index * STRAP_PITCH)
         strap_x.pop(None)
         outer_left = min(min(xs) for xs in strap_x.values())
         outer_right = max(max(xs) for xs in strap_x.values())
