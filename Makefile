@@ -3,10 +3,10 @@
 CONFIG := signoff/mouflon.toml
 CORNER ?= tt
 
-.PHONY: test pytest signoff sndr tables clean
+.PHONY: test pytest signoff sndr tables layout layout-png clean
 
-# README test command: measurement tests, then every configuration, then the open items
-test: pytest signoff
+# README test command: measurement tests, the layout, then every configuration, then the open items
+test: pytest layout signoff
 
 pytest:
 	python3 -m pytest -q
@@ -28,6 +28,14 @@ sndr:
 # sizing tables from ngspice
 tables:
 	python3 scripts/characterise.py
+
+# CIC array and its cell as GDS (build/gds/cic_array.gds, cic_cell.gds), from the gdstk script
+layout:
+	python3 layout/cic_array.py
+
+# small plot of the array for the documents
+layout-png:
+	python3 layout/cic_array.py --png doc/plots/cic_array_layout.png
 
 clean:
 	rm -rf build

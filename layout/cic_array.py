@@ -602,9 +602,40 @@ def write(cell, path, extra=()):
     print(f"wrote {path}")
 
 
+def plot(cell, path):
+    """A small PNG of the drawn layers, bottom layers first."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    # pick the layers and colours to show
+    shown = [(NWELL, "#d8d8f0"), (ACTIV, "#3c9e3c"), (GATPOLY, "#d03030"), (METAL1, "#3050c0"),
+             (METAL2, "#c0a020"), (METAL3, "#a040a0"), (METAL4, "#20a0a0"), (METAL5, "#808080"),
+             (MIM, "#404040"), (TOPMETAL1, "#e08020")]
+    polygons = cell.get_polygons(depth=None)
+    figure, axes = plt.subplots(figsize=(9, 5.4), dpi=110)
+    for layer, colour in shown:
+        points = [p.points for p in polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(points, facecolors=colour, edgecolors="none", alpha=0.45))
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"cic_array, {x1 - x0:.0f} um x {y1 - y0:.0f} um")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    print(f"wrote {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the CIC array and its cell as GDS.")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--png", help="also plot the array to this PNG file")
     args = parser.parse_args()
     out = Path(args.out)
 
@@ -619,6 +650,8 @@ def main():
     x0, y0, x1, y1 = array.box
     print(f"cic_array: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
     write(array.canvas.cell, out / "cic_array.gds", [block.canvas.cell for block in array.cells + array.banks])
+    if args.png:
+        plot(array.canvas.cell, Path(args.png))
 
 
 if __name__ == "__main__":
