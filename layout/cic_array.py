@@ -35,56 +35,80 @@ LABEL_TYPE = 25
 GRID = 0.005
 
 # Devices of cic_cell: name, kind, drain, gate, source, body, w, l (um)
-# Order sets the placement along the row: vdd PMOS, then NMOS, then the PMOS on the VCIC well. The
-# injectors are drawn with the DAC node as source, on the column away from their own gate's column.
 CELL_DEVICES = [
     ("Msel_p", "pmos", "sel_b", "sel", "vdd", "vdd", 0.8, 0.13),
+    ("Msel_n", "nmos", "sel_b", "sel", "vss", "vss", 0.4, 0.13),
     ("Mmux_p1", "pmos", "mux_p_x", "fire_p_msb", "vdd", "vdd", 3.0, 0.13),
     ("Mmux_p2", "pmos", "mux_p_x", "sel_b", "vdd", "vdd", 3.0, 0.13),
     ("Mmux_p3", "pmos", "drive_p_b", "fire_p_bit", "mux_p_x", "vdd", 3.0, 0.13),
     ("Mmux_p4", "pmos", "drive_p_b", "sel", "mux_p_x", "vdd", 3.0, 0.13),
-    ("Midle_p1", "pmos", "busy", "drive_p_b", "vdd", "vdd", 1.0, 0.13),
-    ("Midle_p2", "pmos", "busy", "drive_n_b", "vdd", "vdd", 1.0, 0.13),
-    ("Midle_p3", "pmos", "idle", "busy", "vdd", "vdd", 2.0, 0.13),
-    ("Mmux_n1", "pmos", "mux_n_x", "fire_n_msb", "vdd", "vdd", 3.0, 0.13),
-    ("Mmux_n2", "pmos", "mux_n_x", "sel_b", "vdd", "vdd", 3.0, 0.13),
-    ("Mmux_n3", "pmos", "drive_n_b", "fire_n_bit", "mux_n_x", "vdd", 3.0, 0.13),
-    ("Mmux_n4", "pmos", "drive_n_b", "sel", "mux_n_x", "vdd", 3.0, 0.13),
-    ("Msel_n", "nmos", "sel_b", "sel", "vss", "vss", 0.4, 0.13),
     ("Mmux_p5", "nmos", "drive_p_b", "fire_p_msb", "mux_p_m", "vss", 2.0, 0.13),
     ("Mmux_p6", "nmos", "mux_p_m", "sel_b", "vss", "vss", 2.0, 0.13),
     ("Mmux_p7", "nmos", "drive_p_b", "fire_p_bit", "mux_p_b", "vss", 2.0, 0.13),
     ("Mmux_p8", "nmos", "mux_p_b", "sel", "vss", "vss", 2.0, 0.13),
-    ("Mgate_pn", "nmos", "gate_p", "drive_p_b", "vss", "vss", 4.0, 0.13),
-    ("Midle_n1", "nmos", "busy", "drive_p_b", "idle_x", "vss", 1.0, 0.13),
-    ("Midle_n2", "nmos", "idle_x", "drive_n_b", "vss", "vss", 1.0, 0.13),
-    ("Midle_n3", "nmos", "idle", "busy", "vss", "vss", 1.0, 0.13),
-    ("Mreset", "nmos", "reservoir", "idle", "vss", "vss", 2.0, 0.13),
-    ("Minject_p", "nmos", "reservoir", "gate_p", "dac_p", "vss", 4.0, 0.5),
-    ("Minject_n", "nmos", "reservoir", "gate_n", "dac_n", "vss", 4.0, 0.5),
-    ("Mgate_nn", "nmos", "gate_n", "drive_n_b", "vss", "vss", 4.0, 0.13),
+    ("Mmux_n1", "pmos", "mux_n_x", "fire_n_msb", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_n2", "pmos", "mux_n_x", "sel_b", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_n3", "pmos", "drive_n_b", "fire_n_bit", "mux_n_x", "vdd", 3.0, 0.13),
+    ("Mmux_n4", "pmos", "drive_n_b", "sel", "mux_n_x", "vdd", 3.0, 0.13),
     ("Mmux_n5", "nmos", "drive_n_b", "fire_n_msb", "mux_n_m", "vss", 2.0, 0.13),
     ("Mmux_n6", "nmos", "mux_n_m", "sel_b", "vss", "vss", 2.0, 0.13),
     ("Mmux_n7", "nmos", "drive_n_b", "fire_n_bit", "mux_n_b", "vss", 2.0, 0.13),
     ("Mmux_n8", "nmos", "mux_n_b", "sel", "vss", "vss", 2.0, 0.13),
     ("Mgate_pp", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 6.0, 0.13),
+    ("Mgate_pn", "nmos", "gate_p", "drive_p_b", "vss", "vss", 4.0, 0.13),
     ("Mgate_np", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 6.0, 0.13),
+    ("Mgate_nn", "nmos", "gate_n", "drive_n_b", "vss", "vss", 4.0, 0.13),
+    ("Midle_p1", "pmos", "busy", "drive_p_b", "vdd", "vdd", 1.0, 0.13),
+    ("Midle_p2", "pmos", "busy", "drive_n_b", "vdd", "vdd", 1.0, 0.13),
+    ("Midle_n1", "nmos", "busy", "drive_p_b", "idle_x", "vss", 1.0, 0.13),
+    ("Midle_n2", "nmos", "idle_x", "drive_n_b", "vss", "vss", 1.0, 0.13),
+    ("Midle_p3", "pmos", "idle", "busy", "vdd", "vdd", 2.0, 0.13),
+    ("Midle_n3", "nmos", "idle", "busy", "vss", "vss", 1.0, 0.13),
+    ("Mreset", "nmos", "reservoir", "idle", "vss", "vss", 2.0, 0.13),
+    ("Minject_p", "nmos", "dac_p", "gate_p", "reservoir", "vss", 4.0, 0.5),
+    ("Minject_n", "nmos", "dac_n", "gate_n", "reservoir", "vss", 4.0, 0.5),
+]
+
+# Placement of cic_cell along its row: fingers of one width in series share their diffusions, and a
+# join column ties a net's gate track to its diffusion track. A well section starts with its tap.
+CELL_ROW = [
+    ("tap", "vdd"),
+    ("chain", ["vdd", "Mmux_p1", "mux_p_x", "Mmux_p3", "drive_p_b", "Mmux_p4", "mux_p_x", "Mmux_p2", "vdd"]),
+    ("chain", ["sel_b", "Msel_p", "vdd"]),
+    ("chain", ["busy", "Midle_p1", "vdd", "Midle_p2", "busy"]),
+    ("chain", ["idle", "Midle_p3", "vdd"]),
+    ("chain", ["vdd", "Mmux_n2", "mux_n_x", "Mmux_n4", "drive_n_b", "Mmux_n3", "mux_n_x", "Mmux_n1", "vdd"]),
+    ("tap", "vcic"),
+    ("chain", ["gate_p", "Mgate_pp", "vcic", "Mgate_np", "gate_n"]),
+    ("tap", "vss"),
+    ("chain", ["gate_p", "Mgate_pn", "vss", "Mgate_nn", "gate_n"]),
+    ("join", "gate_p"),
+    ("join", "gate_n"),
+    ("chain", ["dac_p", "Minject_p", "reservoir", "Minject_n", "dac_n"]),
+    ("chain", ["reservoir", "Mreset", "vss"]),
+    ("join", "idle"),
+    ("chain", ["busy", "Midle_n1", "idle_x", "Midle_n2", "vss", "Midle_n3", "idle"]),
+    ("join", "busy"),
+    ("chain", ["vss", "Mmux_p6", "mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b", "Mmux_p8", "vss"]),
+    ("join", "drive_p_b"),
+    ("chain", ["sel_b", "Msel_n", "vss"]),
+    ("join", "sel_b"),
+    ("join", "drive_n_b"),
+    ("chain", ["vss", "Mmux_n8", "mux_n_b", "Mmux_n7", "drive_n_b", "Mmux_n5", "mux_n_m", "Mmux_n6", "vss"]),
 ]
 CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 3.05, 3.05)]
 
 # Devices whose nets stay as they are in the swapped cell: a series stack that is not symmetric in P and N
 UNSWAPPED = {"Midle_n1", "Midle_n2"}
 
-# Devices with an empty column on each side, so that no other column runs beside the DAC column
-ISOLATED = {"Minject_p", "Minject_n"}
-
 # Ports of cic_cell that run through every cell of a row, and those that leave each cell on a riser
-# Through tracks from the device row down, above the local tracks (near) and below them (far). Empty
-# slots (None) keep each long line 0.9 um from the next, which cuts its sidewall capacitance to a third.
-# The DAC tracks lie below every local track, so only the injector columns reach them, and have only
-# VCIC, which few columns reach, between them.
-CELL_NEAR = ["fire_p_msb", None, "vss", None, "fire_n_msb", None, "vdd", None]
-CELL_FAR = [None, "dac_p", None, "vcic", None, "dac_n", None, None]
+# Full-width tracks: gate-only nets above the devices, diffusion nets below them, nearest first. Empty
+# slots (None) keep each long line 0.9 um from the next, which cuts its sidewall capacitance to a
+# third. The DAC tracks lie below every local track, so only the injector columns reach them, and
+# have only VCIC, which few columns reach, between them.
+CELL_TOP = ["fire_p_msb", None, "fire_n_msb", None]
+CELL_BOTTOM_NEAR = ["vdd", None, "vss", None]
+CELL_BOTTOM_FAR = [None, "dac_p", None, "vcic", None, "dac_n", None, None]
 CELL_RISERS = ["fire_p_bit", "fire_n_bit", "sel"]
 
 # Array: group of each cell, grid of cells (row 0 at the top) and group nets
@@ -136,6 +160,7 @@ DUMMY_FINGER_MAX = 6.0
 DIFFUSION = 0.34      # gate to active end: 0.11 contact space, 0.16 contact, 0.07 enclosure
 COLUMN = 0.47         # pitch of Metal2 and Metal4 columns: 0.26 wide, 0.21 apart
 TRACK_PITCH = 0.6
+LOCAL_PITCH = 1.2     # local tracks with a free slot between them
 BUS_PITCH = 1.2       # channel buses and straps keep 0.9 um and 0.74 um of space
 STRAP_PITCH = 1.0
 TRACK_WIDTH = 0.3
@@ -193,48 +218,46 @@ class Canvas:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL_TYPE))
 
 
-def draw_mos(canvas, x_source, y_top, w, l, contact_gate=True):
-    """One finger with its active top at y_top, gate contact above it and the source column at x_source.
+def draw_chain(canvas, x_left, y_top, w, lengths, contacted):
+    """Fingers in series on one active strip whose top edge is at y_top and left edge at x_left.
 
-    Returns the x of the source, drain and gate columns and the y of the source/drain vias below the active.
+    lengths holds each gate's length. contacted tells, for each diffusion region from the left,
+    whether it gets contacts and a Metal1 strip down to a via below the active. Gates get a contact
+    pad and a via above the active. Returns the x of every diffusion column and every gate, the y of
+    the diffusion vias and gate vias, and the active's right edge.
     """
-    left = x_source - 0.15
-    gate = left + DIFFUSION
-    x_drain = gate + l + 0.19
-    right = gate + l + DIFFUSION
     bottom = y_top - w
-    canvas.rect(ACTIV, left, bottom, right, y_top)
+    diffusions, gates = [x_left + 0.15], []
+    for l in lengths:
+        gates.append(diffusions[-1] + 0.19 + l / 2)
+        diffusions.append(diffusions[-1] + 0.38 + l)
+    right = diffusions[-1] + 0.15
+    canvas.rect(ACTIV, x_left, bottom, right, y_top)
 
-    # gate with its contact pad above the active
-    canvas.rect(GATPOLY, gate, bottom - 0.18, gate + l, y_top + 0.19)
-    contact_left = max(gate + l / 2 - 0.08, x_source + 0.38)
+    # gates, each with a contact pad above the active
     pad_y = y_top + 0.34
-    canvas.rect(GATPOLY, min(gate, contact_left - 0.07), pad_y - 0.15, max(gate + l, contact_left + 0.23), pad_y + 0.15)
-    canvas.rect(CONT, contact_left, pad_y - 0.08, contact_left + 0.16, pad_y + 0.08)
-    x_gate = x_drain + COLUMN
-    canvas.rect(METAL1, contact_left - 0.07, pad_y - 0.15, x_gate + 0.155, pad_y + 0.15)
-    if contact_gate:
-        canvas.via1(x_gate, pad_y)
+    for x, l in zip(gates, lengths):
+        half = max(l, 0.30) / 2
+        canvas.rect(GATPOLY, x - l / 2, bottom - 0.18, x + l / 2, pad_y)
+        canvas.rect(GATPOLY, x - half, pad_y - 0.15, x + half, pad_y + 0.15)
+        canvas.square(CONT, x, pad_y, 0.16)
+        canvas.rect(METAL1, x - 0.15, pad_y - 0.16, x + 0.15, pad_y + 0.16)
+        canvas.square(VIA1, x, pad_y, 0.19)
+        canvas.rect(METAL2, x - STRIP / 2, pad_y - 0.155, x + STRIP / 2, pad_y + 0.155)
 
-    # source and drain contact columns, each dropped to a via below the active
+    # contacted diffusions, each dropped to a via below the active
     count = int((w - 0.14 - 0.16) / 0.34 + 1e-6) + 1
     span = (count - 1) * 0.34 + 0.16
     first = snap(y_top - w / 2 - span / 2)
     via_y = bottom - 0.25
-    for x in (x_source, x_drain):
+    for x, used in zip(diffusions, contacted):
+        if not used:
+            continue
         for k in range(count):
             canvas.rect(CONT, x - 0.08, first + k * 0.34, x + 0.08, first + k * 0.34 + 0.16)
         canvas.rect(METAL1, x - STRIP / 2, via_y - 0.155, x + STRIP / 2, first + span + 0.05)
         canvas.via1(x, via_y)
-    return {"s": x_source, "d": x_drain, "g": x_gate, "gate_y": pad_y, "via_y": via_y, "left": left, "right": right,
-            "next": x_gate + COLUMN}
-
-
-def finger_columns(x_source, l):
-    """Drain and gate columns of a finger whose source column is at x_source, and the next finger's source column."""
-    x_drain = x_source + 0.19 + l + 0.19
-    x_gate = x_drain + COLUMN
-    return x_drain, x_gate, x_gate + COLUMN
+    return {"diffusions": diffusions, "gates": gates, "via_y": via_y, "pad_y": pad_y, "right": right}
 
 
 def pack_tracks(intervals):
@@ -251,111 +274,177 @@ def pack_tracks(intervals):
     return found
 
 
-class Block:
-    """A row of devices above a channel of Metal3 tracks, with taps above the devices.
+def chain_of(entry, devices):
+    """Check a chain [net, device, net, device, ..., net] against the device table; returns its fingers."""
+    nets, names = entry[0::2], entry[1::2]
+    fingers = [devices[name] for name in names]
+    for (left, right), name, finger in zip(zip(nets, nets[1:]), names, fingers):
+        kind, drain, gate, source, body, w, l = finger
+        if {left, right} != {drain, source} or (w, kind, body) != fingers[0][5:6] + fingers[0][0:1] + fingers[0][4:5]:
+            sys.exit(f"{name} ({drain}, {source}, {kind} {w} um) does not fit between {left} and {right} in its chain")
+    return nets, names, fingers
 
-    Every terminal has a Metal2 column of its own that drops to its net's track. Nets in `through`
-    run the full width; nets in `risers` get a Metal4 riser from their track to the block's bottom edge.
+
+class Block:
+    """A row of transistor chains between two channels of Metal3 tracks.
+
+    Diffusions drop on Metal2 to the channel below, gates rise on Metal2 to the channel above. A net
+    with both kinds of terminal gets a join column between two chains. Entries of the row are
+    ("chain", [net, device, net, ...]), ("tap", rail) at the start of each well section, and
+    ("join", net). Nets in top, bottom_near and bottom_far run the full width of the block, in that
+    order away from the devices, with the local tracks of the lower channel between the two bottom
+    groups (None leaves a slot empty). Nets in risers get a Metal4 riser to the bottom edge.
     """
 
-    def __init__(self, name, devices, through, risers=(), capacitors=(), width=None, far=()):
+    def __init__(self, name, devices, row, top, bottom_near, bottom_far, risers=(), capacitors=()):
         self.canvas = Canvas(name)
         self.name = name
         canvas = self.canvas
-        sections = [("vdd", [d for d in devices if d[1] == "pmos" and d[5] == "vdd"]),
-                    ("vss", [d for d in devices if d[1] == "nmos"]),
-                    ("vcic", [d for d in devices if d[1] == "pmos" and d[5] == "vcic"])]
-        sections = [(rail, group) for rail, group in sections if group]
-        tallest = max(d[6] for d in devices)
+        placed_devices = [name for kind, entry in row if kind == "chain" for name in entry[1::2]]
+        if sorted(placed_devices) != sorted(devices):
+            sys.exit(f"{name}: the row places {sorted(set(placed_devices) ^ set(devices))} differently from the device table")
+        chains = [(chain_of(entry, devices)) for kind, entry in row if kind == "chain"]
+        tallest = max(finger[5] for _, _, fingers in chains for finger in fingers)
+        terminals = {}
+        for nets, names, fingers in chains:
+            for name_, finger in zip(names, fingers):
+                for net in (finger[1], finger[3]):
+                    terminals.setdefault(net, set()).add("d")
+                terminals.setdefault(finger[2], set()).add("g")
 
-        # place columns: risers, then per section a tap column and the devices
+        self.external = {net for net in [*top, *bottom_near, *bottom_far, *risers] if net}
+        self.external |= {net for capacitor in capacitors for net in capacitor[1:3]}
+
+        # place along x: risers, then the row's entries, each on the next free column
         x = EDGE + 0.2
         self.riser_x = {}
         for net in risers:
             self.riser_x[net] = x
             x += COLUMN
-        x += 0.6
-        placed, taps = [], []
-        for rail, group in sections:
-            x += 0.9
-            taps.append((rail, x))
-            x += COLUMN + 0.15
-            for device in group:
-                spare = COLUMN if device[0] in ISOLATED else 0
-                placed.append((device, x + spare))
-                x = finger_columns(x + spare, device[7])[2] + spare
-            x += 0.9
-        self.width = snap(max(width or 0, x + EDGE))
+        x += 0.8
+        placed, joins, columns_top, columns_bottom, taps, sections = [], [], [], [], [], []
+        for kind, entry in row:
+            if kind == "tap":
+                x += 2.8 if sections else 0
+                taps.append((entry, x))
+                sections.append([])
+                columns_bottom.append((entry, x))
+                x += COLUMN
+            elif kind == "join":
+                # A join runs the block's full height, so it keeps a free column on each side.
+                x += COLUMN if joins and joins[-1][1] == x - COLUMN else 0
+                joins.append((entry, x))
+                columns_top.append((entry, x))
+                columns_bottom.append((entry, x))
+                x += COLUMN
+            else:
+                nets, names, fingers = chain_of(entry, devices)
+                rail = "vss" if fingers[0][0] == "nmos" else fingers[0][4]
+                if rail != taps[-1][0]:
+                    sys.exit(f"{names[0]}: a chain on the {rail} well in the section tapped to {taps[-1][0]}")
+                left = x - 0.15
+                placed.append((entry, left))
+                sections[-1].append((left, fingers))
+                diffusions = [x]
+                for finger in fingers:
+                    diffusions.append(diffusions[-1] + 0.38 + finger[6])
+                for index, (net, xd) in enumerate(zip(nets, diffusions)):
+                    if self.contacted(net, index, nets, devices):
+                        columns_bottom.append((net, xd))
+                for finger, xd in zip(fingers, diffusions):
+                    columns_top.append((finger[2], xd + 0.19 + finger[6] / 2))
+                x = diffusions[-1] + 0.55
+        self.width = snap(x + 1.2 + EDGE)
 
-        # column of every terminal, tap and riser, and the span of each net
-        columns = []
-        for device, xs in placed:
-            name, kind, drain, gate, source, body, w, l = device
-            xd, xg, _ = finger_columns(xs, l)
-            columns += [(source, xs), (drain, xd), (gate, xg)]
-        columns += taps + list(self.riser_x.items())
+        # tracks: top channel above the devices, bottom channel below them
+        def spans(columns):
+            found = {}
+            for net, xc in columns:
+                low, high = found.get(net, (xc, xc))
+                found[net] = (min(low, xc), max(high, xc))
+            return found
+
         mim_x = self.width - EDGE - 0.6 - 4.6
         mim_columns = {}
         for cname, plus, minus, cw, cl in capacitors:
-            mim_columns[minus] = mim_x - 0.6 + 0.25
-            mim_columns[plus] = mim_x + cw + 0.6 + 0.55
-            columns += [(minus, mim_columns[minus]), (plus, mim_columns[plus])]
-        intervals = {}
-        for net, xc in columns:
-            low, high = intervals.get(net, (xc, xc))
-            intervals[net] = (min(low, xc), max(high, xc))
-        local = {net: span for net, span in intervals.items() if net not in through}
-        packed = pack_tracks(local)
-        order = list(through)
-        through = [net for net in [*through, *far] if net]
-        count_local = max(packed.values(), default=-1) + 1
-        # Through tracks lie next to the devices, so the columns of the long lines are short; the
-        # local tracks lie below them.
+            mim_columns[minus] = mim_x - 0.35
+            mim_columns[plus] = mim_x + cw + 1.15
+            columns_bottom += [(minus, mim_columns[minus]), (plus, mim_columns[plus])]
+        columns_top += [(net, xr) for net, xr in self.riser_x.items()]
+        through = [net for net in [*top, *bottom_near, *bottom_far] if net]
+        top_local = {net: span for net, span in spans(columns_top).items() if net not in through}
+        bottom_local = {net: span for net, span in spans(columns_bottom).items() if net not in through}
+        top_packed, bottom_packed = pack_tracks(top_local), pack_tracks(bottom_local)
+        top_count = max(top_packed.values(), default=-1) + 1
+        bottom_count = max(bottom_packed.values(), default=-1) + 1
+
+        # bottom channel, from the lower edge up: far through tracks, local tracks, near through tracks
         self.track_y = {}
-        for index, net in enumerate(reversed(far)):
+        y = 0.5 + TRACK_WIDTH / 2
+        for net in reversed(bottom_far):
             if net:
-                self.track_y[net] = 0.5 + TRACK_WIDTH / 2 + index * TRACK_PITCH
-        bottom = 0.5 + TRACK_WIDTH / 2 + len(far) * TRACK_PITCH
-        local_y = {net: bottom + (count_local - 1 - index) * TRACK_PITCH for net, index in packed.items()}
-        base = bottom + count_local * TRACK_PITCH
-        for index, net in enumerate(reversed(order)):
+                self.track_y[net] = y
+            y += TRACK_PITCH
+        local_y = {}
+        for net, index in bottom_packed.items():
+            local_y["bottom", net] = y + (bottom_count - 1 - index) * LOCAL_PITCH
+        y += max(bottom_count * LOCAL_PITCH - TRACK_PITCH, 0)
+        for net in reversed(bottom_near):
             if net:
-                self.track_y[net] = base + index * TRACK_PITCH
-        top_track = base + (len(order) - 1) * TRACK_PITCH
-        self.y_top = snap(top_track + tallest + 0.75)
-        y_top = self.y_top
+                self.track_y[net] = y
+            y += TRACK_PITCH
+        y_top = snap(y - TRACK_PITCH + tallest + 0.75)
+        self.y_top = y_top
 
-        # through tracks
-        for net in through:
-            y = self.track_y[net]
-            canvas.rect(METAL3, 0, y - TRACK_WIDTH / 2, self.width, y + TRACK_WIDTH / 2)
+        # top channel, from the devices up: through tracks, then local tracks
+        y = y_top + 1.6 + TRACK_WIDTH / 2
+        for net in top:
+            if net:
+                self.track_y[net] = y
+            y += TRACK_PITCH
+        for net, index in top_packed.items():
+            local_y["top", net] = y + index * LOCAL_PITCH
+        y += max(top_count * LOCAL_PITCH - TRACK_PITCH, 0)
+        self.height = snap(y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.6)
 
-        # local tracks
-        for net, (x0, x1) in local.items():
-            y = local_y[net]
-            canvas.rect(METAL3, x0 - 0.3, y - TRACK_WIDTH / 2, x1 + 0.3, y + TRACK_WIDTH / 2)
-
-        def track(net):
-            return self.track_y[net] if net in self.track_y else local_y[net]
+        def track(net, side):
+            return self.track_y[net] if net in self.track_y else local_y[side, net]
         self.track = track
 
-        # devices
-        for device, xs in placed:
-            name, kind, drain, gate, source, body, w, l = device
-            found = draw_mos(canvas, xs, y_top, w, l)
-            for net, xc, yc in ((source, found["s"], found["via_y"]), (drain, found["d"], found["via_y"]),
-                                (gate, found["g"], found["gate_y"])):
-                canvas.column(METAL2, xc, yc, track(net))
-                canvas.via2(xc, track(net))
+        # through and local tracks
+        for net in through:
+            yt = self.track_y[net]
+            canvas.rect(METAL3, 0, yt - TRACK_WIDTH / 2, self.width, yt + TRACK_WIDTH / 2)
+        for side, local in (("top", top_local), ("bottom", bottom_local)):
+            for net, (x0, x1) in local.items():
+                yt = local_y[side, net]
+                canvas.rect(METAL3, x0 - 0.3, yt - TRACK_WIDTH / 2, x1 + 0.3, yt + TRACK_WIDTH / 2)
 
-        # implants, wells and taps per section
+        # chains with their columns
+        for entry, left in placed:
+            nets, names, fingers = chain_of(entry, devices)
+            contacted = [self.contacted(net, index, nets, devices) for index, net in enumerate(nets)]
+            found = draw_chain(canvas, left, y_top, fingers[0][5], [f[6] for f in fingers], contacted)
+            for net, xd, used in zip(nets, found["diffusions"], contacted):
+                if used:
+                    canvas.column(METAL2, xd, found["via_y"], track(net, "bottom"))
+                    canvas.via2(xd, track(net, "bottom"))
+            for finger, xg in zip(fingers, found["gates"]):
+                canvas.column(METAL2, xg, found["pad_y"], track(finger[2], "top"))
+                canvas.via2(xg, track(finger[2], "top"))
+
+        # join columns from the top channel to the bottom one
+        for net, xc in joins:
+            canvas.column(METAL2, xc, track(net, "top"), track(net, "bottom"))
+            canvas.via2(xc, track(net, "top"))
+            canvas.via2(xc, track(net, "bottom"))
+
+        # taps, implants and wells per section
         tap_y = y_top + 0.75 + TAP_HEIGHT / 2
-        for rail, xt in taps:
-            members = [(d, xs) for d, xs in placed if (d[1] == "nmos") == (rail == "vss") and
-                       (d[1] == "nmos" or d[5] == rail)]
-            left = min(xs - 0.15 for d, xs in members)
-            right = max(xs + 0.19 + d[7] + DIFFUSION for d, xs in members)
-            low = min(y_top - d[6] for d, xs in members)
+        for (rail, xt), section in zip(taps, sections):
+            left = min(l for l, fingers in section)
+            right = max(l + 0.3 + sum(0.38 + f[6] for f in fingers) for l, fingers in section)
+            low = min(y_top - fingers[0][5] for l, fingers in section)
             tap_left, tap_right = xt - 0.3, right
             canvas.rect(ACTIV, tap_left, tap_y - TAP_HEIGHT / 2, tap_right, tap_y + TAP_HEIGHT / 2)
             canvas.rect(METAL1, tap_left, tap_y - TAP_HEIGHT / 2, tap_right, tap_y + TAP_HEIGHT / 2)
@@ -364,32 +453,36 @@ class Block:
                 cx = tap_left + 0.15 + k * 0.5 + 0.08
                 canvas.rect(CONT, cx - 0.08, tap_y - 0.08, cx + 0.08, tap_y + 0.08)
             canvas.via1(xt, tap_y)
-            canvas.column(METAL2, xt, tap_y, track(rail))
-            canvas.via2(xt, track(rail))
+            canvas.column(METAL2, xt, tap_y, track(rail, "bottom"))
+            canvas.via2(xt, track(rail, "bottom"))
             if rail == "vss":
                 canvas.rect(PSD, tap_left - 0.1, tap_y - TAP_HEIGHT / 2 - 0.1, tap_right + 0.1, tap_y + TAP_HEIGHT / 2 + 0.1)
             else:
                 canvas.rect(PSD, left - 0.3, low - 0.3, right + 0.3, y_top + 0.55)
                 canvas.rect(NWELL, min(left, tap_left) - 0.45, low - 0.45, max(right, tap_right) + 0.45,
                             tap_y + TAP_HEIGHT / 2 + 0.35)
-        self.height = snap(tap_y + TAP_HEIGHT / 2 + 0.5)
 
-        # risers to the bottom edge
+        # risers from their top track down to the bottom edge
         for net, xr in self.riser_x.items():
-            canvas.via3(xr, track(net))
-            canvas.rect(METAL4, xr - STRIP / 2, 0, xr + STRIP / 2, track(net) + 0.155)
+            canvas.via3(xr, track(net, "top"))
+            canvas.rect(METAL4, xr - STRIP / 2, 0, xr + STRIP / 2, track(net, "top") + 0.155)
 
-        # capacitors over the channel
+        # capacitors over the bottom channel
         for cname, plus, minus, cw, cl in capacitors:
-            y0 = 0.8
-            draw_cmim(canvas, mim_x, y0, cw, cl, mim_columns[plus], mim_columns[minus], track(plus), track(minus))
+            draw_cmim(canvas, mim_x, 0.8, cw, cl, mim_columns[plus], mim_columns[minus], track(plus, "bottom"), track(minus, "bottom"))
 
+    def contacted(self, net, index, nets, devices):
+        """A diffusion inside a chain that only its two neighbours use, and nothing else, needs no contact."""
+        if index in (0, len(nets) - 1) or net in self.external:
+            return True
+        users = sum(1 for finger in devices.values() for terminal in (finger[1], finger[3]) if terminal == net)
+        gates = sum(1 for finger in devices.values() if finger[2] == net)
+        return users > 2 or gates > 0
 
     def label_ports(self, ports):
         """Port names on Metal3, over each port's track."""
         for net in ports:
-            x = self.riser_x.get(net, 0.3)
-            self.canvas.label(METAL3, net, x, self.track(net))
+            self.canvas.label(METAL3, net, self.riser_x.get(net, 0.3), self.track(net, "top"))
 
 
 def draw_cmim(canvas, x0, y0, w, l, x_plus, x_minus, y_plus, y_minus):
@@ -449,25 +542,34 @@ def swap_sides(net):
 def build_cell(name="cic_cell", swapped=False):
     """The cell, or its mirror image in function: every P-side net drawn where the N-side net was."""
     side = swap_sides if swapped else (lambda net: net)
-    devices = [(name, kind, side(d), side(g), side(s), body, w, l) if name not in UNSWAPPED else (name, kind, d, g, s, body, w, l)
-               for name, kind, d, g, s, body, w, l in CELL_DEVICES]
+    devices = {name: (kind, d, g, s, body, w, l) if name in UNSWAPPED else (kind, side(d), side(g), side(s), body, w, l)
+               for name, kind, d, g, s, body, w, l in CELL_DEVICES}
+    row = [(kind, [side(item) if item not in devices else item for item in entry] if kind == "chain" else side(entry))
+           for kind, entry in CELL_ROW]
     capacitors = [(name, side(plus), side(minus), w, l) for name, plus, minus, w, l in CELL_CAPACITORS]
-    return Block(name, devices, [side(net) for net in CELL_NEAR], [side(net) for net in CELL_RISERS], capacitors,
-                 far=[side(net) for net in CELL_FAR])
+    return Block(name, devices, row, [side(net) for net in CELL_TOP], [side(net) for net in CELL_BOTTOM_NEAR],
+                 [side(net) for net in CELL_BOTTOM_FAR], [side(net) for net in CELL_RISERS], capacitors)
 
 
-def dummy_fingers(kind):
-    """Dummy loads of one kind cut into fingers of at most DUMMY_FINGER_MAX; all fingers of one load are in parallel."""
-    fingers = []
-    for name, dummy_kind, gate, rail, w, l in DUMMIES:
+def dummy_bank(name, kind):
+    """Dummy loads of one kind, each a chain of fingers of at most DUMMY_FINGER_MAX between rail diffusions."""
+    devices, row = {}, []
+    for dummy, dummy_kind, gate, rail, w, l in DUMMIES:
         if dummy_kind != kind:
             continue
         count = math.ceil(w / DUMMY_FINGER_MAX - 1e-9)
         width = snap(w / count)
         if abs(width * count - w) > 0.001 * w:
-            sys.exit(f"{name}: {w} um does not split into {count} fingers on the grid")
-        fingers += [(f"{name}_{k}", kind, rail, gate, rail, rail, width, l) for k in range(count)]
-    return fingers
+            sys.exit(f"{dummy}: {w} um does not split into {count} fingers on the grid")
+        if not row:
+            row.append(("tap", rail))
+        chain = [rail]
+        for k in range(count):
+            devices[f"{dummy}_{k}"] = (kind, rail, gate, rail, rail, width, l)
+            chain += [f"{dummy}_{k}", rail]
+        row.append(("chain", chain))
+    gates = list(dict.fromkeys(d[2] for d in DUMMIES))
+    return Block(name, devices, row, spaced(gates), spaced([row[0][1]]), [])
 
 
 class Array:
@@ -483,9 +585,8 @@ class Array:
         swapped = build_cell("cic_cell_swapped", swapped=True)
         self.cells = [plain, swapped]
         rename = {"fire_p_msb": "fire_p5", "fire_n_msb": "fire_n5"}
-        gate_nets = list(dict.fromkeys(d[2] for d in DUMMIES))
-        bank_n = Block("dummy_bank_n", dummy_fingers("nmos"), spaced(["vss", *gate_nets]))
-        bank_p = Block("dummy_bank_p", dummy_fingers("pmos"), spaced(["vdd", *gate_nets]))
+        bank_n = dummy_bank("dummy_bank_n", "nmos")
+        bank_p = dummy_bank("dummy_bank_p", "pmos")
         self.banks = [bank_n, bank_p]
         width_cell, height_cell = plain.width, plain.height
         row_width = 4 * width_cell
