@@ -71,30 +71,37 @@ CELL_DEVICES = [
 
 # Placement of cic_cell along its row: fingers of one width in series share their diffusions, and a
 # join column ties a net's gate track to its diffusion track. A well section starts with its tap.
+# The P side's logic lies left of the injectors and the N side's right of them, so that no P-side net
+# runs beside an N-side one: their coupling would add to the P/N skew of the idle stack.
 CELL_ROW = [
     ("tap", "vdd"),
     ("chain", ["vdd", "Mmux_p1", "mux_p_x", "Mmux_p3", "drive_p_b", "Mmux_p4", "mux_p_x", "Mmux_p2", "vdd"]),
-    ("chain", ["sel_b", "Msel_p", "vdd"]),
-    ("chain", ["busy", "Midle_p1", "vdd", "Midle_p2", "busy"]),
+    ("chain", ["busy", "Midle_p1", "vdd"]),
     ("chain", ["idle", "Midle_p3", "vdd"]),
-    ("chain", ["vdd", "Mmux_n2", "mux_n_x", "Mmux_n4", "drive_n_b", "Mmux_n3", "mux_n_x", "Mmux_n1", "vdd"]),
     ("tap", "vcic"),
-    ("chain", ["gate_p", "Mgate_pp", "vcic", "Mgate_np", "gate_n"]),
+    ("chain", ["gate_p", "Mgate_pp", "vcic"]),
     ("tap", "vss"),
-    ("chain", ["gate_p", "Mgate_pn", "vss", "Mgate_nn", "gate_n"]),
+    ("chain", ["vss", "Mmux_p6", "mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b", "Mmux_p8", "vss"]),
+    ("join", "drive_p_b"),
+    ("chain", ["gate_p", "Mgate_pn", "vss"]),
     ("join", "gate_p"),
-    ("join", "gate_n"),
     ("chain", ["dac_p", "Minject_p", "reservoir", "Minject_n", "dac_n"]),
     ("chain", ["reservoir", "Mreset", "vss"]),
     ("join", "idle"),
     ("chain", ["busy", "Midle_n1", "idle_x", "Midle_n2", "vss", "Midle_n3", "idle"]),
     ("join", "busy"),
-    ("chain", ["vss", "Mmux_p6", "mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b", "Mmux_p8", "vss"]),
-    ("join", "drive_p_b"),
     ("chain", ["sel_b", "Msel_n", "vss"]),
     ("join", "sel_b"),
+    ("join", "gate_n"),
+    ("chain", ["vss", "Mgate_nn", "gate_n"]),
     ("join", "drive_n_b"),
-    ("chain", ["vss", "Mmux_n8", "mux_n_b", "Mmux_n7", "drive_n_b", "Mmux_n5", "mux_n_m", "Mmux_n6", "vss"]),
+    ("chain", ["vss", "Mmux_n6", "mux_n_m", "Mmux_n5", "drive_n_b", "Mmux_n7", "mux_n_b", "Mmux_n8", "vss"]),
+    ("tap", "vcic"),
+    ("chain", ["vcic", "Mgate_np", "gate_n"]),
+    ("tap", "vdd"),
+    ("chain", ["sel_b", "Msel_p", "vdd"]),
+    ("chain", ["vdd", "Midle_p2", "busy"]),
+    ("chain", ["vdd", "Mmux_n2", "mux_n_x", "Mmux_n4", "drive_n_b", "Mmux_n3", "mux_n_x", "Mmux_n1", "vdd"]),
 ]
 CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 3.05, 3.05)]
 
