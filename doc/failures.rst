@@ -146,3 +146,45 @@ Start-up read a code on a transition as unsettled
 At fast_hot the start-up input sits on a code transition, and the code toggled between 40 and
 41, which the first post script took for a code that never settled. A code within one step of
 the median of the last five reads now counts as correct.
+
+Drawn array injected nothing
+----------------------------
+The first drawn cell gave every terminal its own Metal2 column down to a channel of 0.6 um-pitch
+tracks, so each internal net carried long parallel columns and tracks: 58 fF of wiring on
+``drive_p_b`` against about 15 fF of gates. In the extracted array at tt the injector gates
+reached 26 mV, and the MSB event moved ``dac_p`` by 0.05 mV instead of the schematic's 196 mV
+(``array_step``). The cell is now drawn as chains of fingers that share their diffusions, with
+gates wired upward to their own channel and diffusions downward, and with the P side's logic left
+of the injectors and the N side's right of them. Its internal nets carry 9 to 24 fF, and the
+MSB event gives 222 mV at tt on the extracted array.
+
+DAC wiring capacitance and P/N coupling
+---------------------------------------
+In the first array each DAC node carried 478 fF of wiring, 205 fF of it to the other DAC node,
+because the two DAC tracks ran side by side through every row and their straps were neighbours.
+The DAC tracks now lie at the far edge of each cell's channel with empty slots and supplies beside
+them, and each DAC node has one strap, on its own side of the array. The extracted wiring is
+137 fF on each node, 2.9 fF of it between them, and the
+two nodes differ by 0.3 fF.
+
+P and N events skewed by coupling between the two sides
+-------------------------------------------------------
+With the P and N sides' nets drawn next to each other (``drive_p_b`` beside ``drive_n_b`` in four
+chains, 8 fF between them), the extracted array's MSB step was 8.3% larger on the P side than on
+the N side, although each cell alone differed by 1%. Moving every coupling capacitor between
+signal nets to ground took the skew to 1.3%, close to the schematic's 1.7% from the idle stack,
+whose order is the same in every cell. With the two sides' logic on either side of the injectors
+the skew is 2.9% at tt (``array_step``); the printed ``step_balance`` row (at most 1%) is not met,
+on the schematic either.
+
+No packet at slow_cold on the drawn cell (open)
+-----------------------------------------------
+At slow_cold the extracted array gives an MSB step of 0.06 mV against 143 mV on the schematic,
+and at fast_hot 311 mV against 239 mV. The cell's gate path has no margin for wiring at the slow
+corner: on the schematic cell alone at ss, 1.08 V, -20 C, with a 270 ps fire pulse and 0.9 pF on
+each DAC node, 0, 5, 10 and 15 fF added to each internal node give steps of 7.8, 4.9, 2.2 and
+0.46 mV. Three layouts were tried: one column per terminal (58 fF on ``drive_p_b``, 0.05 mV at
+tt), diffusion-sharing chains with both sides interleaved (27 fF, 188 mV at tt), and the two
+sides apart (19 fF, 222 mV at tt, 0.06 mV at slow_cold). The cell's drivers must be sized for
+about 15 to 25 fF of wiring on each internal node before the drawn array can meet the
+specification's corner rows.
