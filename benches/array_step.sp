@@ -11,23 +11,31 @@ Xarray dac_p dac_n fire_p5 fire_n5 0 0 0 0 0 0 0 0 0 0 0 0 vcic vdd 0 cic_array
 * both DAC nodes start at the input common mode and float
 .ic v(dac_p)={vdd-0.2} v(dac_n)={vdd-0.2}
 
-* fire pulses, 50 ohm and 50 ps edges into the pulse generator's output buffers
-* P fires at 0.5 and 6.5 ns, N at 2.5 and 4.5 ns, so each node takes one packet at the common mode
-* and one a step lower, in mirrored order.
-Vfire_p fire_p_source 0 pwl(0 0 500p 0 550p {vdd} 800p {vdd} 850p 0 6500p 0 6550p {vdd} 6800p {vdd} 6850p 0)
-Vfire_n fire_n_source 0 pwl(0 0 2500p 0 2550p {vdd} 2800p {vdd} 2850p 0 4500p 0 4550p {vdd} 4800p {vdd} 4850p 0)
-Rfire_p fire_p_source fire_p_in 50
-Rfire_n fire_n_source fire_n_in 50
-
-* buffers as in the pulse generator: an inverting gate, then the 12 um / 6 um line driver
-XMbuffer_p1 fire_p_b fire_p_in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMbuffer_n1 fire_p_b fire_p_in 0 0 sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMbuffer_p2 fire_p5 fire_p_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=1.74p ps=17.16u pd=12.58u
-XMbuffer_n2 fire_p5 fire_p_b 0 0 sg13_lv_nmos w=6u l=0.13u ng=2 as=1.14p ad=0.87p ps=9.16u pd=6.58u
-XMbuffer_p3 fire_n_b fire_n_in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMbuffer_n3 fire_n_b fire_n_in 0 0 sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMbuffer_p4 fire_n5 fire_n_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=1.74p ps=17.16u pd=12.58u
-XMbuffer_n4 fire_n5 fire_n_b 0 0 sg13_lv_nmos w=6u l=0.13u ng=2 as=1.14p ad=0.87p ps=9.16u pd=6.58u
+* MSB events from the real pulse generator, its decision and valid inputs through 50 ohm, 50 ps
+* edges and the stage control's buffers. P fires at 0.5 and 6.5 ns, N at 2.5 and 4.5 ns, so each
+* node takes one packet at the common mode and one a step lower, in mirrored order.
+.include $ROOT/cells/pulse_gen.spice
+Xpulse valid qp qn fire_p5 fire_n5 done vdd 0 pulse_gen
+Cload_done done 0 3f
+Vvalid valid_source 0 pwl(0 0 450p 0 500p {vdd} 1300p {vdd} 1350p 0 2450p 0 2500p {vdd} 3300p {vdd} 3350p 0
++ 4450p 0 4500p {vdd} 5300p {vdd} 5350p 0 6450p 0 6500p {vdd} 7300p {vdd} 7350p 0)
+Vqp qp_source 0 pwl(0 {vdd} 1900p {vdd} 1950p 0 5900p 0 5950p {vdd})
+Vqn qn_source 0 pwl(0 0 1900p 0 1950p {vdd} 5900p {vdd} 5950p 0)
+Rvalid valid_source valid_in 50
+Rqp qp_source qp_in 50
+Rqn qn_source qn_in 50
+XMvalid1_p valid_mid valid_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMvalid1_n valid_mid valid_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMvalid2_p valid valid_mid vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMvalid2_n valid valid_mid 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMqp1_p qp_mid qp_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMqp1_n qp_mid qp_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMqp2_p qp qp_mid vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMqp2_n qp qp_mid 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMqn1_p qn_mid qn_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMqn1_n qn_mid qn_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMqn2_p qn qn_mid vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMqn2_n qn qn_mid 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 .control
 set num_threads=1

@@ -174,17 +174,19 @@ chains, 8 fF between them), the extracted array's MSB step was 8.3% larger on th
 the N side, although each cell alone differed by 1%. Moving every coupling capacitor between
 signal nets to ground took the skew to 1.3%, close to the schematic's 1.7% from the idle stack,
 whose order is the same in every cell. With the two sides' logic on either side of the injectors
-the skew is 2.9% at tt (``array_step``); the printed ``step_balance`` row (at most 1%) is not met,
-on the schematic either.
+the skew is 2.9% at tt with fixed 370 ps fire pulses, and 4.1% with the pulse generator's own
+pulses (``array_step``). The printed ``step_balance`` row (at most 1%) is not met on the
+schematic either (1.4 to 1.6%).
 
-No packet at slow_cold on the drawn cell (open)
------------------------------------------------
-At slow_cold the extracted array gives an MSB step of 0.06 mV against 143 mV on the schematic,
-and at fast_hot 311 mV against 239 mV. The cell's gate path has no margin for wiring at the slow
-corner: on the schematic cell alone at ss, 1.08 V, -20 C, with a 270 ps fire pulse and 0.9 pF on
-each DAC node, 0, 5, 10 and 15 fF added to each internal node give steps of 7.8, 4.9, 2.2 and
-0.46 mV. Three layouts were tried: one column per terminal (58 fF on ``drive_p_b``, 0.05 mV at
-tt), diffusion-sharing chains with both sides interleaved (27 fF, 188 mV at tt), and the two
-sides apart (19 fF, 222 mV at tt, 0.06 mV at slow_cold). The cell's drivers must be sized for
-about 15 to 25 fF of wiring on each internal node before the drawn array can meet the
+Small packets at slow_cold on the drawn cell (open)
+---------------------------------------------------
+With the pulse generator's own pulses, the extracted array gives MSB steps of 67 mV (P) and
+43 mV (N) at slow_cold against 172 and 174 mV on the schematic, and 280 and 285 mV at fast_hot
+against 227 and 231 mV (``array_step``). The cell's gate path has no margin for wiring at the
+slow corner: on the schematic cell alone at ss, 1.08 V, -20 C, with a 270 ps fire pulse and
+0.9 pF on each DAC node, 0, 5, 10 and 15 fF added to each internal node give steps of 7.8, 4.9,
+2.2 and 0.46 mV. Three layouts were tried: one column per terminal (58 fF on ``drive_p_b``,
+0.05 mV at tt), diffusion-sharing chains with both sides interleaved (27 fF, 188 mV at tt), and
+the two sides apart (19 fF, 219 mV at tt, 67 mV at slow_cold). The cell's drivers must be sized
+for about 15 to 25 fF of wiring on each internal node before the drawn array can meet the
 specification's corner rows.
