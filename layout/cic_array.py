@@ -38,33 +38,35 @@ GRID = 0.005
 CELL_DEVICES = [
     ("Msel_p", "pmos", "sel_b", "sel", "vdd", "vdd", 0.8, 0.13),
     ("Msel_n", "nmos", "sel_b", "sel", "vss", "vss", 0.4, 0.13),
-    ("Mmux_p1", "pmos", "mux_p_x", "fire_p_msb", "vdd", "vdd", 3.0, 0.13),
-    ("Mmux_p2", "pmos", "mux_p_x", "sel_b", "vdd", "vdd", 3.0, 0.13),
-    ("Mmux_p3", "pmos", "drive_p_b", "fire_p_bit", "mux_p_x", "vdd", 3.0, 0.13),
-    ("Mmux_p4", "pmos", "drive_p_b", "sel", "mux_p_x", "vdd", 3.0, 0.13),
+    ("Mmux_p1", "pmos", "mux_p_x", "sel", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_p2", "pmos", "drive_p_b", "fire_p_msb", "mux_p_x", "vdd", 3.0, 0.13),
+    ("Mmux_p3", "pmos", "mux_p_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_p4", "pmos", "drive_p_b", "fire_p_bit", "mux_p_y", "vdd", 3.0, 0.13),
     ("Mmux_p5", "nmos", "drive_p_b", "fire_p_msb", "mux_p_m", "vss", 2.0, 0.13),
-    ("Mmux_p6", "nmos", "mux_p_m", "sel_b", "vss", "vss", 2.0, 0.13),
+    ("Mmux_p6", "nmos", "mux_p_m", "sel_b", "vss", "vss", 3.0, 0.13),
     ("Mmux_p7", "nmos", "drive_p_b", "fire_p_bit", "mux_p_b", "vss", 2.0, 0.13),
-    ("Mmux_p8", "nmos", "mux_p_b", "sel", "vss", "vss", 2.0, 0.13),
-    ("Mmux_n1", "pmos", "mux_n_x", "fire_n_msb", "vdd", "vdd", 3.0, 0.13),
-    ("Mmux_n2", "pmos", "mux_n_x", "sel_b", "vdd", "vdd", 3.0, 0.13),
-    ("Mmux_n3", "pmos", "drive_n_b", "fire_n_bit", "mux_n_x", "vdd", 3.0, 0.13),
-    ("Mmux_n4", "pmos", "drive_n_b", "sel", "mux_n_x", "vdd", 3.0, 0.13),
+    ("Mmux_p8", "nmos", "mux_p_b", "sel", "vss", "vss", 3.0, 0.13),
+    ("Mmux_n1", "pmos", "mux_n_x", "sel", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_n2", "pmos", "drive_n_b", "fire_n_msb", "mux_n_x", "vdd", 3.0, 0.13),
+    ("Mmux_n3", "pmos", "mux_n_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_n4", "pmos", "drive_n_b", "fire_n_bit", "mux_n_y", "vdd", 3.0, 0.13),
     ("Mmux_n5", "nmos", "drive_n_b", "fire_n_msb", "mux_n_m", "vss", 2.0, 0.13),
-    ("Mmux_n6", "nmos", "mux_n_m", "sel_b", "vss", "vss", 2.0, 0.13),
+    ("Mmux_n6", "nmos", "mux_n_m", "sel_b", "vss", "vss", 3.0, 0.13),
     ("Mmux_n7", "nmos", "drive_n_b", "fire_n_bit", "mux_n_b", "vss", 2.0, 0.13),
-    ("Mmux_n8", "nmos", "mux_n_b", "sel", "vss", "vss", 2.0, 0.13),
-    ("Mgate_pp", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 6.0, 0.13),
+    ("Mmux_n8", "nmos", "mux_n_b", "sel", "vss", "vss", 3.0, 0.13),
+    ("Mgate_pp_a", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),   # w=8u ng=2 as two fingers
+    ("Mgate_pp_b", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),
     ("Mgate_pn", "nmos", "gate_p", "drive_p_b", "vss", "vss", 4.0, 0.13),
-    ("Mgate_np", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 6.0, 0.13),
+    ("Mgate_np_a", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),   # w=8u ng=2 as two fingers
+    ("Mgate_np_b", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),
     ("Mgate_nn", "nmos", "gate_n", "drive_n_b", "vss", "vss", 4.0, 0.13),
-    ("Midle_p1", "pmos", "busy", "drive_p_b", "vdd", "vdd", 1.0, 0.13),
-    ("Midle_p2", "pmos", "busy", "drive_n_b", "vdd", "vdd", 1.0, 0.13),
-    ("Midle_n1", "nmos", "busy", "drive_p_b", "idle_x", "vss", 1.0, 0.13),
-    ("Midle_n2", "nmos", "idle_x", "drive_n_b", "vss", "vss", 1.0, 0.13),
-    ("Midle_p3", "pmos", "idle", "busy", "vdd", "vdd", 2.0, 0.13),
-    ("Midle_n3", "nmos", "idle", "busy", "vss", "vss", 1.0, 0.13),
-    ("Mreset", "nmos", "reservoir", "idle", "vss", "vss", 2.0, 0.13),
+    ("Midle_p1", "pmos", "idle_x", "gate_p", "vdd", "vdd", 0.5, 0.13),
+    ("Midle_p2", "pmos", "idle", "gate_n", "idle_x", "vdd", 0.5, 0.13),
+    ("Midle_n1", "nmos", "idle", "gate_p", "vss", "vss", 1.0, 0.13),
+    ("Midle_n2", "nmos", "idle", "gate_n", "vss", "vss", 1.0, 0.13),
+    ("Mreset_p", "nmos", "reservoir", "drive_p_b", "reset_x", "vss", 1.5, 0.13),
+    ("Mreset_n", "nmos", "reset_x", "drive_n_b", "reset_y", "vss", 1.5, 0.13),
+    ("Mreset_idle", "nmos", "reset_y", "idle", "vss", "vss", 1.5, 0.13),
     ("Minject_p", "nmos", "dac_p", "gate_p", "reservoir", "vss", 4.0, 0.5),
     ("Minject_n", "nmos", "dac_n", "gate_n", "reservoir", "vss", 4.0, 0.5),
 ]
@@ -75,38 +77,39 @@ CELL_DEVICES = [
 # runs beside an N-side one: their coupling would add to the P/N skew of the idle stack.
 CELL_ROW = [
     ("tap", "vdd"),
-    ("chain", ["vdd", "Mmux_p1", "mux_p_x", "Mmux_p3", "drive_p_b", "Mmux_p4", "mux_p_x", "Mmux_p2", "vdd"]),
-    ("chain", ["busy", "Midle_p1", "vdd"]),
-    ("chain", ["idle", "Midle_p3", "vdd"]),
+    ("chain", ["vdd", "Mmux_p1", "mux_p_x", "Mmux_p2", "drive_p_b", "Mmux_p4", "mux_p_y", "Mmux_p3", "vdd"]),
+    ("chain", ["vdd", "Midle_p1", "idle_x", "Midle_p2", "idle"]),
     ("tap", "vcic"),
-    ("chain", ["gate_p", "Mgate_pp", "vcic"]),
+    ("chain", ["vcic", "Mgate_pp_a", "gate_p", "Mgate_pp_b", "vcic"]),
     ("tap", "vss"),
-    ("chain", ["vss", "Mmux_p6", "mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b", "Mmux_p8", "vss"]),
+    ("chain", ["vss", "Mmux_p6", "mux_p_m"]),
+    ("chain", ["mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b"]),
+    ("chain", ["mux_p_b", "Mmux_p8", "vss"]),
     ("join", "drive_p_b"),
     ("chain", ["gate_p", "Mgate_pn", "vss"]),
     ("join", "gate_p"),
     ("chain", ["dac_p", "Minject_p", "reservoir", "Minject_n", "dac_n"]),
-    ("chain", ["reservoir", "Mreset", "vss"]),
+    ("chain", ["reservoir", "Mreset_p", "reset_x", "Mreset_n", "reset_y", "Mreset_idle", "vss"]),
     ("join", "idle"),
-    ("chain", ["busy", "Midle_n1", "idle_x", "Midle_n2", "vss", "Midle_n3", "idle"]),
-    ("join", "busy"),
+    ("chain", ["idle", "Midle_n1", "vss", "Midle_n2", "idle"]),
     ("chain", ["sel_b", "Msel_n", "vss"]),
     ("join", "sel_b"),
     ("join", "gate_n"),
     ("chain", ["vss", "Mgate_nn", "gate_n"]),
     ("join", "drive_n_b"),
-    ("chain", ["vss", "Mmux_n6", "mux_n_m", "Mmux_n5", "drive_n_b", "Mmux_n7", "mux_n_b", "Mmux_n8", "vss"]),
+    ("chain", ["vss", "Mmux_n8", "mux_n_b"]),
+    ("chain", ["mux_n_b", "Mmux_n7", "drive_n_b", "Mmux_n5", "mux_n_m"]),
+    ("chain", ["mux_n_m", "Mmux_n6", "vss"]),
     ("tap", "vcic"),
-    ("chain", ["vcic", "Mgate_np", "gate_n"]),
+    ("chain", ["vcic", "Mgate_np_a", "gate_n", "Mgate_np_b", "vcic"]),
     ("tap", "vdd"),
     ("chain", ["sel_b", "Msel_p", "vdd"]),
-    ("chain", ["vdd", "Midle_p2", "busy"]),
-    ("chain", ["vdd", "Mmux_n2", "mux_n_x", "Mmux_n4", "drive_n_b", "Mmux_n3", "mux_n_x", "Mmux_n1", "vdd"]),
+    ("chain", ["vdd", "Mmux_n3", "mux_n_y", "Mmux_n4", "drive_n_b", "Mmux_n2", "mux_n_x", "Mmux_n1", "vdd"]),
 ]
-CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 3.05, 3.05)]
+CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 2.55, 2.55)]
 
-# Devices whose nets stay as they are in the swapped cell: a series stack that is not symmetric in P and N
-UNSWAPPED = {"Midle_n1", "Midle_n2"}
+# Devices whose nets stay as they are in the swapped cell: series stacks that are not symmetric in P and N
+UNSWAPPED = {"Midle_p1", "Midle_p2", "Mreset_p", "Mreset_n"}
 
 # Ports of cic_cell that run through every cell of a row, and those that leave each cell on a riser
 # Full-width tracks: gate-only nets above the devices, diffusion nets below them, nearest first. Empty
@@ -138,29 +141,31 @@ STRAPS = {"left": ["dac_p", None, *SHARED_STRAPS], "right": ["dac_n", None, *SHA
 # Dummy loads of cic_array: name, kind, gate, rail, total w, l
 DUMMIES = [
     ("Mdummy_fire_p4_n", "nmos", "fire_p4", "vss", 16.0, 0.13),
-    ("Mdummy_fire_p4_p", "pmos", "fire_p4", "vdd", 16.0, 0.13),
+    ("Mdummy_fire_p4_p", "pmos", "fire_p4", "vdd", 24.0, 0.13),
     ("Mdummy_fire_n4_n", "nmos", "fire_n4", "vss", 16.0, 0.13),
-    ("Mdummy_fire_n4_p", "pmos", "fire_n4", "vdd", 16.0, 0.13),
+    ("Mdummy_fire_n4_p", "pmos", "fire_n4", "vdd", 24.0, 0.13),
     ("Mdummy_fire_p3_n", "nmos", "fire_p3", "vss", 24.0, 0.13),
-    ("Mdummy_fire_p3_p", "pmos", "fire_p3", "vdd", 24.0, 0.13),
+    ("Mdummy_fire_p3_p", "pmos", "fire_p3", "vdd", 36.0, 0.13),
     ("Mdummy_fire_n3_n", "nmos", "fire_n3", "vss", 24.0, 0.13),
-    ("Mdummy_fire_n3_p", "pmos", "fire_n3", "vdd", 24.0, 0.13),
+    ("Mdummy_fire_n3_p", "pmos", "fire_n3", "vdd", 36.0, 0.13),
     ("Mdummy_fire_p2_n", "nmos", "fire_p2", "vss", 28.0, 0.13),
-    ("Mdummy_fire_p2_p", "pmos", "fire_p2", "vdd", 28.0, 0.13),
+    ("Mdummy_fire_p2_p", "pmos", "fire_p2", "vdd", 42.0, 0.13),
     ("Mdummy_fire_n2_n", "nmos", "fire_n2", "vss", 28.0, 0.13),
-    ("Mdummy_fire_n2_p", "pmos", "fire_n2", "vdd", 28.0, 0.13),
+    ("Mdummy_fire_n2_p", "pmos", "fire_n2", "vdd", 42.0, 0.13),
     ("Mdummy_fire_p1_n", "nmos", "fire_p1", "vss", 30.0, 0.13),
-    ("Mdummy_fire_p1_p", "pmos", "fire_p1", "vdd", 30.0, 0.13),
+    ("Mdummy_fire_p1_p", "pmos", "fire_p1", "vdd", 45.0, 0.13),
     ("Mdummy_fire_n1_n", "nmos", "fire_n1", "vss", 30.0, 0.13),
-    ("Mdummy_fire_n1_p", "pmos", "fire_n1", "vdd", 30.0, 0.13),
-    ("Mdummy_sel3_n", "nmos", "sel3", "vss", 17.6, 0.13),
-    ("Mdummy_sel3_p", "pmos", "sel3", "vdd", 27.2, 0.13),
-    ("Mdummy_sel2_n", "nmos", "sel2", "vss", 26.4, 0.13),
-    ("Mdummy_sel2_p", "pmos", "sel2", "vdd", 40.8, 0.13),
-    ("Mdummy_sel1_n", "nmos", "sel1", "vss", 30.8, 0.13),
-    ("Mdummy_sel1_p", "pmos", "sel1", "vdd", 47.6, 0.13),
+    ("Mdummy_fire_n1_p", "pmos", "fire_n1", "vdd", 45.0, 0.13),
 ]
-ARRAY_CAPACITORS = [("Cs_p", "dac_p", "vss", 20.0, 20.0), ("Cs_n", "dac_n", "vss", 20.0, 20.0)]
+
+# Capacitors of cic_array: name, plus, minus, w, l, the row whose tracks they join, and their side.
+# Each sampling capacitor lies beside its own DAC strap; the VCIC decoupling takes the other rows.
+ARRAY_CAPACITORS = [
+    ("Cs_p", "dac_p", "vss", 20.0, 20.0, 1, "left"),
+    ("Cs_n", "dac_n", "vss", 20.0, 20.0, 2, "right"),
+    ("Cdecouple", "vcic", "vss", 26.0, 26.0, 2, "left"),
+    ("Cdecouple2", "vcic", "vss", 26.0, 26.0, 1, "right"),
+]
 DUMMY_FINGER_MAX = 6.0
 
 # Rule-derived dimensions (um)
@@ -659,24 +664,27 @@ class Array:
             spans[net] = (min(low, yt), max(high, yt))
         for net, columns in strap_x.items():
             low, high = spans[net]
+            low, high = min(low, high - 0.3), max(high, low + 0.3)
             for xs in columns:
                 canvas.rect(METAL4, xs - STRIP / 2, low - 0.155, xs + STRIP / 2, high + 0.155)
             canvas.label(METAL4, net, columns[0], (low + high) / 2)
 
-        # sampling capacitors beside the straps, on the dac tracks of row 1 (plain) and row 2 (swapped)
-        (name_p, plus_p, minus_p, w_p, l_p), (name_n, plus_n, minus_n, w_n, l_n) = ARRAY_CAPACITORS
-        y_p = self.row_track[1, plus_p]
-        y_n = self.row_track[2, plus_n]
-        vss_p, vss_n = self.row_track[1, "vss"], self.row_track[2, "vss"]
-        x_p = outer_left - 3.0 - w_p - 1.15 - 0.82
-        x_n = outer_right + 3.0 + 1.15 + 0.82
-        for (x0, w, l, plus, yp, yv) in ((x_p, w_p, l_p, plus_p, y_p, vss_p), (x_n, w_n, l_n, plus_n, y_n, vss_n)):
-            x_plus, x_minus = (x0 + w + 1.15, x0 - 0.35) if x0 < 0 else (x0 - 1.15, x0 + w + 0.35)
-            draw_cmim(canvas, x0, yp + 1.0 - l / 2 - 0.0, w, l, x_plus, x_minus, yp, yv)
-            for yt, xt in ((yp, x_plus), (yv, x_minus)):
-                xa, xb = (xt - 0.3, 0) if x0 < 0 else (row_width, xt + 0.3)
+        # capacitors beside the straps, each on the tracks of one row
+        left_edge, right_edge = 0, 0
+        for name, plus, minus, w, l, row, side in ARRAY_CAPACITORS:
+            y_plus, y_minus = self.row_track[row, plus], self.row_track[row, minus]
+            if side == "left":
+                x0 = outer_left - 3.0 - 0.82 - 1.15 - w
+                x_plus, x_minus = x0 + w + 1.15, x0 - 0.35
+            else:
+                x0 = outer_right + 3.0 + 0.82 + 1.15
+                x_plus, x_minus = x0 - 1.15, x0 + w + 0.35
+            draw_cmim(canvas, x0, y_plus + 1.0 - l / 2, w, l, x_plus, x_minus, y_plus, y_minus)
+            for yt, xt in ((y_plus, x_plus), (y_minus, x_minus)):
+                xa, xb = (xt - 0.3, 0) if side == "left" else (row_width, xt + 0.3)
                 canvas.rect(METAL3, xa, yt - TRACK_WIDTH / 2, xb, yt + TRACK_WIDTH / 2)
-        self.box = (x_p - 1.0, -0.5, x_n + w_n + 1.0, top + 0.5)
+            left_edge, right_edge = min(left_edge, x0 - 1.0), max(right_edge, x0 + w + 1.0)
+        self.box = (left_edge, -0.5, right_edge, top + 0.5)
 
     def channel_nets(self, rows):
         """Group nets that the cells of each of the two rows need in their shared channel."""
