@@ -180,13 +180,24 @@ schematic either (1.4 to 1.6%).
 
 Small packets at slow_cold on the drawn cell (open)
 ---------------------------------------------------
-With the pulse generator's own pulses, the extracted array gives MSB steps of 67 mV (P) and
-43 mV (N) at slow_cold against 172 and 174 mV on the schematic, and 280 and 285 mV at fast_hot
-against 227 and 231 mV (``array_step``). The cell's gate path has no margin for wiring at the
-slow corner: on the schematic cell alone at ss, 1.08 V, -20 C, with a 270 ps fire pulse and
-0.9 pF on each DAC node, 0, 5, 10 and 15 fF added to each internal node give steps of 7.8, 4.9,
-2.2 and 0.46 mV. Three layouts were tried: one column per terminal (58 fF on ``drive_p_b``,
-0.05 mV at tt), diffusion-sharing chains with both sides interleaved (27 fF, 188 mV at tt), and
-the two sides apart (19 fF, 219 mV at tt, 67 mV at slow_cold). The cell's drivers must be sized
-for about 15 to 25 fF of wiring on each internal node before the drawn array can meet the
-specification's corner rows.
+The cell's gate path has little margin for wiring at the slow corner. On the first schematic cell
+alone at ss, 1.08 V, -20 C, with a 270 ps fire pulse and 0.9 pF on each DAC node, 0, 5, 10 and
+15 fF added to each internal node gave steps of 7.8, 4.9, 2.2 and 0.46 mV. Three layouts of that
+cell were tried: one column per terminal (58 fF on ``drive_p_b``, 0.05 mV at tt), diffusion-sharing
+chains with both sides interleaved (27 fF, 188 mV at tt), and the two sides apart (19 fF, 219 mV
+at tt, 67 mV at slow_cold against 172 mV on the schematic). The revised cell, drawn the same way,
+carries 7 to 20 fF on its internal nets and gives MSB steps (P and N) of 145 and 157 mV at tt,
+78 and 79 mV at slow_cold and 180 and 194 mV at fast_hot on the extracted array, against 156 and
+181, 132 and 153, and 185 and 215 mV on the schematic (``array_step``). The cell's drivers must
+be sized for about 15 to 20 fF of wiring on each internal node before the drawn array can keep
+its slow-corner packet.
+
+P and N events differ in the revised cell's schematic (open)
+------------------------------------------------------------
+On the schematic of the revised cell the N event's MSB step is 15% larger than the P event's at
+every corner (156 against 181 mV at tt), whichever event fires first. The reset stack has the
+``drive_p_b`` device at the reservoir and the ``drive_n_b`` device below it, so during an N event
+the node between them stays on the reservoir and adds its capacitance to the packet. The drawn
+array, whose lower half has the two sides' wiring exchanged, gives 7.8% at tt. A stack that puts
+the same device at the reservoir in both events (the ``idle`` device, for example) would remove
+the skew.
