@@ -198,6 +198,6 @@ On the schematic of the revised cell the N event's MSB step is 15% larger than t
 every corner (156 against 181 mV at tt), whichever event fires first. The reset stack has the
 ``drive_p_b`` device at the reservoir and the ``drive_n_b`` device below it, so during an N event
 the node between them stays on the reservoir and adds its capacitance to the packet. The drawn
-array, whose lower half has the two sides' wiring exchanged, gives 7.8% at tt. A stack that puts
-the same device at the reservoir in both events (the ``idle`` device, for example) would remove
-the skew.
+array, whose lower half has the two sides' wiring exchanged, gives 7.8% at tt. A trial schematic
+with the ``idle`` device at the reservoir, so that both events leave the same device there, gave
+213 and 224 mV at tt (5.2%); the rest of the skew is still to be found.

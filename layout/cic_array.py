@@ -310,7 +310,6 @@ class Block:
 
     def __init__(self, name, devices, row, top, bottom_near, bottom_far, risers=(), capacitors=()):
         self.canvas = Canvas(name)
-        self.name = name
         canvas = self.canvas
         placed_devices = [name for kind, entry in row if kind == "chain" for name in entry[1::2]]
         if sorted(placed_devices) != sorted(devices):
@@ -406,7 +405,6 @@ class Block:
                 self.track_y[net] = y
             y += TRACK_PITCH
         y_top = snap(y - TRACK_PITCH + tallest + 0.75)
-        self.y_top = y_top
 
         # top channel, from the devices up: through tracks, then local tracks
         y = y_top + 1.6 + TRACK_WIDTH / 2
@@ -662,6 +660,9 @@ class Array:
                 canvas.via3(xs, yt)
             low, high = spans.get(net, (yt, yt))
             spans[net] = (min(low, yt), max(high, yt))
+        missing = set(ARRAY_PORTS) - set(strap_x) or set(ARRAY_PORTS) - set(spans)
+        if missing:
+            sys.exit(f"cic_array: no labelled strap for the ports {sorted(missing)}")
         for net, columns in strap_x.items():
             low, high = spans[net]
             low, high = min(low, high - 0.3), max(high, low + 0.3)
