@@ -7,10 +7,10 @@ CROSSING_BENCHES := comp_offset cic_step unselected
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: test pytest signoff sndr tables crossings solver-table clean
+.PHONY: test pytest signoff sndr tables layout layout-png crossings solver-table clean
 
-# README test command: measurement tests, then every configuration, then the open items
-test: pytest signoff
+# README test command: measurement tests, the layout, then every configuration, then the open items
+test: pytest layout signoff
 
 pytest:
 	python3 -m pytest -q
@@ -32,6 +32,14 @@ sndr:
 # sizing tables from ngspice
 tables:
 	python3 scripts/characterise.py
+
+# CIC array and its cell as GDS (build/gds/cic_array.gds, cic_cell.gds), from the gdstk script
+layout:
+	python3 layout/cic_array.py
+
+# small plot of the array for the documents
+layout-png:
+	python3 layout/cic_array.py --png doc/plots/cic_array_layout.png
 
 # each block's shortest bench at the crossings, nominal devices, and sndr at 45 and 55 % duty
 crossings:

@@ -1,0 +1,775 @@
+#!/usr/bin/env python3
+# CIC array layout
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# IHP SG13G2 layers (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+MIM = (36, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
+LABEL_TYPE = 25
+
+GRID = 0.005
+
+# Devices of cic_cell: name, kind, drain, gate, source, body, w, l (um)
+CELL_DEVICES = [
+    ("Msel_p", "pmos", "sel_b", "sel", "vdd", "vdd", 0.8, 0.13),
+    ("Msel_n", "nmos", "sel_b", "sel", "vss", "vss", 0.4, 0.13),
+    ("Mmux_p1", "pmos", "mux_p_x", "sel", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_p2", "pmos", "drive_p_b", "fire_p_msb", "mux_p_x", "vdd", 3.0, 0.13),
+    ("Mmux_p3", "pmos", "mux_p_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_p4", "pmos", "drive_p_b", "fire_p_bit", "mux_p_y", "vdd", 3.0, 0.13),
+    ("Mmux_p5", "nmos", "drive_p_b", "fire_p_msb", "mux_p_m", "vss", 2.0, 0.13),
+    ("Mmux_p6", "nmos", "mux_p_m", "sel_b", "vss", "vss", 3.0, 0.13),
+    ("Mmux_p7", "nmos", "drive_p_b", "fire_p_bit", "mux_p_b", "vss", 2.0, 0.13),
+    ("Mmux_p8", "nmos", "mux_p_b", "sel", "vss", "vss", 3.0, 0.13),
+    ("Mmux_n1", "pmos", "mux_n_x", "sel", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_n2", "pmos", "drive_n_b", "fire_n_msb", "mux_n_x", "vdd", 3.0, 0.13),
+    ("Mmux_n3", "pmos", "mux_n_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_n4", "pmos", "drive_n_b", "fire_n_bit", "mux_n_y", "vdd", 3.0, 0.13),
+    ("Mmux_n5", "nmos", "drive_n_b", "fire_n_msb", "mux_n_m", "vss", 2.0, 0.13),
+    ("Mmux_n6", "nmos", "mux_n_m", "sel_b", "vss", "vss", 3.0, 0.13),
+    ("Mmux_n7", "nmos", "drive_n_b", "fire_n_bit", "mux_n_b", "vss", 2.0, 0.13),
+    ("Mmux_n8", "nmos", "mux_n_b", "sel", "vss", "vss", 3.0, 0.13),
+    ("Mgate_pp_a", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),   # w=8u ng=2 as two fingers
+    ("Mgate_pp_b", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),
+    ("Mgate_pn", "nmos", "gate_p", "drive_p_b", "vss", "vss", 4.0, 0.13),
+    ("Mgate_np_a", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),   # w=8u ng=2 as two fingers
+    ("Mgate_np_b", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),
+    ("Mgate_nn", "nmos", "gate_n", "drive_n_b", "vss", "vss", 4.0, 0.13),
+    ("Midle_p1", "pmos", "idle_x", "gate_p", "vdd", "vdd", 0.5, 0.13),
+    ("Midle_p2", "pmos", "idle", "gate_n", "idle_x", "vdd", 0.5, 0.13),
+    ("Midle_n1", "nmos", "idle", "gate_p", "vss", "vss", 1.0, 0.13),
+    ("Midle_n2", "nmos", "idle", "gate_n", "vss", "vss", 1.0, 0.13),
+    ("Mreset_p", "nmos", "reservoir", "drive_p_b", "reset_x", "vss", 1.5, 0.13),
+    ("Mreset_n", "nmos", "reset_x", "drive_n_b", "reset_y", "vss", 1.5, 0.13),
+    ("Mreset_idle", "nmos", "reset_y", "idle", "vss", "vss", 1.5, 0.13),
+    ("Minject_p", "nmos", "dac_p", "gate_p", "reservoir", "vss", 4.0, 0.5),
+    ("Minject_n", "nmos", "dac_n", "gate_n", "reservoir", "vss", 4.0, 0.5),
+]
+
+# Placement of cic_cell along its row: fingers of one width in series share their diffusions, and a
+# join column ties a net's gate track to its diffusion track. A well section starts with its tap.
+# The P side's logic lies left of the injectors and the N side's right of them, so that no P-side net
+# runs beside an N-side one: their coupling would add to the P/N skew of the idle stack.
+CELL_ROW = [
+    ("tap", "vdd"),
+    ("chain", ["vdd", "Mmux_p1", "mux_p_x", "Mmux_p2", "drive_p_b", "Mmux_p4", "mux_p_y", "Mmux_p3", "vdd"]),
+    ("chain", ["vdd", "Midle_p1", "idle_x", "Midle_p2", "idle"]),
+    ("tap", "vcic"),
+    ("chain", ["vcic", "Mgate_pp_a", "gate_p", "Mgate_pp_b", "vcic"]),
+    ("tap", "vss"),
+    ("chain", ["vss", "Mmux_p6", "mux_p_m"]),
+    ("chain", ["mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b"]),
+    ("chain", ["mux_p_b", "Mmux_p8", "vss"]),
+    ("join", "drive_p_b"),
+    ("chain", ["gate_p", "Mgate_pn", "vss"]),
+    ("join", "gate_p"),
+    ("chain", ["dac_p", "Minject_p", "reservoir", "Minject_n", "dac_n"]),
+    ("chain", ["reservoir", "Mreset_p", "reset_x", "Mreset_n", "reset_y", "Mreset_idle", "vss"]),
+    ("join", "idle"),
+    ("chain", ["idle", "Midle_n1", "vss", "Midle_n2", "idle"]),
+    ("chain", ["sel_b", "Msel_n", "vss"]),
+    ("join", "sel_b"),
+    ("join", "gate_n"),
+    ("chain", ["vss", "Mgate_nn", "gate_n"]),
+    ("join", "drive_n_b"),
+    ("chain", ["vss", "Mmux_n8", "mux_n_b"]),
+    ("chain", ["mux_n_b", "Mmux_n7", "drive_n_b", "Mmux_n5", "mux_n_m"]),
+    ("chain", ["mux_n_m", "Mmux_n6", "vss"]),
+    ("tap", "vcic"),
+    ("chain", ["vcic", "Mgate_np_a", "gate_n", "Mgate_np_b", "vcic"]),
+    ("tap", "vdd"),
+    ("chain", ["sel_b", "Msel_p", "vdd"]),
+    ("chain", ["vdd", "Mmux_n3", "mux_n_y", "Mmux_n4", "drive_n_b", "Mmux_n2", "mux_n_x", "Mmux_n1", "vdd"]),
+]
+CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 2.55, 2.55)]
+
+# Devices whose nets stay as they are in the swapped cell: series stacks that are not symmetric in P and N
+UNSWAPPED = {"Midle_p1", "Midle_p2", "Mreset_p", "Mreset_n"}
+
+# Ports of cic_cell that run through every cell of a row, and those that leave each cell on a riser
+# Full-width tracks: gate-only nets above the devices, diffusion nets below them, nearest first. Empty
+# slots (None) keep each long line 0.9 um from the next, which cuts its sidewall capacitance to a
+# third. The DAC tracks lie below every local track, so only the injector columns reach them, and
+# have only VCIC, which few columns reach, between them.
+CELL_TOP = ["fire_p_msb", None, "fire_n_msb", None]
+CELL_BOTTOM_NEAR = ["vdd", None, "vss", None]
+CELL_BOTTOM_FAR = [None, "dac_p", None, "vcic", None, "dac_n", None, None]
+CELL_RISERS = ["fire_p_bit", "fire_n_bit", "sel"]
+
+# Array: group of each cell, grid of cells (row 0 at the top) and group nets
+GROUP_NETS = {4: ("fire_p4", "fire_n4", "sel4"), 3: ("fire_p3", "fire_n3", "sel3"),
+              2: ("fire_p2", "fire_n2", "sel2"), 1: ("fire_p1", "fire_n1", "sel1"), 0: ("vss", "vss", "vss")}
+CELL_GROUP = {**{n: 4 for n in range(8)}, **{n: 3 for n in range(8, 12)}, 12: 2, 13: 2, 14: 1, 15: 0}
+ARRAY_GRID = [[8, 0, 1, 9],
+              [2, 12, 14, 3],
+              [4, 15, 13, 5],
+              [10, 6, 7, 11]]
+ARRAY_PORTS = ["dac_p", "dac_n", "fire_p5", "fire_n5", "fire_p4", "fire_n4", "fire_p3", "fire_n3", "fire_p2",
+               "fire_n2", "fire_p1", "fire_n1", "sel4", "sel3", "sel2", "sel1", "vcic", "vdd", "vss"]
+
+# Straps from the array outwards, left and right. Each DAC node has one strap, on its own side, so
+# the two are mirror images; an empty slot (None) keeps the next strap away from it.
+SHARED_STRAPS = ["vcic", "vss", "vdd", "fire_p5", "fire_n5", "fire_p4", "fire_n4", "fire_p3", "fire_n3",
+                 "fire_p2", "fire_n2", "fire_p1", "fire_n1", "sel4", "sel3", "sel2", "sel1"]
+STRAPS = {"left": ["dac_p", None, *SHARED_STRAPS], "right": ["dac_n", None, *SHARED_STRAPS]}
+
+# Dummy loads of cic_array: name, kind, gate, rail, total w, l
+DUMMIES = [
+    ("Mdummy_fire_p4_n", "nmos", "fire_p4", "vss", 16.0, 0.13),
+    ("Mdummy_fire_p4_p", "pmos", "fire_p4", "vdd", 24.0, 0.13),
+    ("Mdummy_fire_n4_n", "nmos", "fire_n4", "vss", 16.0, 0.13),
+    ("Mdummy_fire_n4_p", "pmos", "fire_n4", "vdd", 24.0, 0.13),
+    ("Mdummy_fire_p3_n", "nmos", "fire_p3", "vss", 24.0, 0.13),
+    ("Mdummy_fire_p3_p", "pmos", "fire_p3", "vdd", 36.0, 0.13),
+    ("Mdummy_fire_n3_n", "nmos", "fire_n3", "vss", 24.0, 0.13),
+    ("Mdummy_fire_n3_p", "pmos", "fire_n3", "vdd", 36.0, 0.13),
+    ("Mdummy_fire_p2_n", "nmos", "fire_p2", "vss", 28.0, 0.13),
+    ("Mdummy_fire_p2_p", "pmos", "fire_p2", "vdd", 42.0, 0.13),
+    ("Mdummy_fire_n2_n", "nmos", "fire_n2", "vss", 28.0, 0.13),
+    ("Mdummy_fire_n2_p", "pmos", "fire_n2", "vdd", 42.0, 0.13),
+    ("Mdummy_fire_p1_n", "nmos", "fire_p1", "vss", 30.0, 0.13),
+    ("Mdummy_fire_p1_p", "pmos", "fire_p1", "vdd", 45.0, 0.13),
+    ("Mdummy_fire_n1_n", "nmos", "fire_n1", "vss", 30.0, 0.13),
+    ("Mdummy_fire_n1_p", "pmos", "fire_n1", "vdd", 45.0, 0.13),
+]
+
+# Capacitors of cic_array: name, plus, minus, w, l, the row whose tracks they join, and their side.
+# Each sampling capacitor lies beside its own DAC strap; the VCIC decoupling takes the other rows.
+ARRAY_CAPACITORS = [
+    ("Cs_p", "dac_p", "vss", 20.0, 20.0, 1, "left"),
+    ("Cs_n", "dac_n", "vss", 20.0, 20.0, 2, "right"),
+    ("Cdecouple", "vcic", "vss", 26.0, 26.0, 2, "left"),
+    ("Cdecouple2", "vcic", "vss", 26.0, 26.0, 1, "right"),
+]
+DUMMY_FINGER_MAX = 6.0
+
+# Rule-derived dimensions (um)
+DIFFUSION = 0.34      # gate to active end: 0.11 contact space, 0.16 contact, 0.07 enclosure
+COLUMN = 0.47         # pitch of Metal2 and Metal4 columns: 0.26 wide, 0.21 apart
+TRACK_PITCH = 0.6
+LOCAL_PITCH = 1.2     # local tracks with a free slot between them
+BUS_PITCH = 1.2       # channel buses and straps keep 0.9 um and 0.74 um of space
+STRAP_PITCH = 1.0
+TRACK_WIDTH = 0.3
+STRIP = 0.26          # Metal1 over a contact column, Metal2 and Metal4 column width
+TAP_HEIGHT = 0.34
+EDGE = 1.0            # keeps wells of different nets in abutting cells 1.8 um apart
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Canvas:
+    """A gdstk cell with rectangle, via and label helpers on the 5 nm grid."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.19)
+        self.rect(METAL1, x - 0.13, y - 0.155, x + 0.13, y + 0.155)
+        self.rect(METAL2, x - 0.13, y - 0.155, x + 0.13, y + 0.155)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.19)
+        self.rect(METAL2, x - 0.13, y - 0.155, x + 0.13, y + 0.155)
+        self.rect(METAL3, x - 0.155, y - TRACK_WIDTH / 2, x + 0.155, y + TRACK_WIDTH / 2)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.19)
+        self.rect(METAL3, x - 0.155, y - TRACK_WIDTH / 2, x + 0.155, y + TRACK_WIDTH / 2)
+        self.rect(METAL4, x - 0.13, y - 0.155, x + 0.13, y + 0.155)
+
+    def via4(self, x, y):
+        self.square(VIA4, x, y, 0.19)
+        self.rect(METAL4, x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+        self.rect(METAL5, x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+    def column(self, layer, x, y0, y1):
+        """A vertical wire on Metal2 or Metal4 between two via centres, long enough for the minimum area."""
+        low, high = sorted((y0, y1))
+        if high - low < 0.3:
+            high = low + 0.3
+        self.rect(layer, x - STRIP / 2, low - 0.155, x + STRIP / 2, high + 0.155)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL_TYPE))
+
+
+def draw_chain(canvas, x_left, y_top, w, lengths, contacted):
+    """Fingers in series on one active strip whose top edge is at y_top and left edge at x_left.
+
+    lengths holds each gate's length. contacted tells, for each diffusion region from the left,
+    whether it gets contacts and a Metal1 strip down to a via below the active. Gates get a contact
+    pad and a via above the active. Returns the x of every diffusion column and every gate, the y of
+    the diffusion vias and gate vias, and the active's right edge.
+    """
+    bottom = y_top - w
+    diffusions, gates = [x_left + 0.15], []
+    for l in lengths:
+        gates.append(diffusions[-1] + 0.19 + l / 2)
+        diffusions.append(diffusions[-1] + 0.38 + l)
+    right = diffusions[-1] + 0.15
+    canvas.rect(ACTIV, x_left, bottom, right, y_top)
+
+    # gates, each with a contact pad above the active
+    pad_y = y_top + 0.34
+    for x, l in zip(gates, lengths):
+        half = max(l, 0.30) / 2
+        canvas.rect(GATPOLY, x - l / 2, bottom - 0.18, x + l / 2, pad_y)
+        canvas.rect(GATPOLY, x - half, pad_y - 0.15, x + half, pad_y + 0.15)
+        canvas.square(CONT, x, pad_y, 0.16)
+        canvas.rect(METAL1, x - 0.15, pad_y - 0.16, x + 0.15, pad_y + 0.16)
+        canvas.square(VIA1, x, pad_y, 0.19)
+        canvas.rect(METAL2, x - STRIP / 2, pad_y - 0.155, x + STRIP / 2, pad_y + 0.155)
+
+    # contacted diffusions, each dropped to a via below the active
+    count = int((w - 0.14 - 0.16) / 0.34 + 1e-6) + 1
+    span = (count - 1) * 0.34 + 0.16
+    first = snap(y_top - w / 2 - span / 2)
+    via_y = bottom - 0.25
+    for x, used in zip(diffusions, contacted):
+        if not used:
+            continue
+        for k in range(count):
+            canvas.rect(CONT, x - 0.08, first + k * 0.34, x + 0.08, first + k * 0.34 + 0.16)
+        canvas.rect(METAL1, x - STRIP / 2, via_y - 0.155, x + STRIP / 2, first + span + 0.05)
+        canvas.via1(x, via_y)
+    return {"diffusions": diffusions, "gates": gates, "via_y": via_y, "pad_y": pad_y, "right": right}
+
+
+def pack_tracks(intervals):
+    """Left-edge packing of {net: (x0, x1)} into tracks; returns {net: index}."""
+    ends, found = [], {}
+    for net, (x0, x1) in sorted(intervals.items(), key=lambda item: item[1]):
+        for index, end in enumerate(ends):
+            if end + 0.85 < x0:
+                ends[index], found[net] = x1, index
+                break
+        else:
+            found[net] = len(ends)
+            ends.append(x1)
+    return found
+
+
+def chain_of(entry, devices):
+    """Check a chain [net, device, net, device, ..., net] against the device table; returns its fingers."""
+    nets, names = entry[0::2], entry[1::2]
+    fingers = [devices[name] for name in names]
+    for (left, right), name, finger in zip(zip(nets, nets[1:]), names, fingers):
+        kind, drain, gate, source, body, w, l = finger
+        if {left, right} != {drain, source} or (w, kind, body) != fingers[0][5:6] + fingers[0][0:1] + fingers[0][4:5]:
+            sys.exit(f"{name} ({drain}, {source}, {kind} {w} um) does not fit between {left} and {right} in its chain")
+    return nets, names, fingers
+
+
+class Block:
+    """A row of transistor chains between two channels of Metal3 tracks.
+
+    Diffusions drop on Metal2 to the channel below, gates rise on Metal2 to the channel above. A net
+    with both kinds of terminal gets a join column between two chains. Entries of the row are
+    ("chain", [net, device, net, ...]), ("tap", rail) at the start of each well section, and
+    ("join", net). Nets in top, bottom_near and bottom_far run the full width of the block, in that
+    order away from the devices, with the local tracks of the lower channel between the two bottom
+    groups (None leaves a slot empty). Nets in risers get a Metal4 riser to the bottom edge.
+    """
+
+    def __init__(self, name, devices, row, top, bottom_near, bottom_far, risers=(), capacitors=()):
+        self.canvas = Canvas(name)
+        canvas = self.canvas
+        placed_devices = [name for kind, entry in row if kind == "chain" for name in entry[1::2]]
+        if sorted(placed_devices) != sorted(devices):
+            sys.exit(f"{name}: the row places {sorted(set(placed_devices) ^ set(devices))} differently from the device table")
+        chains = [(chain_of(entry, devices)) for kind, entry in row if kind == "chain"]
+        tallest = max(finger[5] for _, _, fingers in chains for finger in fingers)
+        terminals = {}
+        for nets, names, fingers in chains:
+            for name_, finger in zip(names, fingers):
+                for net in (finger[1], finger[3]):
+                    terminals.setdefault(net, set()).add("d")
+                terminals.setdefault(finger[2], set()).add("g")
+
+        self.external = {net for net in [*top, *bottom_near, *bottom_far, *risers] if net}
+        self.external |= {net for capacitor in capacitors for net in capacitor[1:3]}
+
+        # place along x: risers, then the row's entries, each on the next free column
+        x = EDGE + 0.2
+        self.riser_x = {}
+        for net in risers:
+            self.riser_x[net] = x
+            x += COLUMN
+        x += 0.8
+        placed, joins, columns_top, columns_bottom, taps, sections = [], [], [], [], [], []
+        for kind, entry in row:
+            if kind == "tap":
+                x += 2.8 if sections else 0
+                taps.append((entry, x))
+                sections.append([])
+                columns_bottom.append((entry, x))
+                x += COLUMN
+            elif kind == "join":
+                # A join runs the block's full height, so it keeps a free column on each side.
+                x += COLUMN if joins and joins[-1][1] == x - COLUMN else 0
+                joins.append((entry, x))
+                columns_top.append((entry, x))
+                columns_bottom.append((entry, x))
+                x += COLUMN
+            else:
+                nets, names, fingers = chain_of(entry, devices)
+                rail = "vss" if fingers[0][0] == "nmos" else fingers[0][4]
+                if rail != taps[-1][0]:
+                    sys.exit(f"{names[0]}: a chain on the {rail} well in the section tapped to {taps[-1][0]}")
+                left = x - 0.15
+                placed.append((entry, left))
+                sections[-1].append((left, fingers))
+                diffusions = [x]
+                for finger in fingers:
+                    diffusions.append(diffusions[-1] + 0.38 + finger[6])
+                for index, (net, xd) in enumerate(zip(nets, diffusions)):
+                    if self.contacted(net, index, nets, devices):
+                        columns_bottom.append((net, xd))
+                for finger, xd in zip(fingers, diffusions):
+                    columns_top.append((finger[2], xd + 0.19 + finger[6] / 2))
+                x = diffusions[-1] + 0.55
+        self.width = snap(x + 1.2 + EDGE)
+
+        # tracks: top channel above the devices, bottom channel below them
+        def spans(columns):
+            found = {}
+            for net, xc in columns:
+                low, high = found.get(net, (xc, xc))
+                found[net] = (min(low, xc), max(high, xc))
+            return found
+
+        mim_x = self.width - EDGE - 0.6 - 4.6
+        mim_columns = {}
+        for cname, plus, minus, cw, cl in capacitors:
+            mim_columns[minus] = mim_x - 0.35
+            mim_columns[plus] = mim_x + cw + 1.15
+            columns_bottom += [(minus, mim_columns[minus]), (plus, mim_columns[plus])]
+        columns_top += [(net, xr) for net, xr in self.riser_x.items()]
+        through = [net for net in [*top, *bottom_near, *bottom_far] if net]
+        top_local = {net: span for net, span in spans(columns_top).items() if net not in through}
+        bottom_local = {net: span for net, span in spans(columns_bottom).items() if net not in through}
+        top_packed, bottom_packed = pack_tracks(top_local), pack_tracks(bottom_local)
+        top_count = max(top_packed.values(), default=-1) + 1
+        bottom_count = max(bottom_packed.values(), default=-1) + 1
+
+        # bottom channel, from the lower edge up: far through tracks, local tracks, near through tracks
+        self.track_y = {}
+        y = 0.5 + TRACK_WIDTH / 2
+        for net in reversed(bottom_far):
+            if net:
+                self.track_y[net] = y
+            y += TRACK_PITCH
+        local_y = {}
+        for net, index in bottom_packed.items():
+            local_y["bottom", net] = y + (bottom_count - 1 - index) * LOCAL_PITCH
+        y += max(bottom_count * LOCAL_PITCH - TRACK_PITCH, 0)
+        for net in reversed(bottom_near):
+            if net:
+                self.track_y[net] = y
+            y += TRACK_PITCH
+        y_top = snap(y - TRACK_PITCH + tallest + 0.75)
+
+        # top channel, from the devices up: through tracks, then local tracks
+        y = y_top + 1.6 + TRACK_WIDTH / 2
+        for net in top:
+            if net:
+                self.track_y[net] = y
+            y += TRACK_PITCH
+        for net, index in top_packed.items():
+            local_y["top", net] = y + index * LOCAL_PITCH
+        y += max(top_count * LOCAL_PITCH - TRACK_PITCH, 0)
+        self.height = snap(y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.6)
+
+        def track(net, side):
+            return self.track_y[net] if net in self.track_y else local_y[side, net]
+        self.track = track
+
+        # through and local tracks
+        for net in through:
+            yt = self.track_y[net]
+            canvas.rect(METAL3, 0, yt - TRACK_WIDTH / 2, self.width, yt + TRACK_WIDTH / 2)
+        for side, local in (("top", top_local), ("bottom", bottom_local)):
+            for net, (x0, x1) in local.items():
+                yt = local_y[side, net]
+                canvas.rect(METAL3, x0 - 0.3, yt - TRACK_WIDTH / 2, x1 + 0.3, yt + TRACK_WIDTH / 2)
+
+        # chains with their columns
+        for entry, left in placed:
+            nets, names, fingers = chain_of(entry, devices)
+            contacted = [self.contacted(net, index, nets, devices) for index, net in enumerate(nets)]
+            found = draw_chain(canvas, left, y_top, fingers[0][5], [f[6] for f in fingers], contacted)
+            for net, xd, used in zip(nets, found["diffusions"], contacted):
+                if used:
+                    canvas.column(METAL2, xd, found["via_y"], track(net, "bottom"))
+                    canvas.via2(xd, track(net, "bottom"))
+            for finger, xg in zip(fingers, found["gates"]):
+                canvas.column(METAL2, xg, found["pad_y"], track(finger[2], "top"))
+                canvas.via2(xg, track(finger[2], "top"))
+
+        # join columns from the top channel to the bottom one
+        for net, xc in joins:
+            canvas.column(METAL2, xc, track(net, "top"), track(net, "bottom"))
+            canvas.via2(xc, track(net, "top"))
+            canvas.via2(xc, track(net, "bottom"))
+
+        # taps, implants and wells per section
+        tap_y = y_top + 0.75 + TAP_HEIGHT / 2
+        for (rail, xt), section in zip(taps, sections):
+            left = min(l for l, fingers in section)
+            right = max(l + 0.3 + sum(0.38 + f[6] for f in fingers) for l, fingers in section)
+            low = min(y_top - fingers[0][5] for l, fingers in section)
+            tap_left, tap_right = xt - 0.3, right
+            canvas.rect(ACTIV, tap_left, tap_y - TAP_HEIGHT / 2, tap_right, tap_y + TAP_HEIGHT / 2)
+            canvas.rect(METAL1, tap_left, tap_y - TAP_HEIGHT / 2, tap_right, tap_y + TAP_HEIGHT / 2)
+            n = int((tap_right - tap_left - 0.38) / 0.5) + 1
+            for k in range(n):
+                cx = tap_left + 0.15 + k * 0.5 + 0.08
+                canvas.rect(CONT, cx - 0.08, tap_y - 0.08, cx + 0.08, tap_y + 0.08)
+            canvas.via1(xt, tap_y)
+            canvas.column(METAL2, xt, tap_y, track(rail, "bottom"))
+            canvas.via2(xt, track(rail, "bottom"))
+            if rail == "vss":
+                canvas.rect(PSD, tap_left - 0.1, tap_y - TAP_HEIGHT / 2 - 0.1, tap_right + 0.1, tap_y + TAP_HEIGHT / 2 + 0.1)
+            else:
+                canvas.rect(PSD, left - 0.3, low - 0.3, right + 0.3, y_top + 0.55)
+                canvas.rect(NWELL, min(left, tap_left) - 0.45, low - 0.45, max(right, tap_right) + 0.45,
+                            tap_y + TAP_HEIGHT / 2 + 0.35)
+
+        # risers from their top track down to the bottom edge
+        for net, xr in self.riser_x.items():
+            canvas.via3(xr, track(net, "top"))
+            canvas.rect(METAL4, xr - STRIP / 2, 0, xr + STRIP / 2, track(net, "top") + 0.155)
+
+        # capacitors over the bottom channel
+        for cname, plus, minus, cw, cl in capacitors:
+            draw_cmim(canvas, mim_x, 0.8, cw, cl, mim_columns[plus], mim_columns[minus], track(plus, "bottom"), track(minus, "bottom"))
+
+    def contacted(self, net, index, nets, devices):
+        """A diffusion inside a chain that only its two neighbours use, and nothing else, needs no contact."""
+        if index in (0, len(nets) - 1) or net in self.external:
+            return True
+        users = sum(1 for finger in devices.values() for terminal in (finger[1], finger[3]) if terminal == net)
+        gates = sum(1 for finger in devices.values() if finger[2] == net)
+        return users > 2 or gates > 0
+
+    def label_ports(self, ports):
+        """Port names on Metal3, over each port's track."""
+        for net in ports:
+            self.canvas.label(METAL3, net, self.riser_x.get(net, 0.3), self.track(net, "top"))
+
+
+def draw_cmim(canvas, x0, y0, w, l, x_plus, x_minus, y_plus, y_minus):
+    """MIM with its Metal5 bottom plate, TopMetal1 top plate and a TopMetal1 strap out to a TopVia1 at x_plus.
+
+    x_plus lies beside the bottom plate on either side; x_minus lies in the bottom plate's margin.
+    """
+    canvas.rect(MIM, x0, y0, x0 + w, y0 + l)
+    canvas.rect(METAL5, x0 - 0.6, y0 - 0.6, x0 + w + 0.6, y0 + l + 0.6)
+
+    # Vmim array as the kit's cmim spaces it
+    size, gap, over = 0.42, 0.84, 0.36
+
+    def axis(length):
+        count = int((length - 2 * over + gap) / (size + gap) + 1e-6)
+        used = count * (size + gap) - gap + 2 * over
+        return count, snap((length - used) / 2)
+
+    nx, ox = axis(w)
+    ny, oy = axis(l)
+    for i in range(nx):
+        for j in range(ny):
+            vx, vy = x0 + ox + over + i * (size + gap), y0 + oy + over + j * (size + gap)
+            canvas.rect(VMIM, vx, vy, vx + size, vy + size)
+    top = (x0 + ox + over - 0.42, y0 + oy + over - 0.42,
+           x0 + ox + over + (nx - 1) * (size + gap) + size + 0.42, y0 + oy + over + (ny - 1) * (size + gap) + size + 0.42)
+    canvas.rect(TOPMETAL1, *top)
+
+    # top plate out to a TopVia1 beside the bottom plate
+    yc = (top[1] + top[3]) / 2
+    if x_plus > x0:
+        canvas.rect(TOPMETAL1, top[2] - 0.1, yc - 0.82, x_plus + 0.82, yc + 0.82)
+    else:
+        canvas.rect(TOPMETAL1, x_plus - 0.82, yc - 0.82, top[0] + 0.1, yc + 0.82)
+    canvas.square(TOPVIA1, x_plus, yc, 0.42)
+    canvas.square(METAL5, x_plus, yc, 0.62)
+    canvas.via4(x_plus, yc)
+    canvas.column(METAL4, x_plus, yc, y_plus)
+    canvas.via3(x_plus, y_plus)
+
+    # bottom plate down to its track
+    canvas.via4(x_minus, y0 + l / 2)
+    canvas.column(METAL4, x_minus, y0 + l / 2, y_minus)
+    canvas.via3(x_minus, y_minus)
+
+
+def spaced(nets):
+    """Nets with an empty track slot after each."""
+    return [slot for net in nets for slot in (net, None)]
+
+
+def swap_sides(net):
+    """The same net on the other side of the differential cell (dac_p and dac_n, gate_p and gate_n, ...)."""
+    return re.sub(r"_([pn])(?=_|$)", lambda found: "_n" if found[1] == "p" else "_p", net) if net else net
+
+
+def build_cell(name="cic_cell", swapped=False):
+    """The cell, or its mirror image in function: every P-side net drawn where the N-side net was."""
+    side = swap_sides if swapped else (lambda net: net)
+    devices = {name: (kind, d, g, s, body, w, l) if name in UNSWAPPED else (kind, side(d), side(g), side(s), body, w, l)
+               for name, kind, d, g, s, body, w, l in CELL_DEVICES}
+    row = [(kind, [side(item) if item not in devices else item for item in entry] if kind == "chain" else side(entry))
+           for kind, entry in CELL_ROW]
+    capacitors = [(name, side(plus), side(minus), w, l) for name, plus, minus, w, l in CELL_CAPACITORS]
+    return Block(name, devices, row, [side(net) for net in CELL_TOP], [side(net) for net in CELL_BOTTOM_NEAR],
+                 [side(net) for net in CELL_BOTTOM_FAR], [side(net) for net in CELL_RISERS], capacitors)
+
+
+def dummy_bank(name, kind):
+    """Dummy loads of one kind, each a chain of fingers of at most DUMMY_FINGER_MAX between rail diffusions."""
+    devices, row = {}, []
+    for dummy, dummy_kind, gate, rail, w, l in DUMMIES:
+        if dummy_kind != kind:
+            continue
+        count = math.ceil(w / DUMMY_FINGER_MAX - 1e-9)
+        width = snap(w / count)
+        if abs(width * count - w) > 0.001 * w:
+            sys.exit(f"{dummy}: {w} um does not split into {count} fingers on the grid")
+        if not row:
+            row.append(("tap", rail))
+        chain = [rail]
+        for k in range(count):
+            devices[f"{dummy}_{k}"] = (kind, rail, gate, rail, rail, width, l)
+            chain += [f"{dummy}_{k}", rail]
+        row.append(("chain", chain))
+    gates = list(dict.fromkeys(d[2] for d in DUMMIES))
+    return Block(name, devices, row, spaced(gates), spaced([row[0][1]]), [])
+
+
+class Array:
+    """Four rows of four cells, common-centroid by group, dummy banks above and below, Cs at both sides."""
+
+    def __init__(self):
+        self.canvas = Canvas("cic_array")
+        canvas = self.canvas
+
+        # Cells of the lower half are drawn with every P-side net where the N side is in the upper half,
+        # so dac_p and dac_n (and the fire lines) see the same wiring over the array.
+        plain = build_cell("cic_cell")
+        swapped = build_cell("cic_cell_swapped", swapped=True)
+        self.cells = [plain, swapped]
+        rename = {"fire_p_msb": "fire_p5", "fire_n_msb": "fire_n5"}
+        bank_n = dummy_bank("dummy_bank_n", "nmos")
+        bank_p = dummy_bank("dummy_bank_p", "pmos")
+        self.banks = [bank_n, bank_p]
+        width_cell, height_cell = plain.width, plain.height
+        row_width = 4 * width_cell
+
+        # vertical plan, bottom up: bank_p, row 3, channel, row 2, row 1, channel, row 0, bank_n
+        self.tracks = []     # (net, y) of every Metal3 line that reaches the straps
+        self.row_track = {}  # (row, net): y of that row's through track
+        self.bus_y = {}      # (row, net): y of the channel bus that the row's risers reach
+        tracks = self.tracks
+        risers = []          # (net, x, y_edge, row) of every cell riser
+        y = 0.0
+        bank_p_x = snap((row_width - bank_p.width) / 2)
+        self.place(bank_p, bank_p_x, y, False, "bank_p", {})
+        y += bank_p.height + 2.5
+        rows_y = {}
+        for row, mirrored, cell in ((3, True, swapped), (2, False, swapped), (1, True, plain), (0, False, plain)):
+            if row == 2 or row == 0:
+                channel_rows = (row + 1, row)
+                buses = self.channel_nets(channel_rows)
+                count = len(buses[0]) + len(buses[1])
+                channel_y = y + 0.6
+                for index, net in enumerate(buses[0] + buses[1]):
+                    # row+1's buses lie next to it, below row's own
+                    side = channel_rows[0] if index < len(buses[0]) else channel_rows[1]
+                    bus = channel_y + index * BUS_PITCH
+                    self.bus_y[side, net] = bus
+                    tracks.append((net, bus))
+                y = channel_y + (count - 1) * BUS_PITCH + 1.0
+            rows_y[row] = y
+            for column, number in enumerate(ARRAY_GRID[row]):
+                self.place(cell, column * width_cell, y, mirrored, row if column == 0 else None, rename)
+                edge = y + cell.height if mirrored else y
+                for net, xr in cell.riser_x.items():
+                    risers.append((GROUP_NETS[CELL_GROUP[number]][CELL_RISERS.index(net)], column * width_cell + xr, edge, row))
+            y += cell.height + (2.5 if row == 1 else 1.5)
+        bank_n_x = snap((row_width - bank_n.width) / 2)
+        self.place(bank_n, bank_n_x, y, False, "bank_n", {})
+        top = y + bank_n.height
+
+        # risers down or up to their bus
+        for net, x, edge, row in risers:
+            bus = self.bus_y[row, net]
+            canvas.rect(METAL4, x - STRIP / 2, min(edge, bus) - 0.155, x + STRIP / 2, max(edge, bus) + 0.155)
+            canvas.via3(x, bus)
+
+        # straps at both sides, each tied to every line of its net
+        strap_x = {}
+        for index, net in enumerate(STRAPS["left"]):
+            strap_x.setdefault(net, []).append(-1.0 - index * STRAP_PITCH)
+        for index, net in enumerate(STRAPS["right"]):
+            strap_x.setdefault(net, []).append(row_width + 1.0 + index * STRAP_PITCH)
+        strap_x.pop(None)
+        outer_left = min(min(xs) for xs in strap_x.values())
+        outer_right = max(max(xs) for xs in strap_x.values())
+        spans = {}
+        for net, yt in tracks:
+            x0 = min(strap_x[net] + [0]) - 0.155
+            x1 = max(strap_x[net] + [row_width]) + 0.155
+            canvas.rect(METAL3, x0, yt - TRACK_WIDTH / 2, x1, yt + TRACK_WIDTH / 2)
+            for xs in strap_x[net]:
+                canvas.via3(xs, yt)
+            low, high = spans.get(net, (yt, yt))
+            spans[net] = (min(low, yt), max(high, yt))
+        missing = set(ARRAY_PORTS) - set(strap_x) or set(ARRAY_PORTS) - set(spans)
+        if missing:
+            sys.exit(f"cic_array: no labelled strap for the ports {sorted(missing)}")
+        for net, columns in strap_x.items():
+            low, high = spans[net]
+            low, high = min(low, high - 0.3), max(high, low + 0.3)
+            for xs in columns:
+                canvas.rect(METAL4, xs - STRIP / 2, low - 0.155, xs + STRIP / 2, high + 0.155)
+            canvas.label(METAL4, net, columns[0], (low + high) / 2)
+
+        # capacitors beside the straps, each on the tracks of one row
+        left_edge, right_edge = 0, 0
+        for name, plus, minus, w, l, row, side in ARRAY_CAPACITORS:
+            y_plus, y_minus = self.row_track[row, plus], self.row_track[row, minus]
+            if side == "left":
+                x0 = outer_left - 3.0 - 0.82 - 1.15 - w
+                x_plus, x_minus = x0 + w + 1.15, x0 - 0.35
+            else:
+                x0 = outer_right + 3.0 + 0.82 + 1.15
+                x_plus, x_minus = x0 - 1.15, x0 + w + 0.35
+            draw_cmim(canvas, x0, y_plus + 1.0 - l / 2, w, l, x_plus, x_minus, y_plus, y_minus)
+            for yt, xt in ((y_plus, x_plus), (y_minus, x_minus)):
+                xa, xb = (xt - 0.3, 0) if side == "left" else (row_width, xt + 0.3)
+                canvas.rect(METAL3, xa, yt - TRACK_WIDTH / 2, xb, yt + TRACK_WIDTH / 2)
+            left_edge, right_edge = min(left_edge, x0 - 1.0), max(right_edge, x0 + w + 1.0)
+        self.box = (left_edge, -0.5, right_edge, top + 0.5)
+
+    def channel_nets(self, rows):
+        """Group nets that the cells of each of the two rows need in their shared channel."""
+        found = []
+        for row in rows:
+            nets = []
+            for number in ARRAY_GRID[row]:
+                for net in GROUP_NETS[CELL_GROUP[number]]:
+                    if net not in nets:
+                        nets.append(net)
+            found.append(nets)
+        return found
+
+    def place(self, block, x, y, mirrored, key, rename):
+        """Place a block with its lower edge at y, and record its through tracks under key (once per row)."""
+        origin = (snap(x), snap(y + block.height if mirrored else y))
+        self.canvas.cell.add(gdstk.Reference(block.canvas.cell, origin, x_reflection=mirrored))
+        if key is None:
+            return
+        for net, yt in block.track_y.items():
+            global_y = snap(y + block.height - yt if mirrored else y + yt)
+            self.tracks.append((rename.get(net, net), global_y))
+            self.row_track[key, rename.get(net, net)] = global_y
+
+
+def write(cell, path, extra=()):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *extra)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    print(f"wrote {path}")
+
+
+def plot(cell, path):
+    """A small PNG of the drawn layers, bottom layers first."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    # pick the layers and colours to show
+    shown = [(NWELL, "#d8d8f0"), (ACTIV, "#3c9e3c"), (GATPOLY, "#d03030"), (METAL1, "#3050c0"),
+             (METAL2, "#c0a020"), (METAL3, "#a040a0"), (METAL4, "#20a0a0"), (METAL5, "#808080"),
+             (MIM, "#404040"), (TOPMETAL1, "#e08020")]
+    polygons = cell.get_polygons(depth=None)
+    figure, axes = plt.subplots(figsize=(9, 5.4), dpi=110)
+    for layer, colour in shown:
+        points = [p.points for p in polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(points, facecolors=colour, edgecolors="none", alpha=0.45))
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"cic_array, {x1 - x0:.0f} um x {y1 - y0:.0f} um")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    print(f"wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the CIC array and its cell as GDS.")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--png", help="also plot the array to this PNG file")
+    args = parser.parse_args()
+    out = Path(args.out)
+
+    # write the cell alone, labelled, for its own DRC and LVS
+    cell = build_cell()
+    cell.label_ports(["dac_p", "dac_n", "fire_p_msb", "fire_n_msb", "fire_p_bit", "fire_n_bit", "sel", "vcic", "vdd", "vss"])
+    print(f"cic_cell: {cell.width:.2f} um x {cell.height:.2f} um")
+    write(cell.canvas.cell, out / "cic_cell.gds")
+
+    # write the array
+    array = Array()
+    x0, y0, x1, y1 = array.box
+    print(f"cic_array: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+    write(array.canvas.cell, out / "cic_array.gds", [block.canvas.cell for block in array.cells + array.banks])
+    if args.png:
+        plot(array.canvas.cell, Path(args.png))
+
+
+if __name__ == "__main__":
+    main()
