@@ -36,24 +36,32 @@ GRID = 0.005
 
 # Devices of cic_cell: name, kind, drain, gate, source, body, w, l (um)
 CELL_DEVICES = [
-    ("Msel_p", "pmos", "sel_b", "sel", "vdd", "vdd", 0.8, 0.13),
-    ("Msel_n", "nmos", "sel_b", "sel", "vss", "vss", 0.4, 0.13),
-    ("Mmux_p1", "pmos", "mux_p_x", "sel", "vdd", "vdd", 3.0, 0.13),
+    ("Msel_p", "pmos", "sel_b", "sel", "vdd", "vdd", 2.0, 0.13),
+    ("Msel_n", "nmos", "sel_b", "sel", "vss", "vss", 1.0, 0.13),
+    ("Mmux_p1_a", "pmos", "mux_p_x", "sel", "vdd", "vdd", 3.0, 0.13),   # w=6u ng=2 as two fingers
+    ("Mmux_p1_b", "pmos", "mux_p_x", "sel", "vdd", "vdd", 3.0, 0.13),
     ("Mmux_p2", "pmos", "drive_p_b", "fire_p_msb", "mux_p_x", "vdd", 3.0, 0.13),
-    ("Mmux_p3", "pmos", "mux_p_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_p3_a", "pmos", "mux_p_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_p3_b", "pmos", "mux_p_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
     ("Mmux_p4", "pmos", "drive_p_b", "fire_p_bit", "mux_p_y", "vdd", 3.0, 0.13),
-    ("Mmux_p5", "nmos", "drive_p_b", "fire_p_msb", "mux_p_m", "vss", 2.0, 0.13),
-    ("Mmux_p6", "nmos", "mux_p_m", "sel_b", "vss", "vss", 3.0, 0.13),
-    ("Mmux_p7", "nmos", "drive_p_b", "fire_p_bit", "mux_p_b", "vss", 2.0, 0.13),
-    ("Mmux_p8", "nmos", "mux_p_b", "sel", "vss", "vss", 3.0, 0.13),
-    ("Mmux_n1", "pmos", "mux_n_x", "sel", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_p5", "nmos", "drive_p_b", "fire_p_msb", "mux_p_m", "vss", 3.0, 0.13),
+    ("Mmux_p6_a", "nmos", "mux_p_m", "sel_b", "vss", "vss", 3.0, 0.13),
+    ("Mmux_p6_b", "nmos", "mux_p_m", "sel_b", "vss", "vss", 3.0, 0.13),
+    ("Mmux_p7", "nmos", "drive_p_b", "fire_p_bit", "mux_p_b", "vss", 3.0, 0.13),
+    ("Mmux_p8_a", "nmos", "mux_p_b", "sel", "vss", "vss", 3.0, 0.13),
+    ("Mmux_p8_b", "nmos", "mux_p_b", "sel", "vss", "vss", 3.0, 0.13),
+    ("Mmux_n1_a", "pmos", "mux_n_x", "sel", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_n1_b", "pmos", "mux_n_x", "sel", "vdd", "vdd", 3.0, 0.13),
     ("Mmux_n2", "pmos", "drive_n_b", "fire_n_msb", "mux_n_x", "vdd", 3.0, 0.13),
-    ("Mmux_n3", "pmos", "mux_n_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_n3_a", "pmos", "mux_n_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
+    ("Mmux_n3_b", "pmos", "mux_n_y", "sel_b", "vdd", "vdd", 3.0, 0.13),
     ("Mmux_n4", "pmos", "drive_n_b", "fire_n_bit", "mux_n_y", "vdd", 3.0, 0.13),
-    ("Mmux_n5", "nmos", "drive_n_b", "fire_n_msb", "mux_n_m", "vss", 2.0, 0.13),
-    ("Mmux_n6", "nmos", "mux_n_m", "sel_b", "vss", "vss", 3.0, 0.13),
-    ("Mmux_n7", "nmos", "drive_n_b", "fire_n_bit", "mux_n_b", "vss", 2.0, 0.13),
-    ("Mmux_n8", "nmos", "mux_n_b", "sel", "vss", "vss", 3.0, 0.13),
+    ("Mmux_n5", "nmos", "drive_n_b", "fire_n_msb", "mux_n_m", "vss", 3.0, 0.13),
+    ("Mmux_n6_a", "nmos", "mux_n_m", "sel_b", "vss", "vss", 3.0, 0.13),
+    ("Mmux_n6_b", "nmos", "mux_n_m", "sel_b", "vss", "vss", 3.0, 0.13),
+    ("Mmux_n7", "nmos", "drive_n_b", "fire_n_bit", "mux_n_b", "vss", 3.0, 0.13),
+    ("Mmux_n8_a", "nmos", "mux_n_b", "sel", "vss", "vss", 3.0, 0.13),
+    ("Mmux_n8_b", "nmos", "mux_n_b", "sel", "vss", "vss", 3.0, 0.13),
     ("Mgate_pp_a", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),   # w=8u ng=2 as two fingers
     ("Mgate_pp_b", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),
     ("Mgate_pn", "nmos", "gate_p", "drive_p_b", "vss", "vss", 4.0, 0.13),
@@ -62,11 +70,15 @@ CELL_DEVICES = [
     ("Mgate_nn", "nmos", "gate_n", "drive_n_b", "vss", "vss", 4.0, 0.13),
     ("Midle_p1", "pmos", "idle_x", "gate_p", "vdd", "vdd", 0.5, 0.13),
     ("Midle_p2", "pmos", "idle", "gate_n", "idle_x", "vdd", 0.5, 0.13),
+    ("Midle_p3", "pmos", "idle_y", "gate_n", "vdd", "vdd", 0.5, 0.13),
+    ("Midle_p4", "pmos", "idle", "gate_p", "idle_y", "vdd", 0.5, 0.13),
     ("Midle_n1", "nmos", "idle", "gate_p", "vss", "vss", 1.0, 0.13),
     ("Midle_n2", "nmos", "idle", "gate_n", "vss", "vss", 1.0, 0.13),
-    ("Mreset_p", "nmos", "reservoir", "drive_p_b", "reset_x", "vss", 1.5, 0.13),
-    ("Mreset_n", "nmos", "reset_x", "drive_n_b", "reset_y", "vss", 1.5, 0.13),
-    ("Mreset_idle", "nmos", "reset_y", "idle", "vss", "vss", 1.5, 0.13),
+    ("Mreset_p1", "nmos", "reservoir", "drive_p_b", "reset_x1", "vss", 1.0, 0.13),
+    ("Mreset_n1", "nmos", "reset_x1", "drive_n_b", "reset_y", "vss", 1.0, 0.13),
+    ("Mreset_n2", "nmos", "reservoir", "drive_n_b", "reset_x2", "vss", 1.0, 0.13),
+    ("Mreset_p2", "nmos", "reset_x2", "drive_p_b", "reset_y", "vss", 1.0, 0.13),
+    ("Mreset_idle", "nmos", "reset_y", "idle", "vss", "vss", 1.0, 0.13),
     ("Minject_p", "nmos", "dac_p", "gate_p", "reservoir", "vss", 4.0, 0.5),
     ("Minject_n", "nmos", "dac_n", "gate_n", "reservoir", "vss", 4.0, 0.5),
 ]
@@ -74,42 +86,42 @@ CELL_DEVICES = [
 # Placement of cic_cell along its row: fingers of one width in series share their diffusions, and a
 # join column ties a net's gate track to its diffusion track. A well section starts with its tap.
 # The P side's logic lies left of the injectors and the N side's right of them, so that no P-side net
-# runs beside an N-side one: their coupling would add to the P/N skew of the idle stack.
+# runs beside an N-side one. The idle gate, which takes both injector gates, sits next to the injectors.
 CELL_ROW = [
     ("tap", "vdd"),
-    ("chain", ["vdd", "Mmux_p1", "mux_p_x", "Mmux_p2", "drive_p_b", "Mmux_p4", "mux_p_y", "Mmux_p3", "vdd"]),
-    ("chain", ["vdd", "Midle_p1", "idle_x", "Midle_p2", "idle"]),
+    ("chain", ["mux_p_x", "Mmux_p1_b", "vdd", "Mmux_p1_a", "mux_p_x", "Mmux_p2", "drive_p_b", "Mmux_p4", "mux_p_y",
+               "Mmux_p3_a", "vdd", "Mmux_p3_b", "mux_p_y"]),
     ("tap", "vcic"),
     ("chain", ["vcic", "Mgate_pp_a", "gate_p", "Mgate_pp_b", "vcic"]),
     ("tap", "vss"),
-    ("chain", ["vss", "Mmux_p6", "mux_p_m"]),
-    ("chain", ["mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b"]),
-    ("chain", ["mux_p_b", "Mmux_p8", "vss"]),
+    ("chain", ["mux_p_m", "Mmux_p6_b", "vss", "Mmux_p6_a", "mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b",
+               "Mmux_p8_a", "vss", "Mmux_p8_b", "mux_p_b"]),
     ("join", "drive_p_b"),
     ("chain", ["gate_p", "Mgate_pn", "vss"]),
     ("join", "gate_p"),
     ("chain", ["dac_p", "Minject_p", "reservoir", "Minject_n", "dac_n"]),
-    ("chain", ["reservoir", "Mreset_p", "reset_x", "Mreset_n", "reset_y", "Mreset_idle", "vss"]),
+    ("chain", ["reset_y", "Mreset_n1", "reset_x1", "Mreset_p1", "reservoir", "Mreset_n2", "reset_x2", "Mreset_p2",
+               "reset_y"]),
     ("join", "idle"),
-    ("chain", ["idle", "Midle_n1", "vss", "Midle_n2", "idle"]),
+    ("chain", ["reset_y", "Mreset_idle", "vss", "Midle_n1", "idle", "Midle_n2", "vss"]),
+    ("tap", "vdd"),
+    ("chain", ["vdd", "Midle_p1", "idle_x", "Midle_p2", "idle", "Midle_p4", "idle_y", "Midle_p3", "vdd"]),
+    ("tap", "vss"),
     ("chain", ["sel_b", "Msel_n", "vss"]),
     ("join", "sel_b"),
     ("join", "gate_n"),
     ("chain", ["vss", "Mgate_nn", "gate_n"]),
     ("join", "drive_n_b"),
-    ("chain", ["vss", "Mmux_n8", "mux_n_b"]),
-    ("chain", ["mux_n_b", "Mmux_n7", "drive_n_b", "Mmux_n5", "mux_n_m"]),
-    ("chain", ["mux_n_m", "Mmux_n6", "vss"]),
+    ("chain", ["mux_n_b", "Mmux_n8_b", "vss", "Mmux_n8_a", "mux_n_b", "Mmux_n7", "drive_n_b", "Mmux_n5", "mux_n_m",
+               "Mmux_n6_a", "vss", "Mmux_n6_b", "mux_n_m"]),
     ("tap", "vcic"),
     ("chain", ["vcic", "Mgate_np_a", "gate_n", "Mgate_np_b", "vcic"]),
     ("tap", "vdd"),
     ("chain", ["sel_b", "Msel_p", "vdd"]),
-    ("chain", ["vdd", "Mmux_n3", "mux_n_y", "Mmux_n4", "drive_n_b", "Mmux_n2", "mux_n_x", "Mmux_n1", "vdd"]),
+    ("chain", ["mux_n_y", "Mmux_n3_b", "vdd", "Mmux_n3_a", "mux_n_y", "Mmux_n4", "drive_n_b", "Mmux_n2", "mux_n_x",
+               "Mmux_n1_a", "vdd", "Mmux_n1_b", "mux_n_x"]),
 ]
-CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 2.55, 2.55)]
-
-# Devices whose nets stay as they are in the swapped cell: series stacks that are not symmetric in P and N
-UNSWAPPED = {"Midle_p1", "Midle_p2", "Mreset_p", "Mreset_n"}
+CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 2.0, 2.0)]
 
 # Ports of cic_cell that run through every cell of a row, and those that leave each cell on a riser
 # Full-width tracks: gate-only nets above the devices, diffusion nets below them, nearest first. Empty
@@ -140,29 +152,29 @@ STRAPS = {"left": ["dac_p", None, *SHARED_STRAPS], "right": ["dac_n", None, *SHA
 
 # Dummy loads of cic_array: name, kind, gate, rail, total w, l
 DUMMIES = [
-    ("Mdummy_fire_p4_n", "nmos", "fire_p4", "vss", 16.0, 0.13),
+    ("Mdummy_fire_p4_n", "nmos", "fire_p4", "vss", 24.0, 0.13),
     ("Mdummy_fire_p4_p", "pmos", "fire_p4", "vdd", 24.0, 0.13),
-    ("Mdummy_fire_n4_n", "nmos", "fire_n4", "vss", 16.0, 0.13),
+    ("Mdummy_fire_n4_n", "nmos", "fire_n4", "vss", 24.0, 0.13),
     ("Mdummy_fire_n4_p", "pmos", "fire_n4", "vdd", 24.0, 0.13),
-    ("Mdummy_fire_p3_n", "nmos", "fire_p3", "vss", 24.0, 0.13),
+    ("Mdummy_fire_p3_n", "nmos", "fire_p3", "vss", 36.0, 0.13),
     ("Mdummy_fire_p3_p", "pmos", "fire_p3", "vdd", 36.0, 0.13),
-    ("Mdummy_fire_n3_n", "nmos", "fire_n3", "vss", 24.0, 0.13),
+    ("Mdummy_fire_n3_n", "nmos", "fire_n3", "vss", 36.0, 0.13),
     ("Mdummy_fire_n3_p", "pmos", "fire_n3", "vdd", 36.0, 0.13),
-    ("Mdummy_fire_p2_n", "nmos", "fire_p2", "vss", 28.0, 0.13),
+    ("Mdummy_fire_p2_n", "nmos", "fire_p2", "vss", 42.0, 0.13),
     ("Mdummy_fire_p2_p", "pmos", "fire_p2", "vdd", 42.0, 0.13),
-    ("Mdummy_fire_n2_n", "nmos", "fire_n2", "vss", 28.0, 0.13),
+    ("Mdummy_fire_n2_n", "nmos", "fire_n2", "vss", 42.0, 0.13),
     ("Mdummy_fire_n2_p", "pmos", "fire_n2", "vdd", 42.0, 0.13),
-    ("Mdummy_fire_p1_n", "nmos", "fire_p1", "vss", 30.0, 0.13),
+    ("Mdummy_fire_p1_n", "nmos", "fire_p1", "vss", 45.0, 0.13),
     ("Mdummy_fire_p1_p", "pmos", "fire_p1", "vdd", 45.0, 0.13),
-    ("Mdummy_fire_n1_n", "nmos", "fire_n1", "vss", 30.0, 0.13),
+    ("Mdummy_fire_n1_n", "nmos", "fire_n1", "vss", 45.0, 0.13),
     ("Mdummy_fire_n1_p", "pmos", "fire_n1", "vdd", 45.0, 0.13),
 ]
 
 # Capacitors of cic_array: name, plus, minus, w, l, the row whose tracks they join, and their side.
 # Each sampling capacitor lies beside its own DAC strap; the VCIC decoupling takes the other rows.
 ARRAY_CAPACITORS = [
-    ("Cs_p", "dac_p", "vss", 20.0, 20.0, 1, "left"),
-    ("Cs_n", "dac_n", "vss", 20.0, 20.0, 2, "right"),
+    ("Cs_p", "dac_p", "vss", 21.7, 21.7, 1, "left"),
+    ("Cs_n", "dac_n", "vss", 21.7, 21.7, 2, "right"),
     ("Cdecouple", "vcic", "vss", 26.0, 26.0, 2, "left"),
     ("Cdecouple2", "vcic", "vss", 26.0, 26.0, 1, "right"),
 ]
@@ -375,9 +387,11 @@ class Block:
                 found[net] = (min(low, xc), max(high, xc))
             return found
 
-        mim_x = self.width - EDGE - 0.6 - 4.6
+        # A capacitor lies left of its plus net's diffusions, so that the plus net's track stays short.
         mim_columns = {}
         for cname, plus, minus, cw, cl in capacitors:
+            plus_x = [xc for net, xc in columns_bottom if net == plus]
+            mim_x = (min(plus_x) + max(plus_x)) / 2 - cw - 1.15 if plus_x else self.width - EDGE - 0.6 - 4.6
             mim_columns[minus] = mim_x - 0.35
             mim_columns[plus] = mim_x + cw + 1.15
             columns_bottom += [(minus, mim_columns[minus]), (plus, mim_columns[plus])]
@@ -479,7 +493,8 @@ class Block:
 
         # capacitors over the bottom channel
         for cname, plus, minus, cw, cl in capacitors:
-            draw_cmim(canvas, mim_x, 0.8, cw, cl, mim_columns[plus], mim_columns[minus], track(plus, "bottom"), track(minus, "bottom"))
+            draw_cmim(canvas, mim_columns[minus] + 0.35, 0.8, cw, cl, mim_columns[plus], mim_columns[minus], track(plus, "bottom"),
+                      track(minus, "bottom"))
 
     def contacted(self, net, index, nets, devices):
         """A diffusion inside a chain that only its two neighbours use, and nothing else, needs no contact."""
@@ -519,6 +534,10 @@ def draw_cmim(canvas, x0, y0, w, l, x_plus, x_minus, y_plus, y_minus):
             canvas.rect(VMIM, vx, vy, vx + size, vy + size)
     top = (x0 + ox + over - 0.42, y0 + oy + over - 0.42,
            x0 + ox + over + (nx - 1) * (size + gap) + size + 0.42, y0 + oy + over + (ny - 1) * (size + gap) + size + 0.42)
+    # small plates: TopMetal1 at least 1.64 um wide
+    centre = ((top[0] + top[2]) / 2, (top[1] + top[3]) / 2)
+    half = (max(top[2] - top[0], 1.64) / 2, max(top[3] - top[1], 1.64) / 2)
+    top = (centre[0] - half[0], centre[1] - half[1], centre[0] + half[0], centre[1] + half[1])
     canvas.rect(TOPMETAL1, *top)
 
     # top plate out to a TopVia1 beside the bottom plate
@@ -552,8 +571,7 @@ def swap_sides(net):
 def build_cell(name="cic_cell", swapped=False):
     """The cell, or its mirror image in function: every P-side net drawn where the N-side net was."""
     side = swap_sides if swapped else (lambda net: net)
-    devices = {name: (kind, d, g, s, body, w, l) if name in UNSWAPPED else (kind, side(d), side(g), side(s), body, w, l)
-               for name, kind, d, g, s, body, w, l in CELL_DEVICES}
+    devices = {name: (kind, side(d), side(g), side(s), body, w, l) for name, kind, d, g, s, body, w, l in CELL_DEVICES}
     row = [(kind, [side(item) if item not in devices else item for item in entry] if kind == "chain" else side(entry))
            for kind, entry in CELL_ROW]
     capacitors = [(name, side(plus), side(minus), w, l) for name, plus, minus, w, l in CELL_CAPACITORS]
