@@ -178,26 +178,66 @@ the skew is 2.9% at tt with fixed 370 ps fire pulses, and 4.1% with the pulse ge
 pulses (``array_step``). The printed ``step_balance`` row (at most 1%) is not met on the
 schematic either (1.4 to 1.6%).
 
-Small packets at slow_cold on the drawn cell (open)
----------------------------------------------------
-The cell's gate path has little margin for wiring at the slow corner. On the first schematic cell
+Small packets at slow_cold on the drawn cell
+--------------------------------------------
+The cell's gate path had little margin for wiring at the slow corner. On the first schematic cell
 alone at ss, 1.08 V, -20 C, with a 270 ps fire pulse and 0.9 pF on each DAC node, 0, 5, 10 and
 15 fF added to each internal node gave steps of 7.8, 4.9, 2.2 and 0.46 mV. Three layouts of that
 cell were tried: one column per terminal (58 fF on ``drive_p_b``, 0.05 mV at tt), diffusion-sharing
 chains with both sides interleaved (27 fF, 188 mV at tt), and the two sides apart (19 fF, 219 mV
-at tt, 67 mV at slow_cold against 172 mV on the schematic). The revised cell, drawn the same way,
-carries 7 to 20 fF on its internal nets and gives MSB steps (P and N) of 145 and 157 mV at tt,
-78 and 79 mV at slow_cold and 180 and 194 mV at fast_hot on the extracted array, against 156 and
-181, 132 and 153, and 185 and 215 mV on the schematic (``array_step``). The cell's drivers must
-be sized for about 15 to 20 fF of wiring on each internal node before the drawn array can keep
-its slow-corner packet.
+at tt, 67 mV at slow_cold against 172 mV on the schematic). The revised cell, drawn the same way
+and run with VCIC at 0.70 V, gave MSB steps (P and N) of 145 and 157 mV at tt and 78 and 79 mV
+at slow_cold on the extracted array, against 156 and 181, and 132 and 153 mV on the schematic
+(``array_step``). With VCIC at 0.90 V the gate drive has the overdrive that the wiring needs: the
+present cell, whose select devices at the rails are 6 um, gives 174.6, 153.4 and 201.2 mV
+extracted against 175.8, 150.7 and 207.5 mV on the schematic at tt, slow_cold and fast_hot
+(``array_step`` at VCIC = 0.9 V). At 0.70 V the extracted step at slow_cold is still 70 mV.
 
-P and N events differ in the revised cell's schematic (open)
-------------------------------------------------------------
-On the schematic of the revised cell the N event's MSB step is 15% larger than the P event's at
-every corner (156 against 181 mV at tt), whichever event fires first. The reset stack has the
-``drive_p_b`` device at the reservoir and the ``drive_n_b`` device below it, so during an N event
-the node between them stays on the reservoir and adds its capacitance to the packet. The drawn
-array, whose lower half has the two sides' wiring exchanged, gives 7.8% at tt. A trial schematic
-with the ``idle`` device at the reservoir, so that both events leave the same device there, gave
-213 and 224 mV at tt (5.2%); the rest of the skew is still to be found.
+P and N events differed in the revised cell's schematic
+--------------------------------------------------------
+On the schematic of the revised cell the N event's MSB step was 15% larger than the P event's at
+every corner (156 against 181 mV at tt). The reset stack had the ``drive_p_b`` device at the
+reservoir and the ``drive_n_b`` device below it, so during an N event the node between them
+stayed on the reservoir and added its capacitance to the packet. A trial with the ``idle`` device
+at the reservoir gave 5.2%, because the node below it still differed between the events, and the
+idle NOR's series PMOS were not symmetric either. The reset is now
+two mirrored series branches (``drive_p_b`` over ``drive_n_b``, and ``drive_n_b`` over
+``drive_p_b``) above one ``idle`` device, so each event leaves one alike middle node on the
+reservoir, and the idle pull-up is two mirrored series branches. The imbalance is 0.008, 0.006
+and 0.008% on the schematic and 0.008, 0.005 and 0.028% on the extracted array at tt, slow_cold
+and fast_hot (``array_step``, VCIC = 0.9 V), and at most 0.60% (slow_cold) in the sign-off run at
+VCIC = 0.70 V.
+
+Reservoir coupled to switching nets in the drawn cell
+-----------------------------------------------------
+With the symmetric cell first drawn, the extracted MSB step was 12 to 15% above the schematic's
+at the three corners (294 against 259 mV at tt, VCIC = 0.9 V). The reservoir capacitor sat at the cell's
+right edge, so the reservoir ran on a long track that carried 9.5 fF, 1.4 fF of it to ``idle``,
+which falls by VDD during an event and pulls the reservoir down. The injector gates also coupled
+by 8.7 fF, because the idle NOR on the P side took ``gate_n`` across the cell. The capacitor now
+lies beside the reservoir diffusions, the idle gate beside the injectors, and the reset chain has
+the reservoir in its middle, away from the ``idle`` column: the reservoir carries 4.3 fF and the
+gates 3.9 fF between them. The schematic's junction areas on the reservoir were also those of
+unshared diffusions (2.9 um² against 1.9 um² drawn) and now follow the drawing. The extracted
+step is then within 0.7, 1.8 and 3.0% of the schematic's at tt, slow_cold and fast_hot.
+
+Swapped-half fault no longer caught
+-----------------------------------
+The layout fault that drew the lower half with the plain cell moved ``dac_cap_imbalance_pct``
+from 0.036% to only 0.057% once the cell's two sides were alike, far inside the 0.25% limit.
+The planted fault is now a second ``dac_n`` strap beside the ``dac_p`` strap, which the row reads
+as 1.04 to 1.14%.
+
+Packet incomplete inside a short fire pulse at slow_cold (open)
+---------------------------------------------------------------
+At ss, 1.08 V, -20 C the injector needs about 300 ps to charge the reservoir once its gate is up,
+because its overdrive falls toward zero as the reservoir rises, and the gate rises 167 ps after
+the fire line (``array_timing``, schematic, VCIC = 0.9 V, with the fire line driven as the pulse
+generator drives it). A 180 ps fire pulse then gives 97 mV against 144 mV with a 307 ps pulse,
+and the reservoir reaches 98% of its final level 421 ps after the fire line rises. Three
+attempts, each with the 2.55 um reservoir and with 20, 15, 8 and 10 fF of estimated wiring on
+the drive, gate, idle and select nodes: the revised cell (gate on after 289 ps, 212 mV with a
+303 ps pulse and nothing with 110 ps), 6 um select devices at the rails and 3 um fire NMOS (224 ps,
+221 mV with 306 ps and 0.02 mV with 180 ps), and gate-driver PMOS of 12 and 16 um (214 and 215 ps,
+no gain). At ss, 1.32 V, -20 C the gate is on after 124 ps and a 205 ps pulse loses 8.6%. A faster transfer needs a wider injector or a shorter one, which
+moves the full scale, the gate load and the matching.
