@@ -12,8 +12,9 @@ Xarray dac_p dac_n fire_p5 fire_n5 0 0 0 0 0 0 0 0 0 0 0 0 vcic vdd 0 cic_array
 .ic v(dac_p)={vdd-0.2} v(dac_n)={vdd-0.2}
 
 * fire pulses through 50 ohm, 50 ps edges and a buffer like the pulse generator's output stage
-* P takes 150 ps at 0.5 ns and 300 ps at 6.5 ns, N takes 300 ps at 2.5 ns and 150 ps at 4.5 ns,
-* so each width meets each node once at the common mode and once a step lower.
+* P takes a short pulse (about 180 to 200 ps on the fire line) at 0.5 ns and a 300 ps one at 6.5 ns,
+* N takes 300 ps at 2.5 ns and the short one at 4.5 ns, so each width meets each node once at the
+* common mode and once a step lower.
 Vfire_p fire_p_source 0 pwl(0 0 500p 0 550p {vdd} 700p {vdd} 750p 0 6500p 0 6550p {vdd} 6800p {vdd} 6850p 0)
 Vfire_n fire_n_source 0 pwl(0 0 2500p 0 2550p {vdd} 2800p {vdd} 2850p 0 4500p 0 4550p {vdd} 4700p {vdd} 4750p 0)
 Rfire_p fire_p_source fire_p_in 50
@@ -33,7 +34,7 @@ save vdd vcic dac_p dac_n fire_p5 fire_n5 xarray.xcell0.gate_p xarray.xcell0.gat
 + xarray.xcell0.drive_n_b xarray.xcell0.idle xarray.xcell0.reservoir
 tran 5p 8400p
 
-* steps: P at 150 ps, N at 300 ps, N at 150 ps, P at 300 ps
+* steps: P short, N long, N short, P long
 meas tran p_short_start find v(dac_p) at=450p
 meas tran p_short_end find v(dac_p) at=2400p
 meas tran n_long_start find v(dac_n) at=2450p
@@ -45,8 +46,8 @@ meas tran p_long_end find v(dac_p) at=8350p
 let short = (p_short_start - p_short_end + n_short_start - n_short_end) * 500
 let long = (n_long_start - n_long_end + p_long_start - p_long_end) * 500
 let short_loss = 100 * (long - short) / long
-echo "step_150ps_mv = $&short"
-echo "step_300ps_mv = $&long"
+echo "step_short_mv = $&short"
+echo "step_long_mv = $&long"
 echo "short_pulse_loss_pct = $&short_loss"
 
 * fire widths at VDD/2
