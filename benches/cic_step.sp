@@ -36,20 +36,20 @@ Cload_n5 outn5 0 5f
 
 * array, cell 14 fired at its bit event (group 1) by a real pulse generator
 Xarray dac_p dac_n 0 0 0 0 0 0 0 0 fire_p1 fire_n1 0 0 0 sel1 vcic vdd 0 cic_array
-Xpulse valid qp1 0 fire_p1 fire_n1 done vdd 0 pulse_gen
-Cload_done done 0 3f
+Xpulse valid valid 0 0 fire_p1 fire_n1 next select vcic vdd 0 pulse_gen
+Cload_next next 0 5f
 
 * start at the common mode; each track phase then sets the level
 .ic v(dac_p)={vdd-0.2} v(dac_n)={vdd-0.2}
 
 * control sources, 50 ohm and 50 ps edges into buffers, one firing every 2 ns
+* The decision is return-to-zero and rises with valid, as the stage control gives it, so one
+* buffer drives both.
 Vtrack track_source 0 pwl(0 0 20p 0 70p {vdd} 370p {vdd} 420p 0 2020p 0 2070p {vdd} 2370p {vdd} 2420p 0 4020p 0 4070p {vdd} 4370p {vdd} 4420p 0 6020p 0 6070p {vdd} 6370p {vdd} 6420p 0)
 Vsel sel_source 0 {vdd}
-Vqp qp_source 0 {vdd}
 Vvalid valid_source 0 pwl(0 0 650p 0 700p {vdd} 1500p {vdd} 1550p 0 2650p 0 2700p {vdd} 3500p {vdd} 3550p 0 4650p 0 4700p {vdd} 5500p {vdd} 5550p 0 6650p 0 6700p {vdd} 7500p {vdd} 7550p 0)
 Rtrack track_source track_in 50
 Rsel sel_source sel_in 50
-Rqp qp_source qp_in 50
 Rvalid valid_source valid_in 50
 
 * track buffer
@@ -58,15 +58,11 @@ XMtrack1_n track_mid track_in 0 0 sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps
 XMtrack2_p track track_mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.74p ad=1.16p ps=12.58u pd=8.58u
 XMtrack2_n track track_mid 0 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
-* select, decision and valid buffers, as the stage control drives them
+* select and valid buffers, as the stage control drives them
 XMsel1_p sel_mid sel_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMsel1_n sel_mid sel_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMsel2_p sel1 sel_mid vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMsel2_n sel1 sel_mid 0 0 sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
-XMqp1_p qp_mid qp_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMqp1_n qp_mid qp_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMqp2_p qp1 qp_mid vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMqp2_n qp1 qp_mid 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMvalid1_p valid_mid valid_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMvalid1_n valid_mid valid_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMvalid2_p valid valid_mid vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

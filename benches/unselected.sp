@@ -20,8 +20,9 @@ Ccomp_p dac_p 0 150f
 Ccomp_n dac_n 0 150f
 
 * stage 5 and its pulse generator fire the MSB event into all 16 cells
-Xstage outp outn sel5 rst capture done qp qn valid clk_comp d dec sel4 vdd 0 stage_ctrl
-Xpulse valid qp qn fire_p fire_n done vdd 0 pulse_gen
+Xstage outp outn sel5 rst capture qp qn valid clk_comp d dec vdd 0 stage_ctrl
+Xpulse valid qp qn rst fire_p fire_n next sel4 vcic vdd 0 pulse_gen
+Cload_next next 0 5f
 Xarray dac_p dac_n fire_p fire_n 0 0 0 0 0 0 0 0 sel4 0 0 0 vcic vdd 0 cic_array
 Cload_clk clk_comp 0 30f
 Cload_d d 0 3f

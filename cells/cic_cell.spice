@@ -6,47 +6,55 @@
 XMsel_p sel_b sel vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
 XMsel_n sel_b sel vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
 
-* select and inverted drive, AOI: drive_p_b = NOT(fire_p_msb AND NOT sel OR fire_p_bit AND sel)
-XMmux_p1 mux_p_x fire_p_msb vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_p2 mux_p_x sel_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_p3 drive_p_b fire_p_bit mux_p_x vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_p4 drive_p_b sel mux_p_x vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_p5 drive_p_b fire_p_msb mux_p_m vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; two in series, fire edge
-XMmux_p6 mux_p_m sel_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* select mux and inverted drive, drive_p_b = NOT(fire_p_msb AND NOT sel OR fire_p_bit AND sel)
+* Each event has its own pull-up branch with the fire device next to the output, so the
+* MSB event and the bit event switch the same stack position and end with the same edge.
+* Every fire input is 2 um NMOS and 3 um PMOS, so a dummy load is one plain pair.
+XMmux_p1 mux_p_x sel vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_p2 drive_p_b fire_p_msb mux_p_x vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_p3 mux_p_y sel_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_p4 drive_p_b fire_p_bit mux_p_y vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_p5 drive_p_b fire_p_msb mux_p_m vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMmux_p6 mux_p_m sel_b vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u      ; wider at the rail, the stack sets the fire edge
 XMmux_p7 drive_p_b fire_p_bit mux_p_b vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMmux_p8 mux_p_b sel vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMmux_p8 mux_p_b sel vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
-* select and inverted drive, N side
-XMmux_n1 mux_n_x fire_n_msb vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_n2 mux_n_x sel_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_n3 drive_n_b fire_n_bit mux_n_x vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_n4 drive_n_b sel mux_n_x vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+* select mux, N side
+XMmux_n1 mux_n_x sel vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_n2 drive_n_b fire_n_msb mux_n_x vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_n3 mux_n_y sel_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_n4 drive_n_b fire_n_bit mux_n_y vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMmux_n5 drive_n_b fire_n_msb mux_n_m vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMmux_n6 mux_n_m sel_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMmux_n6 mux_n_m sel_b vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMmux_n7 drive_n_b fire_n_bit mux_n_b vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMmux_n8 mux_n_b sel vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMmux_n8 mux_n_b sel vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * gate drive to dac_p, output on the VCIC rail
-XMgate_pp gate_p drive_p_b vcic vcic sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u   ; only 0.7 V of drive from VCIC
-XMgate_pn gate_p drive_p_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; fast turn-off, so the end-of-pulse kick adds no charge
+XMgate_pp gate_p drive_p_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; about 45 uA/um at |VGS| = VCIC, tt
+XMgate_pn gate_p drive_p_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; fast turn-off, so drive_p_b's rise does not kick the gate up
 
 * gate drive to dac_n
-XMgate_np gate_n drive_n_b vcic vcic sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+XMgate_np gate_n drive_n_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 XMgate_nn gate_n drive_n_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
-* reservoir reset two gate delays after both drives go idle
-* The delay lets the injector gates fall first: a reset that overlaps a falling gate pulls
-* current from the DAC node straight through the injector to ground.
-XMidle_p1 busy drive_p_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMidle_p2 busy drive_n_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMidle_n1 busy drive_p_b idle_x vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMidle_n2 idle_x drive_n_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMidle_p3 idle busy vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMidle_n3 idle busy vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMreset reservoir idle vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u       ; about 1 kohm, tau near 15 ps on the reservoir
+* injector gates low, a ratioed NOR on the 0 to VCIC gate swing
+* The weak PMOS lose to the NMOS wherever a gate is above threshold, and the reset waits
+* for both gates to be low: a reset that overlaps a falling gate pulls charge from the DAC
+* node through the injector to ground.
+XMidle_p1 idle_x gate_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMidle_p2 idle gate_n idle_x vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMidle_n1 idle gate_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMidle_n2 idle gate_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* reservoir reset, three in series
+* The drive devices stop conducting before the driver PMOS turns on, so the reset is off
+* before an injector gate rises. The idle device turns it back on after the gates are low.
+XMreset_p reservoir drive_p_b reset_x vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+XMreset_n reset_x drive_n_b reset_y vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+XMreset_idle reset_y idle vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 
 * injectors and reservoir
 XMinject_p dac_p gate_p reservoir vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMinject_n dac_n gate_n reservoir vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XCreservoir reservoir vss cap_cmim w=3.05u l=3.05u
+XCreservoir reservoir vss cap_cmim w=2.55u l=2.55u
 .ends cic_cell
