@@ -20,9 +20,10 @@ Ccomp_p dac_p 0 150f
 Ccomp_n dac_n 0 150f
 
 * stage 5 and its pulse generator fire the MSB event into all 16 cells
-Xstage outp outn sel5 rst capture qp qn valid clk_comp d dec vdd 0 stage_ctrl
-Xpulse valid qp qn rst fire_p fire_n next sel4 vcic vdd 0 pulse_gen
-Cload_next next 0 5f
+Xstage outp outn start_b5 rst capture qp qn valid clk_comp d dec vdd 0 stage_ctrl
+Xpulse qp qn rst fire_p fire_n next_b next sel4 vcic vdd 0 pulse_gen
+Cload_next_b next_b 0 15f
+Cload_next next 0 3f
 Xarray dac_p dac_n fire_p fire_n 0 0 0 0 0 0 0 0 sel4 0 0 0 vcic vdd 0 cic_array
 Cload_clk clk_comp 0 30f
 Cload_d d 0 3f
@@ -44,6 +45,10 @@ Rcapture capture_source capture 50
 Routp outp_source outp 50
 Routn outn_source outn 50
 Ctrack track 0 40f
+
+* start of comparator 5, active low as the clock generator gives it
+XMstart_p start_b5 sel5 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMstart_n start_b5 sel5 0 0 sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 .control
 set num_threads=1
