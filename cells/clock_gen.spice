@@ -38,22 +38,22 @@ XMN11 ready ready3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.
 * The slowest corner sets t_d: it must stay at or below 3.0 ns there, so that at 55 % duty
 * the timeout leaves 1.5 ns of track. Faster corners end their conversions sooner, so the
 * shorter t_d of an inverter chain still comes after them at 45 % duty.
-XMP12 slow1 clk_b vdd vdd sg13_lv_pmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u    ; t_d/8 a stage
-XMN12 slow1 clk_b vss vss sg13_lv_nmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP13 slow2 slow1 vdd vdd sg13_lv_pmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN13 slow2 slow1 vss vss sg13_lv_nmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP14 slow3 slow2 vdd vdd sg13_lv_pmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN14 slow3 slow2 vss vss sg13_lv_nmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP15 slow4 slow3 vdd vdd sg13_lv_pmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN15 slow4 slow3 vss vss sg13_lv_nmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP16 slow5 slow4 vdd vdd sg13_lv_pmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN16 slow5 slow4 vss vss sg13_lv_nmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP17 slow6 slow5 vdd vdd sg13_lv_pmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN17 slow6 slow5 vss vss sg13_lv_nmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP18 slow7 slow6 vdd vdd sg13_lv_pmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN18 slow7 slow6 vss vss sg13_lv_nmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP19 slow8 slow7 vdd vdd sg13_lv_pmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN19 slow8 slow7 vss vss sg13_lv_nmos w=0.3u l=0.75u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP12 slow1 clk_b vdd vdd sg13_lv_pmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u    ; t_d/8 a stage
+XMN12 slow1 clk_b vss vss sg13_lv_nmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP13 slow2 slow1 vdd vdd sg13_lv_pmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMN13 slow2 slow1 vss vss sg13_lv_nmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP14 slow3 slow2 vdd vdd sg13_lv_pmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMN14 slow3 slow2 vss vss sg13_lv_nmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP15 slow4 slow3 vdd vdd sg13_lv_pmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMN15 slow4 slow3 vss vss sg13_lv_nmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP16 slow5 slow4 vdd vdd sg13_lv_pmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMN16 slow5 slow4 vss vss sg13_lv_nmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP17 slow6 slow5 vdd vdd sg13_lv_pmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMN17 slow6 slow5 vss vss sg13_lv_nmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP18 slow7 slow6 vdd vdd sg13_lv_pmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMN18 slow7 slow6 vss vss sg13_lv_nmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP19 slow8 slow7 vdd vdd sg13_lv_pmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMN19 slow8 slow7 vss vss sg13_lv_nmos w=0.3u l=0.58u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMP20 late_b slow8 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u    ; sharpen the slow edge
 XMN20 late_b slow8 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMP21 late late_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
