@@ -28,7 +28,7 @@ XMP10 fire_p_b qp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u p
 XMP11 fire_p_b line vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 XMN10 fire_p_b qp fire_p_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; decision edge at the output of the stack
 XMN11 fire_p_n1 line vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP12 fire_p fire_p_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=4.8p ps=21.52u pd=31.92u   ; 17 mux inputs and wire, about 140 fF
+XMP12 fire_p fire_p_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.56p ad=5.76p ps=25.52u pd=37.92u   ; 17 mux inputs and wire, about 140 fF
 XMN12 fire_p fire_p_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=2.9p ps=10.76u pd=21.16u
 
 * fire_n = qn AND line
@@ -36,13 +36,13 @@ XMP20 fire_n_b qn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u p
 XMP21 fire_n_b line vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 XMN20 fire_n_b qn fire_n_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMN21 fire_n_n1 line vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP22 fire_n fire_n_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=4.8p ps=21.52u pd=31.92u
+XMP22 fire_n fire_n_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.56p ad=5.76p ps=25.52u pd=37.92u
 XMN22 fire_n fire_n_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=2.9p ps=10.76u pd=21.16u
 
 * replica of a cell's drive: the mux pull-up, the VCIC gate driver and one injector gate
 * Its drive node rises when the cells' injector gates turn off, which ends the transfer.
-XMrep_p1 rep_x fire_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMrep_p2 rep_drive_b fire_p rep_x vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMrep_p1 rep_x fire_n vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u    ; wider than the cell's pair, so either side's edge at least keeps up with the cells
+XMrep_p2 rep_drive_b fire_p rep_x vdd sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u
 XMrep_n1 rep_drive_b fire_p vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; only the rising edge is a replica
 XMrep_n2 rep_drive_b fire_n vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMrep_gp rep_gate rep_drive_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u

@@ -30,21 +30,21 @@ XMN7 foot_n rst_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.14p ad=1.74p ps=7.
 XMN8 qn_bar qn foot_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * decision outputs to the pulse generator
-XMP9 qp qp_bar vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMN9 qp qp_bar vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMP10 qn qn_bar vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMN10 qn qn_bar vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMP9 qp qp_bar vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMN9 qp qp_bar vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+XMP10 qn qn_bar vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMN10 qn qn_bar vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 
 * valid = qp OR qn
-XMP11 valid qp_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u    ; the comparator clock's 8 um gate
+XMP11 valid qp_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u    ; the comparator clock's 12 um gate
 XMP12 valid qn_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN11 valid qp_bar valid_n1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN12 valid_n1 qn_bar vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * comparator clock = NOT start_b AND NOT valid, one gate from the previous stage's end
 * rst clears start_b at its source, so it needs no input here.
-XMP13 clk_p1 start_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u    ; comparator clock gates and wire, about 35 fF
-XMP14 clk_comp valid clk_p1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
+XMP13 clk_p1 start_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u    ; comparator clock gates and wire, about 35 fF
+XMP14 clk_comp valid clk_p1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u
 XMN13 clk_comp start_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN14 clk_comp valid vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 

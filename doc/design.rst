@@ -5,14 +5,15 @@ Conversion
 ----------
 
 TRACK falls at the clock's rising edge, and the two bootstrapped switches hold the input on the
-DAC nodes (``dac_p``, ``dac_n``). Once rst has released the stages, ``sel5`` starts comparator 5.
-Each stage latches its comparator's decision into ``qp`` or ``qn``, resets its comparator, and
-raises ``valid``. The pulse generator of that stage then sends one fire pulse, on ``fire_p`` when
-``dac_p`` was higher and on ``fire_n`` otherwise, to every cell that the event owns. When the
-injector gates have fallen, the stage raises ``next``, which is the start of the next
-comparator and the select of the next cell group. Comparator 0 has no pulse, and its ``valid``
-is the end of conversion: TRACK rises, CAPTURE stores every stage's decision in its capture
-latch, and rst clears the stages only after CAPTURE has fallen.
+DAC nodes (``dac_p``, ``dac_n``). The clock generator then drops rst and ``start_b5``, which
+starts comparator 5. Each stage latches its comparator's decision into ``qp`` or ``qn``, resets
+its comparator, and raises ``valid``. The pulse generator of that stage sends one fire pulse,
+on ``fire_p`` when ``dac_p`` was higher and on ``fire_n`` otherwise, to every cell that the
+event owns. When the injector gates have fallen, the pulse generator drops ``next_b``, which
+clocks the next comparator, and raises ``sel`` and the select of the next cell group.
+Comparator 0 has no pulse, and its ``valid`` is the end of conversion: TRACK rises, CAPTURE
+stores every stage's decision in its capture latch, and rst clears the stages only after
+CAPTURE has fallen.
 
 Cell groups follow the bit weights.
 
@@ -24,7 +25,7 @@ Cell groups follow the bit weights.
      - Second event
    * - 4
      - 0 to 7
-     - ``fire_p4``, ``fire_n4`` once ``sel4`` is high
+     - ``fire_p4``, ``fire_n4`` once ``cell_sel4`` is high
    * - 3
      - 8 to 11
      - ``fire_p3``, ``fire_n3``
@@ -42,23 +43,103 @@ Fire lines
 ----------
 
 The pulse generator ANDs its one-shot with ``qp`` and with ``qn`` and drives two fire lines.
-A cell therefore selects between two return-to-zero pulses per side (MSB event or its own bit)
-with one AOI gate per side, in place of a mux for the pulse and a mux for each decision. The
-function is that of a cell taking (QP, QN, TP): the pulse and the decision are both
-return-to-zero, so a cell never sees a decision of the previous conversion. It costs one gate
-per cell instead of five, which matters because the top-level run is dominated by device
-evaluations. Every fire line carries 16 cell inputs, the missing ones as dummy gates, and every
-``sel`` line carries eight cell select inputs.
+The one-shot starts from the same ``qp`` or ``qn`` edge that starts the pulse, through a NOR,
+an rppd and cap_cmim delay and an inverter, so the width does not depend on the skew between
+the decision and ``valid``. A cell selects between two return-to-zero pulses per side (MSB
+event or its own bit) with one mux gate per side. Each event has its own pull-up branch in that
+gate, with the fire device next to the output, so both events end with the same edge. Every
+fire line carries 16 cell inputs, the missing ones as dummy gates (2 um NMOS and 3 um PMOS a
+cell), and one replica input.
+
+The cell group's select is raised two inverters behind ``next_b``. It has no dummy loads,
+because it only has to settle before the group's own fire pulse, a comparator decision later
+(the ``event_weight`` bench prints that margin).
 
 CIC
 ---
 
 A cell has two long-channel injectors (4 um / 0.5 um) from the DAC nodes to one reservoir
-(cap_cmim, 3.05 um square). The gate drive swings from 0 to VCIC. The reservoir is reset to
-ground two gate delays after both drives are idle, so that the reset never overlaps a falling
-injector gate. The packet is set by the reservoir, the VCIC level and the gate's turn-off: a
-part of it (about a quarter at tt) flows while the gate falls, which the ``cic_step`` bench
-includes because it reads the DAC node after the gate is low.
+(cap_cmim, 2.55 um square). The gate driver is an 8 um PMOS from VCIC, which is 0.9 V, and a
+4 um NMOS. The reservoir reset is three NMOS in series. Two of them are gated by the drive
+nodes, so the reset is off before an injector gate rises. The third is gated by a ratioed NOR
+of both injector gates, so the reset comes back only after the gates are low. A reset that
+overlaps a falling gate pulls charge from the DAC node through the injector to ground.
+
+About a third of the packet flows while the gate falls, through the injector's gate-source
+capacitance. The ``cic_step`` and ``event_weight`` benches read the DAC node after the gate is
+low, so they include it.
+
+Two cap_cmim of 26 um square (about 2 pF) decouple VCIC on the array.
+
+Bit loop
+--------
+
+The end of a transfer is sensed on a replica in each pulse generator: the mux pull-up, the
+VCIC gate driver and an injector gate load, driven by the same fire lines as the cells. Its
+drive node rises when the cells' injector gates turn off, and a NAND of that node, the
+expired one-shot and the inverse of rst gives ``next_b``. The next stage's comparator clock is
+one NOR of ``next_b`` and its own ``valid``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment (``timing`` bench, schematic)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - clock edge to TRACK falling
+     - 0.18 ns
+     - 0.26 ns
+     - 0.13 ns
+   * - TRACK falling to comparator 5's clock
+     - 0.16 ns
+     - 0.25 ns
+     - 0.12 ns
+   * - comparator clock to ``valid``, worst
+     - 0.45 ns
+     - 0.76 ns
+     - 0.39 ns
+   * - ``valid`` to fire line
+     - 0.12 ns
+     - 0.18 ns
+     - 0.09 ns
+   * - fire line to injector gate (VCIC/2)
+     - 0.14 ns
+     - 0.20 ns
+     - 0.11 ns
+   * - injector gate width
+     - 0.21 ns
+     - 0.32 ns
+     - 0.14 ns
+   * - injector gate off to the next comparator's clock
+     - 0.13 ns
+     - 0.20 ns
+     - 0.09 ns
+   * - one bit, worst
+     - 1.02 ns
+     - 1.63 ns
+     - 0.80 ns
+   * - clock edge to TRACK rising
+     - 5.84 ns
+     - 7.42 ns, by the timeout
+     - 4.35 ns
+
+Timeout and clear
+-----------------
+
+The timeout is the clock's falling edge plus t_d, eight inverters with L = 0.58 um. t_d is
+largest at ss 1.08 V 85 C (2.87 ns), where it must stay at or below 3.0 ns so that 1.5 ns of
+track fits the period at 55 % duty. At the faster corners t_d is shorter, but so is the
+conversion (1.89 ns at tt, 1.65 ns at fast_hot).
+
+rst clears every stage's ``next_b`` and ``sel`` through the pulse generator's NAND, and the
+clock generator holds the start off until rst has been high for four gate delays. A conversion
+ended by the timeout therefore leaves no stage selected, and the next conversion starts from a
+clear chain (the ``timeout`` bench runs the converter with a 20 % duty clock).
+
+The decision latch of a stage sets one side only through the other side's inverse, so two
+outputs that rise together near the threshold regenerate to one winner (the ``exclusive``
+bench, ff 1.32 V at -20 C, inputs from 1 mV down to 1 uV).
 
 Known effects
 -------------

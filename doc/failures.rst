@@ -126,13 +126,22 @@ micron than a narrow one in these runs, so wide PMOS devices are drawn with fing
 
 Conversion too slow for the timeout (open)
 ------------------------------------------
-A conversion takes about 8.2 ns from the clock edge at tt, about 1.3 ns a bit against the
-plan's 0.75 ns: roughly 0.45 ns from the comparator clock to its reset, then the fire path,
-a 380 ps pulse, the cells' turn-off and six inverters before the next comparator starts. At
-45% clock duty the timeout already raises TRACK at tt, just after the last decision, and at
-slow_cold every conversion times out, so ``sndr_corners``, ``startup`` and
-``capture_integrity`` fail there. A shorter transfer pulse and a faster comparator are the
-next steps; both move the full scale, which must then be set again with Cs.
+The first circuit took about 1.3 ns a bit at tt and 1.97 ns at slow_cold, so every slow_cold
+conversion was ended by the timeout. Three attempts were made on the bit loop, each measured
+with the ``timing`` bench (DC input, schematic, nominal devices):
+
+#. VCIC raised to 0.8 V, an 8 um gate-driver PMOS, the next comparator started from a replica
+   of the cells' drive: 1.18 ns a bit and 7.31 ns a conversion at tt.
+#. VCIC at 0.9 V, a conversion latch that drives TRACK in one gate, the comparator clock one
+   NOR from the previous stage: 1.07 ns and 6.13 ns at tt, 1.72 ns a bit at slow_cold.
+#. The transfer pulse timed from the decision through an rppd delay (210 ps at tt): 1.02 ns
+   and 5.84 ns at tt, 0.80 ns and 4.35 ns at fast_hot, 1.63 ns a bit at slow_cold, where the
+   timeout still ends every conversion at 7.42 ns.
+
+At slow_cold the comparator clock to ``valid`` alone is 0.76 ns, of which the comparator's
+decision is about 0.55 ns. The rest of the bit (0.87 ns) is the latch, the fire path, a
+300 ps pulse and the replica's end path. The ``conversion_time`` and ``no_timeout`` rows stay
+open at slow_cold, and so do ``sndr_corners``, ``startup`` and ``capture_integrity`` there.
 
 Leakage read as charge from the unselected node
 -----------------------------------------------
@@ -146,3 +155,63 @@ Start-up read a code on a transition as unsettled
 At fast_hot the start-up input sits on a code transition, and the code toggled between 40 and
 41, which the first post script took for a code that never settled. A code within one step of
 the median of the last five reads now counts as correct.
+
+Reservoir reset overlapping the injection's end
+-----------------------------------------------
+A reset made of two series devices gated by the drive nodes was off before the injector gate
+rose, but came back on while the gate was falling. At tt ``dac_p`` then dropped by a further
+48 mV after the MSB pulse, a third of the event, through the injector into the reset. A third
+series device, gated by a ratioed NOR of both injector gates, now holds the reset off until the
+gates are low, and ``dac_p`` stays flat once the gate has fallen.
+
+MSB and bit events ended with different edges
+---------------------------------------------
+In the AOI mux the MSB event switched the PMOS next to the rail and a bit event the PMOS next
+to the output, so the drive node rose later after the MSB pulse. With a third of the packet
+flowing while the gate falls, the per-cell weight of the MSB event was 0.969 of a bit event's
+at tt (``event_weight``). Each event now has its own pull-up branch with its fire device next
+to the output, which gives 0.982.
+
+Transfer pulse widened by the valid load
+----------------------------------------
+With the one-shot started from ``valid`` and the fire lines from ``qp``, the width was their
+skew plus the delay. When ``valid`` gained the comparator clock NOR's 8 um gate, the fire
+pulse grew from 230 ps to 310 ps at tt. The one-shot now starts from a NOR of ``qp`` and
+``qn``, the edge that also starts the pulse. Timing it from the fire lines instead, through the
+replica and a latch, gave 353 ps, because the loop held six gates.
+
+Stale end of conversion held the next conversion off
+----------------------------------------------------
+At slow_cold, comparator 0 decided after a timeout had raised TRACK and before rst rose. At the
+next clock edge ``valid0`` was still high, so the conversion latch was cleared as soon as the
+start pulse ended, and TRACK never fell. The latch's clear input is now gated by the start, and
+the start waits until rst has been high for four gate delays.
+
+Timeout delay longest when hot
+------------------------------
+Eight inverters of L = 0.75 um gave t_d of 3.24 ns at slow_cold. Shortened to L = 0.66 um they
+gave 2.79 ns at slow_cold but 3.35 ns at ss 1.08 V 85 C, where long-channel stages are slowest.
+L = 0.58 um gives 2.87 ns there, 2.43 ns at slow_cold, 1.89 ns at tt and 1.65 ns at fast_hot.
+
+Event weight ratio outside 1 % (open)
+-------------------------------------
+The MSB event's per-cell weight stays below a bit event's. Three attempts, ``event_weight`` at
+tt unless stated:
+
+#. Mux with one pull-up branch per event and 2 pF of VCIC decoupling: 0.982.
+#. 4 pF of decoupling: 0.979, no better, because the 10 ohm feed restores VCIC within the pulse
+   either way.
+#. The rppd-timed pulse (232 ps at tt): 0.984 at tt, 0.991 at slow_cold, 0.973 at fast_hot.
+
+Runs with a stiff VCIC and with 20 pF on both DAC nodes split the remaining 1.8 % at tt into
+0.6 % from the VCIC droop of 16 drivers, 0.65 % from the larger DAC swing during the MSB event,
+and 0.6 % left. A 420 ps pulse gave 0.990, so the rest is the injection still running when the
+pulse ends, most of all at fast_hot, where the pulse is shortest.
+
+Transfer pulse width spread (open)
+----------------------------------
+The width must stay between 150 and 300 ps at every corner. Five inverters of L = 0.26 um gave
+380 ps at tt and 506 ps at slow_cold. The one-shot through an rppd and cap_cmim gives 151 ps at
+fast_hot, 207 to 212 ps at tt and 294 to 303 ps at slow_cold (``timing``); the gates around the
+RC still set half of the delay, so the spread stays near a factor of two. ff 1.32 V at -20 C
+was not run.
