@@ -1,0 +1,39 @@
+"""Waveform reading and crossings"""
+
+import numpy as np
+import pytest
+
+from mouflon.waveform import Waveforms, read_names
+
+
+def write_traces(path, time, traces):
+    columns = []
+    for trace in traces:
+        columns += [time, trace]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_crossings_are_interpolated(tmp_path):
+    time = np.linspace(0, 4e-9, 401)
+    ramp = np.where(time < 2e-9, time / 2e-9, (4e-9 - time) / 2e-9)
+    write_traces(tmp_path / "w.txt", time, [ramp, 1 - ramp])
+    waves = Waveforms(tmp_path / "w.txt", ["up", "down"])
+
+    assert waves.first("up", 0.5, "rise") == pytest.approx(1e-9, abs=1e-13)
+    assert waves.first("up", 0.5, "fall") == pytest.approx(3e-9, abs=1e-13)
+    assert waves.first("down", 0.5, "rise", start=2e-9) == pytest.approx(3e-9, abs=1e-13)
+    assert waves.first("up", 0.5, "rise", start=1.5e-9) is None
+
+
+def test_wrong_column_count_is_an_error(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_traces(tmp_path / "w.txt", time, [time])
+    with pytest.raises(ValueError, match="columns"):
+        Waveforms(tmp_path / "w.txt", ["one", "two"])
+
+
+def test_missing_files_are_errors(tmp_path):
+    with pytest.raises(ValueError):
+        Waveforms(tmp_path / "none.txt", ["one"])
+    with pytest.raises(ValueError):
+        read_names(tmp_path / "none.txt")
