@@ -40,61 +40,61 @@ XCs_n dac_n vss cap_cmim w=20u l=20u
 * in a bit event. Wide PMOS are drawn as 4 um fingers, like the cells' devices.
 XMdummy_sel_p4_p dummy_x_p4 vss vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.56p ad=6.96p ps=26.4u pd=49.16u
 XMdummy_mux_p4_p dummy_drive_p4 fire_p4 dummy_x_p4 vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.56p ad=6.96p ps=26.4u pd=49.16u
-XMdummy_mux_p4_n dummy_drive_p4 fire_p4 dummy_m_p4 vss sg13_lv_nmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XMdummy_sel_p4_n dummy_m_p4 vdd vss vss sg13_lv_nmos w=24u l=0.13u as=6.96p ad=6.96p ps=48.58u pd=48.58u
-XMdummy_gate_p4_p dummy_gate_p4 dummy_drive_p4 vcic vcic sg13_lv_pmos w=64u l=0.13u ng=16 as=12.16p ad=18.56p ps=70.4u pd=129.2u
+XMdummy_mux_p4_n dummy_drive_p4 fire_p4 dummy_m_p4 vss sg13_lv_nmos w=24u l=0.13u as=6.96p ad=6.96p ps=48.58u pd=48.58u
+XMdummy_sel_p4_n dummy_m_p4 vdd vss vss sg13_lv_nmos w=32u l=0.13u as=9.28p ad=9.28p ps=64.58u pd=64.58u
+XMdummy_gate_p4_p dummy_gate_p4 dummy_drive_p4 vcic vcic sg13_lv_pmos w=128u l=0.13u ng=32 as=24.32p ad=37.12p ps=140.8u pd=257.2u
 XMdummy_gate_p4_n dummy_gate_p4 dummy_drive_p4 vss vss sg13_lv_nmos w=32u l=0.13u as=9.28p ad=9.28p ps=64.58u pd=64.58u
 XMdummy_inject_p4 vss dummy_gate_p4 vss vss sg13_lv_nmos w=32u l=0.5u as=9.28p ad=9.28p ps=64.58u pd=64.58u
 XMdummy_sel_n4_p dummy_x_n4 vss vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.56p ad=6.96p ps=26.4u pd=49.16u
 XMdummy_mux_n4_p dummy_drive_n4 fire_n4 dummy_x_n4 vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.56p ad=6.96p ps=26.4u pd=49.16u
-XMdummy_mux_n4_n dummy_drive_n4 fire_n4 dummy_m_n4 vss sg13_lv_nmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XMdummy_sel_n4_n dummy_m_n4 vdd vss vss sg13_lv_nmos w=24u l=0.13u as=6.96p ad=6.96p ps=48.58u pd=48.58u
-XMdummy_gate_n4_p dummy_gate_n4 dummy_drive_n4 vcic vcic sg13_lv_pmos w=64u l=0.13u ng=16 as=12.16p ad=18.56p ps=70.4u pd=129.2u
+XMdummy_mux_n4_n dummy_drive_n4 fire_n4 dummy_m_n4 vss sg13_lv_nmos w=24u l=0.13u as=6.96p ad=6.96p ps=48.58u pd=48.58u
+XMdummy_sel_n4_n dummy_m_n4 vdd vss vss sg13_lv_nmos w=32u l=0.13u as=9.28p ad=9.28p ps=64.58u pd=64.58u
+XMdummy_gate_n4_p dummy_gate_n4 dummy_drive_n4 vcic vcic sg13_lv_pmos w=128u l=0.13u ng=32 as=24.32p ad=37.12p ps=140.8u pd=257.2u
 XMdummy_gate_n4_n dummy_gate_n4 dummy_drive_n4 vss vss sg13_lv_nmos w=32u l=0.13u as=9.28p ad=9.28p ps=64.58u pd=64.58u
 XMdummy_inject_n4 vss dummy_gate_n4 vss vss sg13_lv_nmos w=32u l=0.5u as=9.28p ad=9.28p ps=64.58u pd=64.58u
 
 XMdummy_sel_p3_p dummy_x_p3 vss vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9 as=6.84p ad=10.44p ps=39.6u pd=73.16u
 XMdummy_mux_p3_p dummy_drive_p3 fire_p3 dummy_x_p3 vdd sg13_lv_pmos w=36u l=0.13u ng=9 as=6.84p ad=10.44p ps=39.6u pd=73.16u
-XMdummy_mux_p3_n dummy_drive_p3 fire_p3 dummy_m_p3 vss sg13_lv_nmos w=24u l=0.13u as=6.96p ad=6.96p ps=48.58u pd=48.58u
-XMdummy_sel_p3_n dummy_m_p3 vdd vss vss sg13_lv_nmos w=36u l=0.13u as=10.44p ad=10.44p ps=72.58u pd=72.58u
-XMdummy_gate_p3_p dummy_gate_p3 dummy_drive_p3 vcic vcic sg13_lv_pmos w=96u l=0.13u ng=24 as=18.24p ad=27.84p ps=105.6u pd=193.2u
+XMdummy_mux_p3_n dummy_drive_p3 fire_p3 dummy_m_p3 vss sg13_lv_nmos w=36u l=0.13u as=10.44p ad=10.44p ps=72.58u pd=72.58u
+XMdummy_sel_p3_n dummy_m_p3 vdd vss vss sg13_lv_nmos w=48u l=0.13u as=13.92p ad=13.92p ps=96.58u pd=96.58u
+XMdummy_gate_p3_p dummy_gate_p3 dummy_drive_p3 vcic vcic sg13_lv_pmos w=192u l=0.13u ng=48 as=36.48p ad=55.68p ps=211.2u pd=385.2u
 XMdummy_gate_p3_n dummy_gate_p3 dummy_drive_p3 vss vss sg13_lv_nmos w=48u l=0.13u as=13.92p ad=13.92p ps=96.58u pd=96.58u
 XMdummy_inject_p3 vss dummy_gate_p3 vss vss sg13_lv_nmos w=48u l=0.5u as=13.92p ad=13.92p ps=96.58u pd=96.58u
 XMdummy_sel_n3_p dummy_x_n3 vss vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9 as=6.84p ad=10.44p ps=39.6u pd=73.16u
 XMdummy_mux_n3_p dummy_drive_n3 fire_n3 dummy_x_n3 vdd sg13_lv_pmos w=36u l=0.13u ng=9 as=6.84p ad=10.44p ps=39.6u pd=73.16u
-XMdummy_mux_n3_n dummy_drive_n3 fire_n3 dummy_m_n3 vss sg13_lv_nmos w=24u l=0.13u as=6.96p ad=6.96p ps=48.58u pd=48.58u
-XMdummy_sel_n3_n dummy_m_n3 vdd vss vss sg13_lv_nmos w=36u l=0.13u as=10.44p ad=10.44p ps=72.58u pd=72.58u
-XMdummy_gate_n3_p dummy_gate_n3 dummy_drive_n3 vcic vcic sg13_lv_pmos w=96u l=0.13u ng=24 as=18.24p ad=27.84p ps=105.6u pd=193.2u
+XMdummy_mux_n3_n dummy_drive_n3 fire_n3 dummy_m_n3 vss sg13_lv_nmos w=36u l=0.13u as=10.44p ad=10.44p ps=72.58u pd=72.58u
+XMdummy_sel_n3_n dummy_m_n3 vdd vss vss sg13_lv_nmos w=48u l=0.13u as=13.92p ad=13.92p ps=96.58u pd=96.58u
+XMdummy_gate_n3_p dummy_gate_n3 dummy_drive_n3 vcic vcic sg13_lv_pmos w=192u l=0.13u ng=48 as=36.48p ad=55.68p ps=211.2u pd=385.2u
 XMdummy_gate_n3_n dummy_gate_n3 dummy_drive_n3 vss vss sg13_lv_nmos w=48u l=0.13u as=13.92p ad=13.92p ps=96.58u pd=96.58u
 XMdummy_inject_n3 vss dummy_gate_n3 vss vss sg13_lv_nmos w=48u l=0.5u as=13.92p ad=13.92p ps=96.58u pd=96.58u
 
 XMdummy_sel_p2_p dummy_x_p2 vss vdd vdd sg13_lv_pmos w=42u l=0.13u ng=10 as=7.98p ad=12.18p ps=46.2u pd=85.16u
 XMdummy_mux_p2_p dummy_drive_p2 fire_p2 dummy_x_p2 vdd sg13_lv_pmos w=42u l=0.13u ng=10 as=7.98p ad=12.18p ps=46.2u pd=85.16u
-XMdummy_mux_p2_n dummy_drive_p2 fire_p2 dummy_m_p2 vss sg13_lv_nmos w=28u l=0.13u as=8.12p ad=8.12p ps=56.58u pd=56.58u
-XMdummy_sel_p2_n dummy_m_p2 vdd vss vss sg13_lv_nmos w=42u l=0.13u as=12.18p ad=12.18p ps=84.58u pd=84.58u
-XMdummy_gate_p2_p dummy_gate_p2 dummy_drive_p2 vcic vcic sg13_lv_pmos w=112u l=0.13u ng=28 as=21.28p ad=32.48p ps=123.2u pd=225.2u
+XMdummy_mux_p2_n dummy_drive_p2 fire_p2 dummy_m_p2 vss sg13_lv_nmos w=42u l=0.13u as=12.18p ad=12.18p ps=84.58u pd=84.58u
+XMdummy_sel_p2_n dummy_m_p2 vdd vss vss sg13_lv_nmos w=56u l=0.13u as=16.24p ad=16.24p ps=112.6u pd=112.6u
+XMdummy_gate_p2_p dummy_gate_p2 dummy_drive_p2 vcic vcic sg13_lv_pmos w=224u l=0.13u ng=56 as=42.56p ad=64.96p ps=246.4u pd=449.2u
 XMdummy_gate_p2_n dummy_gate_p2 dummy_drive_p2 vss vss sg13_lv_nmos w=56u l=0.13u as=16.24p ad=16.24p ps=112.6u pd=112.6u
 XMdummy_inject_p2 vss dummy_gate_p2 vss vss sg13_lv_nmos w=56u l=0.5u as=16.24p ad=16.24p ps=112.6u pd=112.6u
 XMdummy_sel_n2_p dummy_x_n2 vss vdd vdd sg13_lv_pmos w=42u l=0.13u ng=10 as=7.98p ad=12.18p ps=46.2u pd=85.16u
 XMdummy_mux_n2_p dummy_drive_n2 fire_n2 dummy_x_n2 vdd sg13_lv_pmos w=42u l=0.13u ng=10 as=7.98p ad=12.18p ps=46.2u pd=85.16u
-XMdummy_mux_n2_n dummy_drive_n2 fire_n2 dummy_m_n2 vss sg13_lv_nmos w=28u l=0.13u as=8.12p ad=8.12p ps=56.58u pd=56.58u
-XMdummy_sel_n2_n dummy_m_n2 vdd vss vss sg13_lv_nmos w=42u l=0.13u as=12.18p ad=12.18p ps=84.58u pd=84.58u
-XMdummy_gate_n2_p dummy_gate_n2 dummy_drive_n2 vcic vcic sg13_lv_pmos w=112u l=0.13u ng=28 as=21.28p ad=32.48p ps=123.2u pd=225.2u
+XMdummy_mux_n2_n dummy_drive_n2 fire_n2 dummy_m_n2 vss sg13_lv_nmos w=42u l=0.13u as=12.18p ad=12.18p ps=84.58u pd=84.58u
+XMdummy_sel_n2_n dummy_m_n2 vdd vss vss sg13_lv_nmos w=56u l=0.13u as=16.24p ad=16.24p ps=112.6u pd=112.6u
+XMdummy_gate_n2_p dummy_gate_n2 dummy_drive_n2 vcic vcic sg13_lv_pmos w=224u l=0.13u ng=56 as=42.56p ad=64.96p ps=246.4u pd=449.2u
 XMdummy_gate_n2_n dummy_gate_n2 dummy_drive_n2 vss vss sg13_lv_nmos w=56u l=0.13u as=16.24p ad=16.24p ps=112.6u pd=112.6u
 XMdummy_inject_n2 vss dummy_gate_n2 vss vss sg13_lv_nmos w=56u l=0.5u as=16.24p ad=16.24p ps=112.6u pd=112.6u
 
 XMdummy_sel_p1_p dummy_x_p1 vss vdd vdd sg13_lv_pmos w=45u l=0.13u ng=11 as=8.55p ad=13.05p ps=49.5u pd=91.16u
 XMdummy_mux_p1_p dummy_drive_p1 fire_p1 dummy_x_p1 vdd sg13_lv_pmos w=45u l=0.13u ng=11 as=8.55p ad=13.05p ps=49.5u pd=91.16u
-XMdummy_mux_p1_n dummy_drive_p1 fire_p1 dummy_m_p1 vss sg13_lv_nmos w=30u l=0.13u as=8.7p ad=8.7p ps=60.58u pd=60.58u
-XMdummy_sel_p1_n dummy_m_p1 vdd vss vss sg13_lv_nmos w=45u l=0.13u as=13.05p ad=13.05p ps=90.58u pd=90.58u
-XMdummy_gate_p1_p dummy_gate_p1 dummy_drive_p1 vcic vcic sg13_lv_pmos w=120u l=0.13u ng=30 as=22.8p ad=34.8p ps=132u pd=241.2u
+XMdummy_mux_p1_n dummy_drive_p1 fire_p1 dummy_m_p1 vss sg13_lv_nmos w=45u l=0.13u as=13.05p ad=13.05p ps=90.58u pd=90.58u
+XMdummy_sel_p1_n dummy_m_p1 vdd vss vss sg13_lv_nmos w=60u l=0.13u as=17.4p ad=17.4p ps=120.6u pd=120.6u
+XMdummy_gate_p1_p dummy_gate_p1 dummy_drive_p1 vcic vcic sg13_lv_pmos w=240u l=0.13u ng=60 as=45.6p ad=69.6p ps=264u pd=481.2u
 XMdummy_gate_p1_n dummy_gate_p1 dummy_drive_p1 vss vss sg13_lv_nmos w=60u l=0.13u as=17.4p ad=17.4p ps=120.6u pd=120.6u
 XMdummy_inject_p1 vss dummy_gate_p1 vss vss sg13_lv_nmos w=60u l=0.5u as=17.4p ad=17.4p ps=120.6u pd=120.6u
 XMdummy_sel_n1_p dummy_x_n1 vss vdd vdd sg13_lv_pmos w=45u l=0.13u ng=11 as=8.55p ad=13.05p ps=49.5u pd=91.16u
 XMdummy_mux_n1_p dummy_drive_n1 fire_n1 dummy_x_n1 vdd sg13_lv_pmos w=45u l=0.13u ng=11 as=8.55p ad=13.05p ps=49.5u pd=91.16u
-XMdummy_mux_n1_n dummy_drive_n1 fire_n1 dummy_m_n1 vss sg13_lv_nmos w=30u l=0.13u as=8.7p ad=8.7p ps=60.58u pd=60.58u
-XMdummy_sel_n1_n dummy_m_n1 vdd vss vss sg13_lv_nmos w=45u l=0.13u as=13.05p ad=13.05p ps=90.58u pd=90.58u
-XMdummy_gate_n1_p dummy_gate_n1 dummy_drive_n1 vcic vcic sg13_lv_pmos w=120u l=0.13u ng=30 as=22.8p ad=34.8p ps=132u pd=241.2u
+XMdummy_mux_n1_n dummy_drive_n1 fire_n1 dummy_m_n1 vss sg13_lv_nmos w=45u l=0.13u as=13.05p ad=13.05p ps=90.58u pd=90.58u
+XMdummy_sel_n1_n dummy_m_n1 vdd vss vss sg13_lv_nmos w=60u l=0.13u as=17.4p ad=17.4p ps=120.6u pd=120.6u
+XMdummy_gate_n1_p dummy_gate_n1 dummy_drive_n1 vcic vcic sg13_lv_pmos w=240u l=0.13u ng=60 as=45.6p ad=69.6p ps=264u pd=481.2u
 XMdummy_gate_n1_n dummy_gate_n1 dummy_drive_n1 vss vss sg13_lv_nmos w=60u l=0.13u as=17.4p ad=17.4p ps=120.6u pd=120.6u
 XMdummy_inject_n1 vss dummy_gate_n1 vss vss sg13_lv_nmos w=60u l=0.5u as=17.4p ad=17.4p ps=120.6u pd=120.6u
 

@@ -9,32 +9,31 @@ XMsel_n sel_b sel vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.3
 * select mux and inverted drive, drive_p_b = NOT(fire_p_msb AND NOT sel OR fire_p_bit AND sel)
 * Each event has its own pull-up branch with the fire device next to the output, so the
 * MSB event and the bit event switch the same stack position and end with the same edge.
-* Every fire input is 2 um NMOS and 3 um PMOS, so a dummy load is one plain pair.
 XMmux_p1 mux_p_x sel vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMmux_p2 drive_p_b fire_p_msb mux_p_x vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMmux_p3 mux_p_y sel_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMmux_p4 drive_p_b fire_p_bit mux_p_y vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_p5 drive_p_b fire_p_msb mux_p_m vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMmux_p6 mux_p_m sel_b vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u      ; wider at the rail, the stack sets the fire edge
-XMmux_p7 drive_p_b fire_p_bit mux_p_b vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMmux_p8 mux_p_b sel vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_p5 drive_p_b fire_p_msb mux_p_m vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_p6 mux_p_m sel_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; wider at the rail, the stack sets the fire edge
+XMmux_p7 drive_p_b fire_p_bit mux_p_b vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_p8 mux_p_b sel vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * select mux, N side
 XMmux_n1 mux_n_x sel vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMmux_n2 drive_n_b fire_n_msb mux_n_x vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMmux_n3 mux_n_y sel_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMmux_n4 drive_n_b fire_n_bit mux_n_y vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_n5 drive_n_b fire_n_msb mux_n_m vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMmux_n6 mux_n_m sel_b vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMmux_n7 drive_n_b fire_n_bit mux_n_b vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMmux_n8 mux_n_b sel vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_n5 drive_n_b fire_n_msb mux_n_m vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_n6 mux_n_m sel_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMmux_n7 drive_n_b fire_n_bit mux_n_b vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMmux_n8 mux_n_b sel vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * gate drive to dac_p, output on the VCIC rail
-XMgate_pp gate_p drive_p_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; about 45 uA/um at |VGS| = VCIC, tt
+XMgate_pp gate_p drive_p_b vcic vcic sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=4.64p ps=17.6u pd=33.16u   ; 28.5 uA/um at |VGS| = VCIC = 0.7 V, tt, so four fingers
 XMgate_pn gate_p drive_p_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; fast turn-off, so drive_p_b's rise does not kick the gate up
 
 * gate drive to dac_n
-XMgate_np gate_n drive_n_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
+XMgate_np gate_n drive_n_b vcic vcic sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=4.64p ps=17.6u pd=33.16u
 XMgate_nn gate_n drive_n_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * injector gates low, a ratioed NOR on the 0 to VCIC gate swing
@@ -56,5 +55,5 @@ XMreset_idle reset_y idle vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435
 * injectors and reservoir
 XMinject_p dac_p gate_p reservoir vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMinject_n dac_n gate_n reservoir vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XCreservoir reservoir vss cap_cmim w=2.55u l=2.55u
+XCreservoir reservoir vss cap_cmim w=3.3u l=3.3u
 .ends cic_cell

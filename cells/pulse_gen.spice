@@ -45,7 +45,7 @@ XMrep_p1 rep_x fire_n vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.
 XMrep_p2 rep_drive_b fire_p rep_x vdd sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u
 XMrep_n1 rep_drive_b fire_p vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; only the rising edge is a replica
 XMrep_n2 rep_drive_b fire_n vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMrep_gp rep_gate rep_drive_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
+XMrep_gp rep_gate rep_drive_b vcic vcic sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=4.64p ps=17.6u pd=33.16u
 XMrep_gn rep_gate rep_drive_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMrep_load vss rep_gate vss vss sg13_lv_nmos w=5u l=0.5u as=1.45p ad=1.45p ps=10.58u pd=10.58u    ; injector and idle gates
 XMrep_reset vss rep_drive_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u

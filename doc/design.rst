@@ -48,8 +48,11 @@ an rppd and cap_cmim delay and an inverter, so the width does not depend on the 
 the decision and ``valid``. A cell selects between two return-to-zero pulses per side (MSB
 event or its own bit) with one mux gate per side. Each event has its own pull-up branch in that
 gate, with the fire device next to the output, so both events end with the same edge. Every
-fire line carries 16 cell inputs, the missing ones as dummy gates (2 um NMOS and 3 um PMOS a
-cell), and one replica input.
+fire line carries 16 cell inputs and one replica input. The cells that a group lacks are one
+lumped dummy cell on its fire line (the selected mux branch, the VCIC gate driver and an
+injector gate, scaled to the missing cells), so every event loads its fire line alike and
+draws the same gate charge from VCIC. With plain gate loads in their place, the small groups
+injected up to 11 % more per cell than the MSB event, because VCIC drooped less.
 
 The cell group's select is raised two inverters behind ``next_b``. It has no dummy loads,
 because it only has to settle before the group's own fire pulse, a comparator decision later

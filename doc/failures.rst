@@ -193,20 +193,28 @@ Eight inverters of L = 0.75 um gave t_d of 3.24 ns at slow_cold. Shortened to L 
 gave 2.79 ns at slow_cold but 3.35 ns at ss 1.08 V 85 C, where long-channel stages are slowest.
 L = 0.58 um gives 2.87 ns there, 2.43 ns at slow_cold, 1.89 ns at tt and 1.65 ns at fast_hot.
 
-Event weight ratio outside 1 % (open)
--------------------------------------
-The MSB event's per-cell weight stays below a bit event's. Three attempts, ``event_weight`` at
-tt unless stated:
+Event weight ratio outside 1 %
+------------------------------
+The MSB event's per-cell weight stayed below a bit event's. Four attempts, ``event_weight``
+at tt unless stated:
 
 #. Mux with one pull-up branch per event and 2 pF of VCIC decoupling: 0.982.
 #. 4 pF of decoupling: 0.979, no better, because the 10 ohm feed restores VCIC within the pulse
    either way.
-#. The rppd-timed pulse (232 ps at tt): 0.984 at tt, 0.991 at slow_cold, 0.973 at fast_hot.
+#. The rppd-timed pulse (232 ps at tt): 0.984 at tt, 0.991 at slow_cold, 0.968 at fast_hot.
+   With a stiff VCIC, fast_hot read 0.985, so the droop of 16 gate drivers against 8 or fewer
+   was most of the error there.
+#. Lumped dummy cells on the fire lines of groups 4 to 1 (the selected mux branch, the VCIC
+   gate driver and the injector gate of the cells a group lacks), so every event draws the
+   same gate charge from VCIC: 0.995 at tt, 0.994 at slow_cold, 0.996 at fast_hot.
 
-Runs with a stiff VCIC and with 20 pF on both DAC nodes split the remaining 1.8 % at tt into
-0.6 % from the VCIC droop of 16 drivers, 0.65 % from the larger DAC swing during the MSB event,
-and 0.6 % left. A 420 ps pulse gave 0.990, so the rest is the injection still running when the
-pulse ends, most of all at fast_hot, where the pulse is shortest.
+SNDR fell with gate-only fire-line dummies
+------------------------------------------
+With the faster loop and fire-line dummies that were only gate loads, ``sndr`` at tt read
+30.5 dB (36.4 dB before). A fit of the codes gave bit weights of 16.2, 8.35, 4.44, 2.13 and
+1.22 against the MSB's 32: the small groups, which switch few gate drivers, injected up to
+11 % more per cell than the MSB event. The lumped dummy cells above remove the difference in
+VCIC load.
 
 Transfer pulse width spread (open)
 ----------------------------------
