@@ -55,5 +55,5 @@ XMreset_idle reset_y idle vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435
 * injectors and reservoir
 XMinject_p dac_p gate_p reservoir vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMinject_n dac_n gate_n reservoir vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XCreservoir reservoir vss cap_cmim w=3.3u l=3.3u
+XCreservoir reservoir vss cap_cmim w=3.4u l=3.4u
 .ends cic_cell

@@ -62,8 +62,9 @@ CIC
 ---
 
 A cell has two long-channel injectors (4 um / 0.5 um) from the DAC nodes to one reservoir
-(cap_cmim, 2.55 um square). The gate driver is an 8 um PMOS from VCIC, which is 0.9 V, and a
-4 um NMOS. The reservoir reset is three NMOS in series. Two of them are gated by the drive
+(cap_cmim, 3.4 um square). The gate driver is a 16 um PMOS in four fingers from VCIC (0.70 V)
+and a 4 um NMOS. VCIC stays at 0.70 V because a higher rail would leave the injectors no
+headroom at the lowest DAC node at ff 1.08 V 85 C, so the driver is made wide instead. The reservoir reset is three NMOS in series. Two of them are gated by the drive
 nodes, so the reset is off before an injector gate rises. The third is gated by a ratioed NOR
 of both injector gates, so the reset comes back only after the gates are low. A reset that
 overlaps a falling gate pulls charge from the DAC node through the injector to ground.

@@ -223,3 +223,11 @@ The width must stay between 150 and 300 ps at every corner. Five inverters of L 
 fast_hot, 207 to 212 ps at tt and 294 to 303 ps at slow_cold (``timing``); the gates around the
 RC still set half of the delay, so the spread stays near a factor of two. ff 1.32 V at -20 C
 was not run.
+
+VCIC raised into the injector headroom
+--------------------------------------
+To speed up the gate drive, VCIC was raised to 0.8 V and then 0.9 V, with a smaller reservoir
+(2.55 um square) to hold the full scale. At ff 1.08 V 85 C the reservoir would then end near
+0.74 V, above the lowest DAC node there (about 0.65 V), so the injectors would leave
+saturation in the last steps. VCIC is back at 0.70 V, and the gate-driver PMOS is 16 um in four
+fingers in the cells, the replicas and the dummy cells, with a 3.4 um reservoir.
