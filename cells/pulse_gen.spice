@@ -16,7 +16,7 @@ XMN1 any_b qp vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.
 XMN2 any_b qn vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMP3 delay_p1 any_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u    ; small against the rppd at every corner
 XMN3 delayed any_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRdelay delay_p1 delayed vss rppd w=0.5u l=10.5u   ; about 5.5 kohm
+XRdelay delay_p1 delayed vss rppd w=0.5u l=10.4u   ; about 5.4 kohm
 XCdelay delayed vss cap_cmim w=2.5u l=2.5u         ; about 10 fF
 XMP4 line delayed vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN4 line delayed vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; sharp end edge into both fire gates
