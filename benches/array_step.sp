@@ -11,23 +11,25 @@ Xarray dac_p dac_n fire_p5 fire_n5 0 0 0 0 0 0 0 0 0 0 0 0 vcic vdd 0 cic_array
 * both DAC nodes start at the input common mode and float
 .ic v(dac_p)={vdd-0.2} v(dac_n)={vdd-0.2}
 
-* MSB events from the real pulse generator, its decision and valid inputs through 50 ohm, 50 ps
+* MSB events from the real pulse generator, its decision and clear inputs through 50 ohm, 50 ps
 * edges and the stage control's buffers. P fires at 0.5 and 6.5 ns, N at 2.5 and 4.5 ns, so each
 * node takes one packet at the common mode and one a step lower, in mirrored order.
 .include $ROOT/cells/pulse_gen.spice
-Xpulse valid qp qn fire_p5 fire_n5 done vdd 0 pulse_gen
-Cload_done done 0 3f
-Vvalid valid_source 0 pwl(0 0 450p 0 500p {vdd} 1300p {vdd} 1350p 0 2450p 0 2500p {vdd} 3300p {vdd} 3350p 0
-+ 4450p 0 4500p {vdd} 5300p {vdd} 5350p 0 6450p 0 6500p {vdd} 7300p {vdd} 7350p 0)
-Vqp qp_source 0 pwl(0 {vdd} 1900p {vdd} 1950p 0 5900p 0 5950p {vdd})
-Vqn qn_source 0 pwl(0 0 1900p 0 1950p {vdd} 5900p {vdd} 5950p 0)
-Rvalid valid_source valid_in 50
+Xpulse qp qn rst fire_p5 fire_n5 next_b next select vcic vdd 0 pulse_gen
+Cload_next_b next_b 0 5f
+Cload_next next 0 5f
+Cload_select select 0 20f
+Vqp qp_source 0 pwl(0 0 450p 0 500p {vdd} 1300p {vdd} 1350p 0 6450p 0 6500p {vdd} 7300p {vdd} 7350p 0)
+Vqn qn_source 0 pwl(0 0 2450p 0 2500p {vdd} 3300p {vdd} 3350p 0 4450p 0 4500p {vdd} 5300p {vdd} 5350p 0)
+Vrst rst_source 0 pwl(0 {vdd} 350p {vdd} 400p 0 1400p 0 1450p {vdd} 2350p {vdd} 2400p 0 3400p 0 3450p {vdd}
++ 4350p {vdd} 4400p 0 5400p 0 5450p {vdd} 6350p {vdd} 6400p 0 7400p 0 7450p {vdd})
 Rqp qp_source qp_in 50
 Rqn qn_source qn_in 50
-XMvalid1_p valid_mid valid_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMvalid1_n valid_mid valid_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMvalid2_p valid valid_mid vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMvalid2_n valid valid_mid 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+Rrst rst_source rst_in 50
+XMrst1_p rst_mid rst_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMrst1_n rst_mid rst_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMrst2_p rst rst_mid vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMrst2_n rst rst_mid 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMqp1_p qp_mid qp_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMqp1_n qp_mid qp_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMqp2_p qp qp_mid vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

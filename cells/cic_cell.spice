@@ -32,11 +32,11 @@ XMmux_n7 drive_n_b fire_n_bit mux_n_b vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=
 XMmux_n8 mux_n_b sel vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=13.16u pd=13.16u
 
 * gate drive to dac_p, output on the VCIC rail
-XMgate_pp gate_p drive_p_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; about 45 uA/um at |VGS| = VCIC, tt
+XMgate_pp gate_p drive_p_b vcic vcic sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=4.64p ps=17.6u pd=33.16u   ; 28.5 uA/um at |VGS| = VCIC = 0.7 V, tt, so four fingers
 XMgate_pn gate_p drive_p_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; fast turn-off, so drive_p_b's rise does not kick the gate up
 
 * gate drive to dac_n
-XMgate_np gate_n drive_n_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
+XMgate_np gate_n drive_n_b vcic vcic sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=4.64p ps=17.6u pd=33.16u
 XMgate_nn gate_n drive_n_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * injector gates low, a ratioed NOR on the 0 to VCIC gate swing
@@ -64,5 +64,5 @@ XMreset_idle reset_y idle vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps
 * injectors and reservoir, with the drawn junctions: the reservoir diffusion is shared
 XMinject_p dac_p gate_p reservoir vss sg13_lv_nmos w=4u l=0.5u as=0.76p ad=1.36p ps=4.38u pd=8.68u
 XMinject_n dac_n gate_n reservoir vss sg13_lv_nmos w=4u l=0.5u as=0.76p ad=1.36p ps=4.38u pd=8.68u
-XCreservoir reservoir vss cap_cmim w=2.0u l=2.0u
+XCreservoir reservoir vss cap_cmim w=3.4u l=3.4u
 .ends cic_cell
