@@ -87,7 +87,7 @@ one NOR of ``next_b`` and its own ``valid``.
 .. list-table::
    :header-rows: 1
 
-   * - Segment (``timing`` bench, schematic)
+   * - Segment (``timing`` bench, schematic, nominal devices)
      - tt
      - slow_cold
      - fast_hot
@@ -100,41 +100,48 @@ one NOR of ``next_b`` and its own ``valid``.
      - 0.25 ns
      - 0.12 ns
    * - comparator clock to ``valid``, worst
-     - 0.45 ns
-     - 0.76 ns
-     - 0.39 ns
+     - 0.48 ns
+     - 0.69 ns
+     - 0.35 ns
    * - ``valid`` to fire line
-     - 0.12 ns
-     - 0.18 ns
      - 0.09 ns
+     - 0.15 ns
+     - 0.07 ns
    * - fire line to injector gate (VCIC/2)
-     - 0.14 ns
-     - 0.20 ns
-     - 0.11 ns
+     - 0.16 ns
+     - 0.26 ns
+     - 0.12 ns
    * - injector gate width
      - 0.21 ns
-     - 0.32 ns
+     - 0.29 ns
      - 0.14 ns
    * - injector gate off to the next comparator's clock
-     - 0.13 ns
-     - 0.20 ns
-     - 0.09 ns
+     - 0.07 ns
+     - 0.10 ns
+     - 0.05 ns
+   * - fire pulse width
+     - 0.21 to 0.22 ns
+     - 0.29 to 0.30 ns
+     - 0.15 ns
    * - one bit, worst
-     - 1.02 ns
-     - 1.63 ns
-     - 0.80 ns
+     - 0.96 ns
+     - 1.45 ns
+     - 0.72 ns
    * - clock edge to TRACK rising
-     - 5.84 ns
+     - 5.7 ns
      - 7.42 ns, by the timeout
-     - 4.35 ns
+     - 4.21 ns
 
 Timeout and clear
 -----------------
 
 The timeout is the clock's falling edge plus t_d, eight inverters with L = 0.58 um. t_d is
 largest at ss 1.08 V 85 C (2.87 ns), where it must stay at or below 3.0 ns so that 1.5 ns of
-track fits the period at 55 % duty. At the faster corners t_d is shorter, but so is the
-conversion (1.89 ns at tt, 1.65 ns at fast_hot).
+track fits the period at 55 % duty. At the other corners t_d is shorter (2.43 ns at
+slow_cold, 1.89 ns at tt, 1.65 ns at fast_hot), and at 45 % duty the timeout must still come
+after the end of conversion. It does at tt (6.4 ns against 5.7 ns) and at fast_hot (6.2 ns
+against 4.2 ns). At slow_cold the conversion needs more than the 6.9 ns that the timeout
+leaves, so slow_cold conversions are ended by the timeout and lose their last bits.
 
 rst clears every stage's ``next_b`` and ``sel`` through the pulse generator's NAND, and the
 clock generator holds the start off until rst has been high for four gate delays. A conversion

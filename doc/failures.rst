@@ -134,13 +134,15 @@ with the ``timing`` bench (DC input, schematic, nominal devices):
    of the cells' drive: 1.18 ns a bit and 7.31 ns a conversion at tt.
 #. VCIC at 0.9 V, a conversion latch that drives TRACK in one gate, the comparator clock one
    NOR from the previous stage: 1.07 ns and 6.13 ns at tt, 1.72 ns a bit at slow_cold.
-#. The transfer pulse timed from the decision through an rppd delay (210 ps at tt): 1.02 ns
-   and 5.84 ns at tt, 0.80 ns and 4.35 ns at fast_hot, 1.63 ns a bit at slow_cold, where the
+#. The transfer pulse timed from the decision through an rppd delay (210 ps at tt), a wider
+   replica pull-up and fire driver, and VCIC back at 0.70 V with a 16 um driver: 0.96 ns and
+   5.7 ns at tt, 0.72 ns and 4.21 ns at fast_hot, 1.45 ns a bit at slow_cold, where the
    timeout still ends every conversion at 7.42 ns.
 
-At slow_cold the comparator clock to ``valid`` alone is 0.76 ns, of which the comparator's
-decision is about 0.55 ns. The rest of the bit (0.87 ns) is the latch, the fire path, a
-300 ps pulse and the replica's end path. The ``conversion_time`` and ``no_timeout`` rows stay
+At slow_cold the comparator clock to ``valid`` alone is 0.69 ns, of which the comparator's
+decision is about 0.5 ns. The rest of the bit (0.76 ns) is the latch, the fire path, a
+300 ps pulse and the replica's end path. At ss 1.08 V 85 C (before the last step) the bit took
+1.50 ns, and the conversion ended by itself only at 55 % duty, 8.36 ns after the edge. The ``conversion_time`` and ``no_timeout`` rows stay
 open at slow_cold, and so do ``sndr_corners``, ``startup`` and ``capture_integrity`` there.
 
 Leakage read as charge from the unselected node
@@ -216,13 +218,15 @@ With the faster loop and fire-line dummies that were only gate loads, ``sndr`` a
 11 % more per cell than the MSB event. The lumped dummy cells above remove the difference in
 VCIC load.
 
-Transfer pulse width spread (open)
-----------------------------------
+Transfer pulse width spread
+---------------------------
 The width must stay between 150 and 300 ps at every corner. Five inverters of L = 0.26 um gave
-380 ps at tt and 506 ps at slow_cold. The one-shot through an rppd and cap_cmim gives 151 ps at
-fast_hot, 207 to 212 ps at tt and 294 to 303 ps at slow_cold (``timing``); the gates around the
-RC still set half of the delay, so the spread stays near a factor of two. ff 1.32 V at -20 C
-was not run.
+380 ps at tt and 506 ps at slow_cold. A one-shot timed from the fire lines through the replica
+gave 353 ps at tt. The one-shot from the decision through an rppd (5.4 kohm) and cap_cmim gives
+151 ps at fast_hot, 214 ps at tt and 298 ps at slow_cold (``timing``), with little margin at
+either end: the gates around the RC still set half of the delay, and the kit pairs slow
+devices with high resistance, so the spread stays near a factor of two. ff 1.32 V at -20 C,
+where the pulse will be shortest, was not run.
 
 VCIC raised into the injector headroom
 --------------------------------------
