@@ -100,7 +100,7 @@ one NOR of ``next_b`` and its own ``valid``.
      - 0.25 ns
      - 0.12 ns
    * - comparator clock to ``valid``, worst
-     - 0.48 ns
+     - 0.47 ns
      - 0.69 ns
      - 0.35 ns
    * - ``valid`` to fire line
@@ -112,7 +112,7 @@ one NOR of ``next_b`` and its own ``valid``.
      - 0.26 ns
      - 0.12 ns
    * - injector gate width
-     - 0.21 ns
+     - 0.20 ns
      - 0.29 ns
      - 0.14 ns
    * - injector gate off to the next comparator's clock
@@ -120,7 +120,7 @@ one NOR of ``next_b`` and its own ``valid``.
      - 0.10 ns
      - 0.05 ns
    * - fire pulse width
-     - 0.21 to 0.22 ns
+     - 0.21 ns
      - 0.29 to 0.30 ns
      - 0.15 ns
    * - one bit, worst
@@ -128,7 +128,7 @@ one NOR of ``next_b`` and its own ``valid``.
      - 1.45 ns
      - 0.72 ns
    * - clock edge to TRACK rising
-     - 5.7 ns
+     - 5.66 ns
      - 7.42 ns, by the timeout
      - 4.21 ns
 
