@@ -13,6 +13,7 @@ from mouflon import offset  # noqa: E402
 HOLD_READ = 20e-12
 DECISION_READ = 30e-12
 MAX_WIDTH = 1e-3
+START_CYCLES = 2
 
 
 def read_waveforms(path):
@@ -35,9 +36,10 @@ def cycle_records(waves):
     falls = offset.crossings(time, waves["v(clk)"], vdd / 2, rising=False)
     falls = falls[falls > rises[0]]
     count = min(rises.size, falls.size)
-    if count < 3:
+    if count < START_CYCLES + 3:
         raise ValueError("fewer than three comparator clock cycles in the run")
-    rises, falls = rises[:count], falls[:count]
+    # drop the cycles that start from the operating point
+    rises, falls = rises[START_CYCLES:count], falls[START_CYCLES:count]
 
     # read the held input before the clock and the decision before reset
     held_p = np.interp(rises - HOLD_READ, time, waves["v(dac_p)"])

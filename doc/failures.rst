@@ -146,3 +146,40 @@ Start-up read a code on a transition as unsettled
 At fast_hot the start-up input sits on a code transition, and the code toggled between 40 and
 41, which the first post script took for a code that never settled. A code within one step of
 the median of the last five reads now counts as correct.
+
+Comparator decisions alternating in the offset bench
+----------------------------------------------------
+At slow_cold and cm_drop = 0 the first offset bench gave decisions that alternated over 5.3 mV
+of ramp (2.0 mV at fast_hot), so none of its 40 draws there gave a value. That bench reset the
+comparator for 0.6 ns and fed it from 50 ohm, while in the converter a comparator rests for
+about 9 ns and draws its charge from a floating DAC node. The bench now drives the comparator
+through the sampler onto Cs with its estimated load, and resets it for 1.7 ns. With the same
+StrongARM, every corner and cm_drop point then gave a clean transition within 0.4 mV.
+
+StrongARM offset at VDD - 0.2 V common mode
+-------------------------------------------
+Shifting one device at a time (tt, cm_drop = 0) showed why the StrongARM missed 3 mV: the NMOS
+latch reached the input at 1.43 mV per mV of its threshold, and the pairs' shares were 5.5 mV
+(NMOS latch), 3.8 mV (PMOS latch, mostly its 2 nm length mismatch at L = 0.13 um), 3.0 mV
+(input pair), 1.9 mV (latch reset) and 1.4 mV (output inverters), 7.7 mV in all. With the
+input pair in strong inversion the pair gives a gain of about one before the latch acts. A
+4 um tail in place of the 16 um one raised that gain and brought the sum to 4.6 mV, but the
+decision took 559 ps at slow_cold instead of 458 ps. The StrongARM was replaced by a
+double-tail comparator.
+
+Double-tail pre-amplifier emptied before the latch started
+----------------------------------------------------------
+The first double-tail cut had an 8 um pre-amplifier tail. At slow_cold ``fall_p`` and
+``fall_n`` reached ground before the latch tail had turned on, so both outputs rose together to
+about VDD/2 and regenerated from there, and a 4.7 mV decision took 2.37 ns. A 2 um tail lets
+the latch start while the hold devices release, which gave 240 ps.
+
+Double-tail latch at minimum length
+-----------------------------------
+With the latch and hold devices at L = 0.13 um the shares were 6.4 mV for the PMOS latch
+(5.4 mV of it from length mismatch), 4.0 mV for the hold pair and 1.9 mV for the input pair,
+7.9 mV in all. A cascode between the input pair and the fall nodes did not change the
+latch's share (0.30 mV per mV of hold threshold with it, 0.32 without), so the pre-amplifier
+gain is set by the voltage at which the hold devices release, not by the pair's drain
+voltage. Longer, larger latch and hold devices and a 40 um input pair brought the predicted
+sum to 2.45 mV, at 322 ps for 4.7 mV at slow_cold.

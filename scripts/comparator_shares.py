@@ -19,7 +19,7 @@ MISMATCH = {
 GATE_SHIFT = 5e-3
 LENGTH_SHIFT = 10e-9
 WIDTH_SCALE = 1.05
-DEVICES = ["XMinp", "XMlatch_np", "XMlatch_pp", "XMreset_lp", "XMreset_dp", "XMout_pp", "XMout_pn"]
+DEVICES = ["XMinp", "XMhold_p", "XMlatch_pp", "XMlatch_np", "XMreset_n"]
 
 
 def size(text):
@@ -89,6 +89,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cm-drop", default="0")
     parser.add_argument("-j", type=int, default=2)
+    parser.add_argument("--devices", nargs="+", default=DEVICES)
     arguments = parser.parse_args()
 
     # nominal run by signoff, to take its deck and cells
@@ -106,7 +107,7 @@ def main():
 
     # one run per device and kind of shift
     jobs = {}
-    for name in DEVICES:
+    for name in arguments.devices:
         for kind in ("gate", "length", "width"):
             folder = base / f"{name}_{kind}"
             shutil.rmtree(folder, ignore_errors=True)
@@ -122,7 +123,7 @@ def main():
     print("| Pair | Offset per 1 mV gate shift | Per 1 nm of L | Pair sigma (mV) | delvto | dl | width and factuo |")
     print("|---|---|---|---|---|---|---|")
     total = 0.0
-    for name in DEVICES:
+    for name in arguments.devices:
         shifts = {kind: (offsets[(name, kind)] - reference) * 1e-3 for kind in ("gate", "length", "width")}
         sigma, parts = device_sigma(cells, name, shifts)
         pair = math.sqrt(2) * sigma * 1e3
