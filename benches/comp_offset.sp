@@ -2,16 +2,16 @@ comparator offset by slow ramp through the sampler
 
 * Timing, ramp and DAC node load
 * Each cycle tracks the ramp for 1.1 ns, holds, clocks the comparator 0.3 ns after track has
-* fallen and reads its decision 0.8 ns later. The comparator then stays in reset for 1.7 ns
+* fallen and reads its decision 1.6 ns later. The comparator then stays in reset for 1.7 ns
 * before its next clock. In the converter a comparator is reset once its stage holds the
 * decision and is clocked again one conversion later, about 10 ns - 0.7 ns = 9.3 ns at
 * slow_cold (clocked 1.11 ns after the edge, valid 0.70 ns later, clocked 1.11 ns after the
 * next edge). A metastable comparator released by the timeout at 9.3 ns still gets 1.8 ns.
 * The bench's reset is shorter than both, so a decision that leaks into the next one shows here.
-.param period=2.5n
+.param period=3.3n
 .param track_high=1.1n
 .param clock_delay=0.3n
-.param clock_high=0.8n
+.param clock_high=1.6n
 .param lead_cycles=3
 .param cycles=40
 .param ramp_centre=0

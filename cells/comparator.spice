@@ -17,15 +17,28 @@ XMreset_p fall_p clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58
 XMreset_n fall_n clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * Latch
-* Outputs are held low through XMhold_p and XMhold_n while fall_n and fall_p are high, so
-* both are low in reset. Latch and hold lengths are above minimum because the kit's 2 nm
-* length mismatch cost 5.4 mV at L = 0.13 um in the PMOS pair alone.
+* Latch nodes are held low through XMhold_p and XMhold_n while fall_n and fall_p are high.
+* Latch and hold lengths are above minimum because the kit's 2 nm length mismatch cost 5.4 mV
+* at L = 0.13 um in the PMOS pair alone.
 XMlatch_tail top clk_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u
-XMlatch_pp outp outn top vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
-XMlatch_pn outn outp top vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
-XMlatch_np outp outn vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMlatch_nn outn outp vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMhold_p outp fall_n vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
-XMhold_n outn fall_p vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
+XMlatch_pp latch_p latch_n top vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
+XMlatch_pn latch_n latch_p top vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
+XMlatch_np latch_p latch_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMlatch_nn latch_n latch_p vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMhold_p latch_p fall_n vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
+XMhold_n latch_n fall_p vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
+
+* Outputs
+* The sense inverters are skewed to a high threshold (3 um PMOS over 0.5 um NMOS), because both
+* latch nodes rise together to about VDD/2 before they split (550 mV at tt for 1 mV of input).
+* The losing output then stays at ground.
+XMsense_pp sense_p latch_p vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMsense_pn sense_p latch_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMsense_np sense_n latch_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMsense_nn sense_n latch_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMdrive_pp outp sense_p vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMdrive_pn outp sense_p vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+XMdrive_np outn sense_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMdrive_nn outn sense_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 
 .ends

@@ -71,3 +71,127 @@ Known effects
   starts.
 - An evaluating comparator draws about 150 mV of common mode from the DAC nodes and returns it
   when it is reset.
+
+Comparator
+----------
+
+Each comparator is a double-tail comparator. While ``clk`` is low, the pre-amplifier's nodes
+``fall_p`` and ``fall_n`` are held at VDD, and they keep the latch nodes at ground through the
+hold devices, so both outputs are low. When ``clk`` rises, the input pair discharges the fall
+nodes from a narrow tail, and the inverted clock turns on the latch's PMOS tail. The hold
+device on the side of the higher input lets go first, its latch node rises, and the
+cross-coupled pairs regenerate. A sense inverter with a high threshold and a driver follow each
+latch node. Both latch nodes first rise together to about VDD/2 (550 mV at tt for 1 mV of
+input), and the high threshold keeps the losing output at ground meanwhile. The ports, the
+return-to-zero outputs and the reset on ``clk`` low are those of the StrongARM that it
+replaces.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Role
+   * - ``XMtail``
+     - 2.5 / 0.13
+     - Pre-amplifier tail, limits the pair to about 9 uA/um
+   * - ``XMinp``, ``XMinn``
+     - 40 / 0.5, 10 fingers
+     - Input pair, gm/ID about 10 (table), 0.87 mV delvto sigma each
+   * - ``XMreset_p``, ``XMreset_n``
+     - 2 / 0.13
+     - Fall-node reset
+   * - ``XMclock_p``, ``XMclock_n``
+     - 2 / 0.13, 1 / 0.13
+     - Inverted clock for the latch tail
+   * - ``XMlatch_tail``
+     - 16 / 0.13
+     - Latch tail
+   * - ``XMlatch_pp``, ``XMlatch_pn``
+     - 8 / 0.26
+     - PMOS latch
+   * - ``XMlatch_np``, ``XMlatch_nn``
+     - 2 / 0.13
+     - NMOS latch
+   * - ``XMhold_p``, ``XMhold_n``
+     - 8 / 0.3
+     - Hold the latch nodes low from the fall nodes
+   * - ``XMsense_*``
+     - 3 / 0.13 over 0.5 / 0.13
+     - Sense inverters, high threshold
+   * - ``XMdrive_*``
+     - 3 / 0.13 over 1.5 / 0.13
+     - Output drivers for the stage control's set inputs
+
+Why not the StrongARM
+~~~~~~~~~~~~~~~~~~~~~
+
+At VDD - 0.2 V common mode the StrongARM's input pair is in strong inversion and gives a gain
+of about one before its NMOS latch acts, so the latch's mismatch reaches the input almost
+whole. ``scripts/comparator_shares.py`` shifts one device at a time in the ``comp_offset``
+bench (nominal devices) by 5 mV of gate voltage, 10 nm of length and 5% of width, and scales
+each offset shift by the kit's mismatch (delvto 3.9 mV um for the NMOS and 2.2 mV um for the
+PMOS, factuo 0.5% um and 0.33% um, and 2 nm of length and 4 nm of width at any size). The pair
+sigma is the device sigma times the square root of 2.
+
+.. list-table:: Offset share of each pair, sigma in mV (tt and fast_hot at cm_drop = 0)
+   :header-rows: 1
+
+   * - Pair
+     - StrongARM, tt
+     - Double-tail, tt
+     - Double-tail, fast_hot
+   * - Input pair
+     - 2.95
+     - 1.33
+     - 1.65
+   * - NMOS latch
+     - 5.51
+     - 0.44
+     - 0.66
+   * - PMOS latch
+     - 3.76
+     - 1.25
+     - 3.04
+   * - Hold (double-tail) or latch reset (StrongARM)
+     - 1.85
+     - 1.58
+     - 2.97
+   * - Output inverters (StrongARM) or fall-node reset
+     - 1.42
+     - 0.14
+     - 0.14
+   * - All pairs
+     - 7.67
+     - 2.45
+     - 4.61
+
+Sizing the StrongARM for 3 mV would have needed its NMOS latch at about 40 um2 a device. The
+double-tail pre-amplifier divides the latch's share by its gain, about 2.7 at tt. At fast_hot
+that gain halves, because the input pair at 1.12 V common mode enters triode once the fall
+nodes drop below about 0.87 V, well before the hold devices let go, which leaves
+cm_drop = 0 at fast_hot above the limit (see the failure notes). The double-tail figures in the
+table were taken before the sense inverters and drivers were added; these act after the
+decision.
+
+Offset bench
+~~~~~~~~~~~~
+
+``comp_offset`` drives the comparator as the converter does. A ramp source feeds each side
+through 50 ohm and a ``bootstrap_switch``, whose TRACK comes from an inverter buffer, onto a
+DAC node of Cs (cap_cmim, 20 um x 20 um) and 230 fF for the injector drains, five comparators
+in reset and wiring. The comparator is clocked 0.3 ns after TRACK has fallen, from an inverter
+like the stage control's, so it draws its inversion charge from the floating node. Each output
+carries a set input of the stage control. The comparator is reset for 1.7 ns a cycle, less than
+the 9.3 ns that it rests in the converter at slow_cold.
+
+A coarse ramp of 1 mV a cycle over +-20 mV finds the trip point, and a fine ramp of 0.1 mV a
+cycle over +-2 mV around it resolves it, in the same ngspice run and mismatch draw. Between the
+two the ramp is raised by the measured hold pedestal, so that the held common mode is
+VDD - 0.2 V - cm_drop. The post script reads the held differential input just before each
+clock and the decision just before reset, and ``mouflon.offset.trip_point`` takes the trip
+point. The run fails if the ramp does not cross or if the decisions change over more than 1 mV.
+
+Results
+~~~~~~~
+

@@ -172,7 +172,7 @@ Double-tail pre-amplifier emptied before the latch started
 The first double-tail cut had an 8 um pre-amplifier tail. At slow_cold ``fall_p`` and
 ``fall_n`` reached ground before the latch tail had turned on, so both outputs rose together to
 about VDD/2 and regenerated from there, and a 4.7 mV decision took 2.37 ns. A 2 um tail lets
-the latch start while the hold devices release, which gave 240 ps.
+the latch start while the hold devices release, which gave 240 ps (read at the latch node).
 
 Double-tail latch at minimum length
 -----------------------------------
@@ -182,4 +182,41 @@ With the latch and hold devices at L = 0.13 um the shares were 6.4 mV for the PM
 latch's share (0.30 mV per mV of hold threshold with it, 0.32 without), so the pre-amplifier
 gain is set by the voltage at which the hold devices release, not by the pair's drain
 voltage. Longer, larger latch and hold devices and a 40 um input pair brought the predicted
-sum to 2.45 mV, at 322 ps for 4.7 mV at slow_cold.
+sum to 2.45 mV at tt, at 322 ps for 4.7 mV at slow_cold as read at the latch node (see below).
+
+Both double-tail outputs above VDD/2 at tiny inputs
+---------------------------------------------------
+With the latch nodes as outputs, the delay bench read 277 ps at tt and 335 ps at slow_cold,
+but both outputs stood together at 546 mV at tt for 1 mV of input (643 mV at fast_hot for
+1 uV) before they split, which would set both stage latches. The delay figure was the common
+rise crossing VDD/2, not the decision. A pass gate on each output (the latch node passed only
+while the other is low) held the loser at 70 mV but took 441 ps at tt. Skewed sense inverters
+followed by drivers hold the losing output below 1 mV, and give 440 ps at tt, 604 ps at
+slow_cold and 388 ps at fast_hot, all set by the latch's regeneration from VDD/2. Wider NMOS
+latch devices made it slower (643 ps at slow_cold with 6 um, 711 ps with 12 um).
+
+Offset at fast_hot, cm_drop = 0 (open)
+--------------------------------------
+At ff, 1.32 V and 1.12 V common mode the input pair enters triode once the fall nodes drop
+below about 0.87 V, while the hold devices release only near 0.5 V. The fall nodes' difference
+(about 23 mV for 7 mV of input) then collapses before the latch decides, and the hold and
+PMOS latch pairs reach the input at 0.74 mV per mV, twice their tt share. The 20-sample sigma
+is 4.14 mV there (2.89 mV at cm_drop = 0.15). Three attempts did not mend it:
+
+- A cascode (16 um / 0.13 um, gate at VDD) between the pair and the fall nodes: 0.76 mV per
+  mV for the hold pair, predicted sum 4.45 mV, and 362 ps instead of 322 ps at slow_cold.
+- Longer devices (hold 8 um / 0.5 um, or PMOS latch 12 um / 0.4 um): 0.58 and 0.89 mV per mV,
+  predicted sum 4.05 mV, slow_cold decision 378 and 393 ps.
+- A second stage fed by PMOS devices from the fall nodes, which decide while the pair is still
+  saturated: 1.21 mV per mV for those devices, and 517 ps at slow_cold.
+
+A narrower or longer pre-amplifier tail (1.5 um, 2 um / 0.26 um, 4 um / 0.5 um) left the hold
+pair at 0.76 to 0.77 mV per mV.
+
+Decision delay above the bit budget (open)
+------------------------------------------
+The bit budget allows about 0.30 ns from the comparator clock to a full-swing output at
+slow_cold for one LSB (7 mV). The StrongARM took 485 ps in the same delay bench, a StrongARM
+with a 4 um tail 559 ps (with 4.7 mV from 50 ohm), and the double-tail comparator takes
+604 ps. Its latch regenerates from VDD/2 with a time constant of about 65 ps at tt, set by
+the PMOS latch at L = 0.26 um, which its length mismatch requires.

@@ -90,6 +90,7 @@ def main():
     parser.add_argument("--cm-drop", default="0")
     parser.add_argument("-j", type=int, default=2)
     parser.add_argument("--devices", nargs="+", default=DEVICES)
+    parser.add_argument("--gate-only", action="store_true", help="print offset per mV of gate shift only")
     arguments = parser.parse_args()
 
     # nominal run by signoff, to take its deck and cells
@@ -107,8 +108,9 @@ def main():
 
     # one run per device and kind of shift
     jobs = {}
+    kinds = ("gate",) if arguments.gate_only else ("gate", "length", "width")
     for name in arguments.devices:
-        for kind in ("gate", "length", "width"):
+        for kind in kinds:
             folder = base / f"{name}_{kind}"
             shutil.rmtree(folder, ignore_errors=True)
             shutil.copytree(nominal, folder)
@@ -120,6 +122,10 @@ def main():
 
     # scale each shift by the kit's sigma
     print(f"nominal offset {reference:.3f} mV")
+    if arguments.gate_only:
+        for name in arguments.devices:
+            print(f"{name}: {(offsets[(name, 'gate')] - reference) * 1e-3 / GATE_SHIFT:.3f} mV per mV of gate shift")
+        return
     print("| Pair | Offset per 1 mV gate shift | Per 1 nm of L | Pair sigma (mV) | delvto | dl | width and factuo |")
     print("|---|---|---|---|---|---|---|")
     total = 0.0
