@@ -27,6 +27,7 @@ comparator offset by slow ramp through the sampler
 .csparam period={period}
 .csparam sample_delay={track_high}
 .csparam cm={cm}
+.csparam start_cycles={2*period}
 
 * Supply
 Vdd vdd 0 {vdd}
@@ -86,10 +87,11 @@ set wr_vecnames
 save clk outp outn dac_p dac_n vdd ramp_p ramp_n
 
 * Find the trip point to within 1 mV on a coarse ramp of +-20 mV
+* The first two cycles start from the operating point and are skipped.
 tran 10p $&stop 0 20p
 let half = v(vdd)[0]/2
 let first_p = -1
-meas tran first_p when v(outp)=$&half rise=1
+meas tran first_p when v(outp)=$&half rise=1 td=$&start_cycles
 if first_p < 0
   echo "comp_offset: no outp decision on the coarse ramp"
   quit 1

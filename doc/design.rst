@@ -195,3 +195,84 @@ point. The run fails if the ramp does not cross or if the decisions change over 
 Results
 ~~~~~~~
 
+Schematic figures, from ``signoff sim signoff/mouflon.toml comp_offset --corner
+tt,slow_cold,fast_hot -j 2`` (20 fixed-seed samples at each of the three cm_drop points). Every
+one of the 180 runs gave a value, and one run takes about 17 s of one core.
+
+.. list-table:: Offset sigma in mV (limit 3 mV)
+   :header-rows: 1
+
+   * - Corner
+     - cm_drop = 0
+     - 0.15 V
+     - 0.30 V
+   * - tt
+     - 2.36
+     - 1.91
+     - 1.70
+   * - slow_cold
+     - 1.67
+     - 1.58
+     - 1.46
+   * - fast_hot
+     - 4.05 (unmet)
+     - 2.83
+     - 2.23
+
+With nominal devices (``--samples 0``) every corner and cm_drop point gives a clean transition
+(0.10 mV at tt and fast_hot, 0.20 mV at slow_cold, one undecided cycle at the trip point).
+
+``comparator_delay`` feeds one LSB (7 mV) of alternating sign through the sampler onto the same
+DAC node load at cm_drop = 0, and tiny inputs from 50 ohm to four more comparators. The delay
+is from the clock's VDD/2 crossing to the winning output's. The losing-output peak is the
+highest level that both outputs of a comparator reach at the same time, over inputs of 1 mV,
+100 uV, 10 uV and 1 uV.
+
+.. list-table:: Decision figures at cm_drop = 0
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - ff, 1.32 V, -20 C
+   * - Delay for 7 mV (ps)
+     - 440
+     - 604 (budget about 300)
+     - 388
+     - 318
+   * - DAC common-mode drop per evaluation (mV)
+     - 139
+     - 93
+     - 190
+     - 184
+   * - Decision-dependent differential kick (mV)
+     - -1.21
+     - -1.09
+     - -1.33
+     - -1.36
+   * - Input capacitance per side in reset (fF)
+     - 46
+     - 59
+     - 43
+     - 44
+   * - Input capacitance per side after the decision (fF)
+     - 152
+     - 132
+     - 143
+     - 153
+   * - Losing-output peak (mV)
+     - 0.24
+     - 0.38
+     - 0.27
+     - 0.28
+   * - Energy per decision (fJ)
+     - 704
+     - 469
+     - 1027
+     - 952
+
+The StrongARM gave 295, 485 and 234 ps, a 94 mV common-mode drop at tt and a losing-output peak
+of 466 mV at tt for 1 uV in the same bench. The larger input pair draws about 50% more
+inversion charge from the DAC nodes. The delay and the offset at fast_hot, cm_drop = 0, remain
+open.
