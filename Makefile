@@ -3,7 +3,7 @@
 CONFIG := signoff/mouflon.toml
 CROSSINGS := signoff/crossings/mouflon_crossings.toml
 CROSSING_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_high,ff_passives_slow,ss_passives_fast
-CROSSING_BENCHES := comp_offset cic_step unselected
+CROSSING_BENCHES := comparator_delay comp_offset exclusive cic_step event_weight unselected clock_timeout timing sampler
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
@@ -26,7 +26,7 @@ signoff:
 	exit $$status
 
 # main job: the SNDR bench at one corner
-sndr:
+sndr: layout
 	signoff sim $(CONFIG) sndr --corner $(CORNER)
 
 # sizing tables from ngspice
@@ -42,19 +42,23 @@ layout-png:
 	python3 layout/cic_array.py --png doc/plots/cic_array_layout.png
 
 # each block's shortest bench at the crossings, nominal devices, and sndr at 45 and 55 % duty
-crossings:
+# A failing run is recorded in its log and does not stop the others.
+crossings: layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
-	    --out build/crossings/$$bench | tee build/crossings/$$bench.txt; \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 \
+	    || echo "crossings: $$bench failed" >> build/crossings/failed.txt; \
 	done
 	for duty in 0.45 0.55; do \
-	  signoff sim $(CROSSINGS) sndr --corner slow_cold,ss_hot_low --at duty=$$duty -j $(JOBS) \
-	    --out build/crossings/sndr_duty$$duty | tee build/crossings/sndr_duty$$duty.txt; \
+	  signoff sim $(CROSSINGS) sndr --corner slow_cold,ss_hot_low --samples 0 --at duty=$$duty -j $(JOBS) \
+	    --out build/crossings/sndr_duty$$duty > build/crossings/sndr_duty$$duty.txt 2>&1 \
+	    || echo "crossings: sndr at duty $$duty failed" >> build/crossings/failed.txt; \
 	done
+	cat build/crossings/*.txt
 
 # sndr step limit and tolerances against a 10 ps reference
-solver-table:
+solver-table: layout
 	python3 scripts/solver_table.py $(JOBS)
 
 clean:

@@ -117,3 +117,90 @@ Second review
      - The ``full_scale_typical`` row holds ``sndr.full_scale_vpp`` within 0.57 to
        0.63 V at tt.
      - The ``full_scale_typical`` row. On the extracted array: not yet (layout step).
+
+Review of the first circuit
+---------------------------
+
+The first complete circuit was reviewed by reading its netlists and benches and by running it
+at conditions outside CI (timing per segment and corner, the offset bench's decisions, ``sndr``
+at other clock rates and crossings). Each finding now has a test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3.1
+     - One bit took 1.28 ns at tt and 1.97 ns at slow_cold, so every slow_cold conversion was
+       ended by the timeout.
+     - serious
+     - The next comparator starts from a replica of the cells' gate drive on the same fire
+       lines, the comparator clock is one NOR from the previous stage, the fire pulse is timed
+       from the decision through an rppd delay, and the gate driver is a 16 um PMOS on VCIC.
+       One bit now takes 0.96 ns at tt and 0.72 ns at fast_hot. At slow_cold it still takes
+       about 1.5 ns, so the conversion is still ended by the timeout there (listed).
+     - The ``timing`` bench at every corner and at 45 % and 55 % duty, with the rows
+       ``conversion_time``, ``track_time``, ``no_timeout``, ``fire_width_min`` and
+       ``fire_width_max``.
+   * - R3.2
+     - After a timeout each stage's next was still high when the next conversion started, so
+       all comparators were clocked at once.
+     - serious
+     - rst clears every stage's ``next_b`` and select through the pulse generator's NAND, and
+       the clock generator holds the start until rst has been high for four gate delays.
+     - The ``timeout`` bench at tt with a 20 % duty clock, so the timeout fires in every
+       conversion: rows ``timeout_clean`` (no overlapping comparator clocks) and
+       ``timeout_bits`` (no wrong bit among those decided before the timeout).
+   * - R3.3
+     - The comparator's decisions alternated over 5.3 mV at slow_cold, and its offset sigma was
+       4 to 6 mV; the bench reset it for 0.6 ns and fed it from 50 ohm.
+     - serious
+     - The bench drives the comparator through the real sampler onto Cs and the DAC node's
+       load, with a reset no longer than the converter's. The measured shares showed that a
+       StrongARM could not reach 3 mV within the bit's time, so the comparator is now a
+       double-tail comparator sized by its shares.
+     - ``comp_offset``, 20 samples at three common-mode points and three corners, with every
+       draw giving a value (``comparator_offset``). Met at eight of the nine points; open at
+       fast_hot with cm_drop 0 (listed). ``comparator_delay`` gives the decision time.
+   * - R3.4
+     - The MSB event's weight per cell was about 5 % below a bit event's.
+     - serious
+     - Each event has its own pull-up branch in the cell's select gate, VCIC is decoupled on
+       the array, the reservoir reset is held off by the drive nodes, and each group's fire
+       line carries a lumped dummy cell, so that every event draws the same charge from VCIC.
+     - The ``event_weight`` bench (all 16 cells as the MSB event, group 4 as its bit event),
+       row ``event_weight_ratio`` within 0.99 to 1.01 at every corner.
+   * - R3.5
+     - Both decision latches of a stage could be set at a tiny input.
+     - serious
+     - Each side of the decision latch sets only through the other side's inverse, so two
+       outputs that rise together regenerate to one winner. The double-tail comparator also
+       keeps its losing output below 1 mV.
+     - The ``exclusive`` bench (comparator, stage control and pulse generator at ff 1.32 V
+       -20 C, inputs from 1 mV to 1 uV), row ``exclusive_decision``.
+   * - R3.6
+     - The timeout delay was 4.3 ns at slow_cold and left no track time at 55 % duty.
+     - serious
+     - Eight inverters of L = 0.58 um give t_d of at most 2.87 ns, at ss 1.08 V 85 C.
+     - The ``clock_timeout`` bench (the clock generator alone) at 45, 50 and 55 % duty, rows
+       ``timeout_delay`` (at most 3.0 ns) and ``timeout_track`` (at least 1.5 ns) at every
+       corner, and once at ss 1.08 V 85 C (``make crossings``).
+   * - R3.7
+     - No row held undecided bits, the check for a comparator that never started could not
+       fire, and the sampler bench's load and track time were easier than the converter's.
+     - serious
+     - Rows on undecided bits and missing starts, each start searched only between the clock
+       edge and TRACK rising in its own conversion, and a sampler bench with the real array,
+       six comparators in reset and 1.5 ns of track.
+     - Rows ``undecided_bits`` and ``comparator_starts`` on the ``sndr`` run at every corner;
+       the ``sampler`` bench.
+   * - R3.8
+     - One ``sndr`` run cost about 20 CPU-minutes against 12.
+     - moderate
+     - The step limit, tolerances and the linear solver are parameters of the ``sndr`` deck,
+       and ``make solver-table`` compares them against a 10 ps reference run.
+     - The table in the README. The CI wall time is recorded there too.
