@@ -24,9 +24,7 @@ SETTINGS = [
     ("10p", "1e-3", "1e-14", "0"),
     ("20p", "1e-3", "1e-14", "0"),
     ("20p", "1e-3", "1e-14", "1"),
-    ("15p", "1e-3", "1e-14", "1"),
     ("30p", "1e-3", "1e-16", "1"),
-    ("10p", "1e-3", "1e-14", "1"),
 ]
 
 
@@ -35,10 +33,10 @@ def label(setting):
     return f"step{step}_reltol{reltol}_chgtol{chgtol}_{'klu' if klu == '1' else 'sparse'}"
 
 
-def run(setting):
+def run(setting, extra=()):
     step, reltol, chgtol, klu = setting
     out = OUT / label(setting)
-    command = ["signoff", "sim", CONFIG, "sndr", "--corner", CORNER, "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", CONFIG, "sndr", *extra, "--corner", CORNER, "--samples", "0", "-j", "1",
                "--out", str(out), "--at", f"tstep={step}", "--at", f"solver_reltol={reltol}",
                "--at", f"solver_chgtol={chgtol}", "--at", f"solver_klu={klu}"]
     print(f"solver: running {label(setting)}", flush=True)
@@ -61,14 +59,17 @@ def figures(out):
     seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
     if not full_scale or not seconds:
         raise SystemExit(f"{logs[0]}: no full scale or no analysis time")
-    return codes, float(full_scale[0]), sum(float(value) for value in seconds)
+    return codes, float(full_scale[0]), max(float(value) for value in seconds)
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 2
+    extra = ["--schematic"] if "--schematic" in sys.argv[2:] else []
+    print(f"solver: {len(SETTINGS)} sndr runs at {CORNER}, {jobs} at a time, "
+          f"{'schematic' if extra else 'extracted array'}", flush=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        folders = list(pool.map(run, SETTINGS))
+        folders = list(pool.map(lambda setting: run(setting, extra), SETTINGS))
 
     reference_codes, reference_scale, _ = figures(folders[0])
     print("| Step | reltol | chgtol | Solver | Analysis time | Full scale | Codes unlike the reference | Agrees |")
