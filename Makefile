@@ -42,11 +42,13 @@ layout-png:
 	python3 layout/cic_array.py --png doc/plots/cic_array_layout.png
 
 # each block's shortest bench at the crossings, nominal devices, and sndr at 45 and 55 % duty
+# The mismatch rows are left out with --samples 0, so their common-mode points are given here.
 # A failing run is recorded in its log and does not stop the others.
 crossings: layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	  case $$bench in comp_offset|comparator_delay) points="--at cm_drop=0,0.15,0.3" ;; *) points="" ;; esac; \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 $$points -j $(JOBS) \
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 \
 	    || echo "crossings: $$bench failed" >> build/crossings/failed.txt; \
 	done
