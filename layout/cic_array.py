@@ -62,11 +62,15 @@ CELL_DEVICES = [
     ("Mmux_n7", "nmos", "drive_n_b", "fire_n_bit", "mux_n_b", "vss", 3.0, 0.13),
     ("Mmux_n8_a", "nmos", "mux_n_b", "sel", "vss", "vss", 3.0, 0.13),
     ("Mmux_n8_b", "nmos", "mux_n_b", "sel", "vss", "vss", 3.0, 0.13),
-    ("Mgate_pp_a", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),   # w=8u ng=2 as two fingers
+    ("Mgate_pp_a", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),   # w=16u ng=4 as four fingers
     ("Mgate_pp_b", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),
+    ("Mgate_pp_c", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),
+    ("Mgate_pp_d", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),
     ("Mgate_pn", "nmos", "gate_p", "drive_p_b", "vss", "vss", 4.0, 0.13),
-    ("Mgate_np_a", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),   # w=8u ng=2 as two fingers
+    ("Mgate_np_a", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),   # w=16u ng=4 as four fingers
     ("Mgate_np_b", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),
+    ("Mgate_np_c", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),
+    ("Mgate_np_d", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),
     ("Mgate_nn", "nmos", "gate_n", "drive_n_b", "vss", "vss", 4.0, 0.13),
     ("Midle_p1", "pmos", "idle_x", "gate_p", "vdd", "vdd", 0.5, 0.13),
     ("Midle_p2", "pmos", "idle", "gate_n", "idle_x", "vdd", 0.5, 0.13),
@@ -92,7 +96,7 @@ CELL_ROW = [
     ("chain", ["mux_p_x", "Mmux_p1_b", "vdd", "Mmux_p1_a", "mux_p_x", "Mmux_p2", "drive_p_b", "Mmux_p4", "mux_p_y",
                "Mmux_p3_a", "vdd", "Mmux_p3_b", "mux_p_y"]),
     ("tap", "vcic"),
-    ("chain", ["vcic", "Mgate_pp_a", "gate_p", "Mgate_pp_b", "vcic"]),
+    ("chain", ["vcic", "Mgate_pp_a", "gate_p", "Mgate_pp_b", "vcic", "Mgate_pp_c", "gate_p", "Mgate_pp_d", "vcic"]),
     ("tap", "vss"),
     ("chain", ["mux_p_m", "Mmux_p6_b", "vss", "Mmux_p6_a", "mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b",
                "Mmux_p8_a", "vss", "Mmux_p8_b", "mux_p_b"]),
@@ -115,13 +119,13 @@ CELL_ROW = [
     ("chain", ["mux_n_b", "Mmux_n8_b", "vss", "Mmux_n8_a", "mux_n_b", "Mmux_n7", "drive_n_b", "Mmux_n5", "mux_n_m",
                "Mmux_n6_a", "vss", "Mmux_n6_b", "mux_n_m"]),
     ("tap", "vcic"),
-    ("chain", ["vcic", "Mgate_np_a", "gate_n", "Mgate_np_b", "vcic"]),
+    ("chain", ["vcic", "Mgate_np_a", "gate_n", "Mgate_np_b", "vcic", "Mgate_np_c", "gate_n", "Mgate_np_d", "vcic"]),
     ("tap", "vdd"),
     ("chain", ["sel_b", "Msel_p", "vdd"]),
     ("chain", ["mux_n_y", "Mmux_n3_b", "vdd", "Mmux_n3_a", "mux_n_y", "Mmux_n4", "drive_n_b", "Mmux_n2", "mux_n_x",
                "Mmux_n1_a", "vdd", "Mmux_n1_b", "mux_n_x"]),
 ]
-CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 2.0, 2.0)]
+CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 3.4, 3.4)]
 
 # Ports of cic_cell that run through every cell of a row, and those that leave each cell on a riser
 # Full-width tracks: gate-only nets above the devices, diffusion nets below them, nearest first. Empty
@@ -150,35 +154,20 @@ SHARED_STRAPS = ["vcic", "vss", "vdd", "fire_p5", "fire_n5", "fire_p4", "fire_n4
                  "fire_p2", "fire_n2", "fire_p1", "fire_n1", "sel4", "sel3", "sel2", "sel1"]
 STRAPS = {"left": ["dac_p", None, *SHARED_STRAPS], "right": ["dac_n", None, *SHARED_STRAPS]}
 
-# Dummy loads of cic_array: name, kind, gate, rail, total w, l
-DUMMIES = [
-    ("Mdummy_fire_p4_n", "nmos", "fire_p4", "vss", 24.0, 0.13),
-    ("Mdummy_fire_p4_p", "pmos", "fire_p4", "vdd", 24.0, 0.13),
-    ("Mdummy_fire_n4_n", "nmos", "fire_n4", "vss", 24.0, 0.13),
-    ("Mdummy_fire_n4_p", "pmos", "fire_n4", "vdd", 24.0, 0.13),
-    ("Mdummy_fire_p3_n", "nmos", "fire_p3", "vss", 36.0, 0.13),
-    ("Mdummy_fire_p3_p", "pmos", "fire_p3", "vdd", 36.0, 0.13),
-    ("Mdummy_fire_n3_n", "nmos", "fire_n3", "vss", 36.0, 0.13),
-    ("Mdummy_fire_n3_p", "pmos", "fire_n3", "vdd", 36.0, 0.13),
-    ("Mdummy_fire_p2_n", "nmos", "fire_p2", "vss", 42.0, 0.13),
-    ("Mdummy_fire_p2_p", "pmos", "fire_p2", "vdd", 42.0, 0.13),
-    ("Mdummy_fire_n2_n", "nmos", "fire_n2", "vss", 42.0, 0.13),
-    ("Mdummy_fire_n2_p", "pmos", "fire_n2", "vdd", 42.0, 0.13),
-    ("Mdummy_fire_p1_n", "nmos", "fire_p1", "vss", 45.0, 0.13),
-    ("Mdummy_fire_p1_p", "pmos", "fire_p1", "vdd", 45.0, 0.13),
-    ("Mdummy_fire_n1_n", "nmos", "fire_n1", "vss", 45.0, 0.13),
-    ("Mdummy_fire_n1_p", "pmos", "fire_n1", "vdd", 45.0, 0.13),
-]
+# Dummy loads of cic_array: one lumped dummy cell per fire line of groups 4 to 1, with the fingers of
+# the cells that the group lacks. Groups 1 and 2 lie below the array, groups 3 and 4 above it.
+DUMMY_CELLS = {1: 15, 2: 14, 3: 12, 4: 8}
+DUMMY_ROWS_BELOW = [1, 2]
+DUMMY_ROWS_ABOVE = [3, 4]
 
 # Capacitors of cic_array: name, plus, minus, w, l, the row whose tracks they join, and their side.
 # Each sampling capacitor lies beside its own DAC strap; the VCIC decoupling takes the other rows.
 ARRAY_CAPACITORS = [
-    ("Cs_p", "dac_p", "vss", 21.7, 21.7, 1, "left"),
-    ("Cs_n", "dac_n", "vss", 21.7, 21.7, 2, "right"),
+    ("Cs_p", "dac_p", "vss", 20.0, 20.0, 1, "left"),
+    ("Cs_n", "dac_n", "vss", 20.0, 20.0, 2, "right"),
     ("Cdecouple", "vcic", "vss", 26.0, 26.0, 2, "left"),
     ("Cdecouple2", "vcic", "vss", 26.0, 26.0, 1, "right"),
 ]
-DUMMY_FINGER_MAX = 6.0
 
 # Rule-derived dimensions (um)
 DIFFUSION = 0.34      # gate to active end: 0.11 contact space, 0.16 contact, 0.07 enclosure
@@ -397,7 +386,9 @@ class Block:
             columns_bottom += [(minus, mim_columns[minus]), (plus, mim_columns[plus])]
         columns_top += [(net, xr) for net, xr in self.riser_x.items()]
         through = [net for net in [*top, *bottom_near, *bottom_far] if net]
-        top_local = {net: span for net, span in spans(columns_top).items() if net not in through}
+        # A supply that drives gates (the dummy cells' select devices) gets a local track above the
+        # devices and a join column down to its own track below them.
+        top_local = {net: span for net, span in spans(columns_top).items() if net not in top}
         bottom_local = {net: span for net, span in spans(columns_bottom).items() if net not in through}
         top_packed, bottom_packed = pack_tracks(top_local), pack_tracks(bottom_local)
         top_count = max(top_packed.values(), default=-1) + 1
@@ -432,7 +423,7 @@ class Block:
         self.height = snap(y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.6)
 
         def track(net, side):
-            return self.track_y[net] if net in self.track_y else local_y[side, net]
+            return local_y[side, net] if (side, net) in local_y else self.track_y[net]
         self.track = track
 
         # through and local tracks
@@ -579,29 +570,72 @@ def build_cell(name="cic_cell", swapped=False):
                  [side(net) for net in CELL_BOTTOM_FAR], [side(net) for net in CELL_RISERS], capacitors)
 
 
-def dummy_bank(name, kind):
-    """Dummy loads of one kind, each a chain of fingers of at most DUMMY_FINGER_MAX between rail diffusions."""
-    devices, row = {}, []
-    for dummy, dummy_kind, gate, rail, w, l in DUMMIES:
-        if dummy_kind != kind:
-            continue
-        count = math.ceil(w / DUMMY_FINGER_MAX - 1e-9)
-        width = snap(w / count)
-        if abs(width * count - w) > 0.001 * w:
-            sys.exit(f"{dummy}: {w} um does not split into {count} fingers on the grid")
-        if not row:
-            row.append(("tap", rail))
-        chain = [rail]
+def dummy_side(line, count):
+    """Devices and row entries of one lumped dummy cell, `count` cells' worth of the cell's fingers.
+
+    Each cell's share is its selected mux branch (two 3 um select fingers and one 3 um fire finger on
+    either rail), its four 4 um gate-driver PMOS fingers and one NMOS, and one injector gate.
+    """
+    side = line[-2:]
+    drive, gate, upper, lower = (f"dummy_{net}_{side}" for net in ("drive", "gate", "x", "m"))
+    devices = {}
+
+    def finger(name, *terminals):
+        devices[name] = terminals
+        return name
+
+    # mux chains, two select fingers and one fire finger per cell, sharing their diffusions
+    def mux_chain(kind, middle, select_gate, rail):
+        chain = [middle]
         for k in range(count):
-            devices[f"{dummy}_{k}"] = (kind, rail, gate, rail, rail, width, l)
-            chain += [f"{dummy}_{k}", rail]
-        row.append(("chain", chain))
-    gates = list(dict.fromkeys(d[2] for d in DUMMIES))
-    return Block(name, devices, row, spaced(gates), spaced([row[0][1]]), [])
+            select = [finger(f"Mdummy_sel_{side}_{kind[0]}{k}_{half}", kind, middle, select_gate, rail, rail, 3.0, 0.13)
+                      for half in "ab"]
+            fire = finger(f"Mdummy_mux_{side}_{kind[0]}{k}", kind, drive, line, middle, rail, 3.0, 0.13)
+            if k % 2 == 0:
+                chain += [select[0], rail, select[1], middle, fire, drive]
+            else:
+                chain += [fire, middle, select[0], rail, select[1], middle]
+        return chain
+
+    # gate drivers and injector gates
+    driver_p = ["vcic"]
+    for k in range(2 * count):
+        driver_p += [finger(f"Mdummy_gate_{side}_p{k}_a", "pmos", gate, drive, "vcic", "vcic", 4.0, 0.13), gate,
+                     finger(f"Mdummy_gate_{side}_p{k}_b", "pmos", gate, drive, "vcic", "vcic", 4.0, 0.13), "vcic"]
+    driver_n = ["vss"]
+    for k in range(count):
+        driver_n += [finger(f"Mdummy_gate_{side}_n{k}", "nmos", gate, drive, "vss", "vss", 4.0, 0.13),
+                     gate if k % 2 == 0 else "vss"]
+    inject = ["vss"]
+    for k in range(count):
+        inject += [finger(f"Mdummy_inject_{side}{k}", "nmos", "vss", gate, "vss", "vss", 4.0, 0.5), "vss"]
+
+    sections = [
+        [("tap", "vdd"), ("chain", mux_chain("pmos", upper, "vss", "vdd")), ("join", "vss")],
+        [("tap", "vcic"), ("chain", driver_p)],
+        [("tap", "vss"), ("chain", mux_chain("nmos", lower, "vdd", "vss")), ("join", "vdd"), ("join", drive),
+         ("chain", driver_n), ("join", gate), ("chain", inject)],
+    ]
+    return devices, sections
+
+
+def dummy_block(group):
+    """Both dummy cells of one group in one row, the P line's from the left edge and the N line's mirrored."""
+    devices_p, sections_p = dummy_side(GROUP_NETS[group][0], DUMMY_CELLS[group])
+    devices_n, sections_n = dummy_side(GROUP_NETS[group][1], DUMMY_CELLS[group])
+    row = [entry for section in sections_p for entry in section]
+
+    # mirror the N line's entries, with each well section still starting at its tap
+    for tap, *body in reversed(sections_n):
+        row.append(tap)
+        row += [(kind, list(reversed(entry)) if kind == "chain" else entry) for kind, entry in reversed(body)]
+    return Block(f"dummy_cells_{group}", {**devices_p, **devices_n}, row,
+                 [GROUP_NETS[group][0], None, GROUP_NETS[group][1], None], ["vdd", None, "vss", None],
+                 [None, "vcic", None])
 
 
 class Array:
-    """Four rows of four cells, common-centroid by group, dummy banks above and below, Cs at both sides."""
+    """Four rows of four cells, common-centroid by group, dummy cells above and below, Cs at both sides."""
 
     def __init__(self):
         self.canvas = Canvas("cic_array")
@@ -613,22 +647,19 @@ class Array:
         swapped = build_cell("cic_cell_swapped", swapped=True)
         self.cells = [plain, swapped]
         rename = {"fire_p_msb": "fire_p5", "fire_n_msb": "fire_n5"}
-        bank_n = dummy_bank("dummy_bank_n", "nmos")
-        bank_p = dummy_bank("dummy_bank_p", "pmos")
-        self.banks = [bank_n, bank_p]
+        self.banks = {group: dummy_block(group) for group in DUMMY_CELLS}
         width_cell, height_cell = plain.width, plain.height
         row_width = 4 * width_cell
 
-        # vertical plan, bottom up: bank_p, row 3, channel, row 2, row 1, channel, row 0, bank_n
+        # vertical plan, bottom up: dummy cells, row 3, channel, row 2, row 1, channel, row 0, dummy cells
         self.tracks = []     # (net, y) of every Metal3 line that reaches the straps
         self.row_track = {}  # (row, net): y of that row's through track
         self.bus_y = {}      # (row, net): y of the channel bus that the row's risers reach
         tracks = self.tracks
         risers = []          # (net, x, y_edge, row) of every cell riser
         y = 0.0
-        bank_p_x = snap((row_width - bank_p.width) / 2)
-        self.place(bank_p, bank_p_x, y, False, "bank_p", {})
-        y += bank_p.height + 2.5
+        for group in DUMMY_ROWS_BELOW:
+            y = self.place_bank(group, row_width, y)
         rows_y = {}
         for row, mirrored, cell in ((3, True, swapped), (2, False, swapped), (1, True, plain), (0, False, plain)):
             if row == 2 or row == 0:
@@ -650,9 +681,10 @@ class Array:
                 for net, xr in cell.riser_x.items():
                     risers.append((GROUP_NETS[CELL_GROUP[number]][CELL_RISERS.index(net)], column * width_cell + xr, edge, row))
             y += cell.height + (2.5 if row == 1 else 1.5)
-        bank_n_x = snap((row_width - bank_n.width) / 2)
-        self.place(bank_n, bank_n_x, y, False, "bank_n", {})
-        top = y + bank_n.height
+        y += 1.0
+        for group in DUMMY_ROWS_ABOVE:
+            y = self.place_bank(group, row_width, y)
+        top = y - 2.5
 
         # risers down or up to their bus
         for net, x, edge, row in risers:
@@ -704,6 +736,14 @@ class Array:
                 canvas.rect(METAL3, xa, yt - TRACK_WIDTH / 2, xb, yt + TRACK_WIDTH / 2)
             left_edge, right_edge = min(left_edge, x0 - 1.0), max(right_edge, x0 + w + 1.0)
         self.box = (left_edge, -0.5, right_edge, top + 0.5)
+
+    def place_bank(self, group, row_width, y):
+        """Place one group's dummy cells centred on the rows, and return the y above them."""
+        bank = self.banks[group]
+        if bank.width > row_width:
+            sys.exit(f"dummy cells of group {group}: {bank.width:.2f} um wider than the rows ({row_width:.2f} um)")
+        self.place(bank, snap((row_width - bank.width) / 2), y, False, f"dummy{group}", {})
+        return y + bank.height + 2.5
 
     def channel_nets(self, rows):
         """Group nets that the cells of each of the two rows need in their shared channel."""
@@ -784,7 +824,7 @@ def main():
     array = Array()
     x0, y0, x1, y1 = array.box
     print(f"cic_array: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
-    write(array.canvas.cell, out / "cic_array.gds", [block.canvas.cell for block in array.cells + array.banks])
+    write(array.canvas.cell, out / "cic_array.gds", [block.canvas.cell for block in array.cells + list(array.banks.values())])
     if args.png:
         plot(array.canvas.cell, Path(args.png))
 
