@@ -91,16 +91,19 @@ CELL_DEVICES = [
 # join column ties a net's gate track to its diffusion track. A well section starts with its tap.
 # The P side's logic lies left of the injectors and the N side's right of them, so that no P-side net
 # runs beside an N-side one. The idle gate, which takes both injector gates, sits next to the injectors.
+# Each gate driver's NMOS has its own section beside the PMOS, so the injector gate's lower track is short,
+# and the fire inputs of both rails sit together, so the drive node's lower track is too.
 CELL_ROW = [
     ("tap", "vdd"),
     ("chain", ["mux_p_x", "Mmux_p1_b", "vdd", "Mmux_p1_a", "mux_p_x", "Mmux_p2", "drive_p_b", "Mmux_p4", "mux_p_y",
                "Mmux_p3_a", "vdd", "Mmux_p3_b", "mux_p_y"]),
-    ("tap", "vcic"),
-    ("chain", ["vcic", "Mgate_pp_a", "gate_p", "Mgate_pp_b", "vcic", "Mgate_pp_c", "gate_p", "Mgate_pp_d", "vcic"]),
     ("tap", "vss"),
     ("chain", ["mux_p_m", "Mmux_p6_b", "vss", "Mmux_p6_a", "mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b",
                "Mmux_p8_a", "vss", "Mmux_p8_b", "mux_p_b"]),
     ("join", "drive_p_b"),
+    ("tap", "vcic"),
+    ("chain", ["vcic", "Mgate_pp_a", "gate_p", "Mgate_pp_b", "vcic", "Mgate_pp_c", "gate_p", "Mgate_pp_d", "vcic"]),
+    ("tap", "vss"),
     ("chain", ["gate_p", "Mgate_pn", "vss"]),
     ("join", "gate_p"),
     ("chain", ["dac_p", "Minject_p", "reservoir", "Minject_n", "dac_n"]),
@@ -115,11 +118,12 @@ CELL_ROW = [
     ("join", "sel_b"),
     ("join", "gate_n"),
     ("chain", ["vss", "Mgate_nn", "gate_n"]),
+    ("tap", "vcic"),
+    ("chain", ["vcic", "Mgate_np_a", "gate_n", "Mgate_np_b", "vcic", "Mgate_np_c", "gate_n", "Mgate_np_d", "vcic"]),
+    ("tap", "vss"),
     ("join", "drive_n_b"),
     ("chain", ["mux_n_b", "Mmux_n8_b", "vss", "Mmux_n8_a", "mux_n_b", "Mmux_n7", "drive_n_b", "Mmux_n5", "mux_n_m",
                "Mmux_n6_a", "vss", "Mmux_n6_b", "mux_n_m"]),
-    ("tap", "vcic"),
-    ("chain", ["vcic", "Mgate_np_a", "gate_n", "Mgate_np_b", "vcic", "Mgate_np_c", "gate_n", "Mgate_np_d", "vcic"]),
     ("tap", "vdd"),
     ("chain", ["sel_b", "Msel_p", "vdd"]),
     ("chain", ["mux_n_y", "Mmux_n3_b", "vdd", "Mmux_n3_a", "mux_n_y", "Mmux_n4", "drive_n_b", "Mmux_n2", "mux_n_x",
