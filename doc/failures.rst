@@ -326,3 +326,27 @@ To speed up the gate drive, VCIC was raised to 0.8 V and then 0.9 V, with a smal
 0.74 V, above the lowest DAC node there (about 0.65 V), so the injectors would leave
 saturation in the last steps. VCIC is back at 0.70 V, and the gate-driver PMOS is 16 um in four
 fingers in the cells, the replicas and the dummy cells, with a 3.4 um reservoir.
+
+Extracted packets cut short in the redrawn array (open)
+-------------------------------------------------------
+With the four-finger gate drivers, the 3.4 um reservoir and the lumped dummy cells drawn, the
+array passes DRC and LVS, but the extracted MSB steps fall far below the schematic's. On the
+schematic ``array_step`` gives 193.2 and 198.3 mV (P and N) at tt, 163.6 and 175.4 mV at
+slow_cold and 197.4 and 203.6 mV at fast_hot, with ``step_balance`` at 2.6, 7.0 and 3.1%. At tt
+the extracted injector gate reaches half of VCIC 244 ps after the fire line rises and peaks at
+0.41 V, while the pulse on the fire line is 190 ps wide. On the schematic the gate is up after
+159 ps and peaks at 0.82 V. Two attempts:
+
+#. Gate-driver PMOS in one four-finger chain with VCIC at its outer diffusions, in the old row
+   order: 22.6 and 25.4 fF on ``drive_p_b`` and ``drive_n_b``, 18.7 and 22.4 fF on the injector
+   gates. ``array_step`` read 41.9 and 66.3 mV at tt, 0.22 mV (P) at slow_cold and 58.5 and
+   82.3 mV at fast_hot. ``cic_step`` read 4.54, 1.78 and 6.36 mV at tt, slow_cold and fast_hot
+   against 10.31, 10.27 and 11.70 mV on the schematic.
+#. Gate-driver NMOS in its own section beside the PMOS, and the fire inputs of both rails side
+   by side: 15.9 and 22.7 fF on the drive nodes, 23.6 and 24.5 fF on the gates, because the two
+   gates now couple by 8.4 fF. ``array_step`` reads 48.4 and 70.8 mV at tt, 1.8 and 9.2 mV at
+   slow_cold and 67.2 and 89.3 mV at fast_hot, so ``step_balance`` is 37.7, 134 and 28.2%.
+   ``cic_step`` reads 4.88, 2.25 and 6.97 mV.
+
+The fire pulse is set by the one-shot and is shorter than the drawn cell's gate-on delay, so the
+fix is in the pulse width or the cell's gate drive, not in the wiring.
