@@ -19,14 +19,17 @@ def main():
     print(f"reading captures in {run_dir}")
 
     # codes as registered at the next clock edge
-    outputs = capture.read_bits(run_dir / "capture.txt", vdd)
+    # A captured output between the logic levels is a capture failure of the circuit, so it
+    # counts as a mismatch and an undecided bit instead of stopping the measurement.
+    outputs = capture.read_bits(run_dir / "capture.txt", vdd, mid_level_undecided=True)
     if outputs.codes.size != 64:
         raise SystemExit(f"expected 64 captured codes, read {outputs.codes.size}")
 
     # decisions held in the stages at the end of each conversion
-    decisions = capture.read_bits(run_dir / "decision.txt", vdd)
+    decisions = capture.read_bits(run_dir / "decision.txt", vdd, mid_level_undecided=True)
     mismatches = int(np.count_nonzero(decisions.codes != outputs.codes))
     mismatches += int(np.count_nonzero(decisions.decided != outputs.decided))
+    mismatches += outputs.mid_levels
     undecided = int(np.count_nonzero(~outputs.decided))
 
     # spectrum of the 64 codes

@@ -30,8 +30,8 @@ Xcell14 dac_p dac_n fire_p5 fire_n5 fire_p1 fire_n1 sel1 vcic vdd vss cic_cell
 Xcell15 dac_p dac_n fire_p5 fire_n5 vss vss vss vcic vdd vss cic_cell
 
 * sampling capacitors
-XCs_p dac_p vss cap_cmim w=20u l=20u
-XCs_n dac_n vss cap_cmim w=20u l=20u
+XCs_p dac_p vss cap_cmim w=18.2u l=18.2u
+XCs_n dac_n vss cap_cmim w=18.2u l=18.2u
 
 * dummy cells on the fire lines of groups 4 to 1, one lumped copy a line
 * Each stands for the cells that the group lacks: their selected mux branch, their VCIC gate

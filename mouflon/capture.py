@@ -15,6 +15,7 @@ class Capture(NamedTuple):
     time: np.ndarray
     codes: np.ndarray
     decided: np.ndarray
+    mid_levels: int = 0
 
 
 def logic_levels(volts, vdd):
@@ -55,17 +56,26 @@ def read_rows(path, columns=COLUMNS):
     return table
 
 
-def read_bits(path, vdd):
+def read_bits(path, vdd, mid_level_undecided=False):
     """Codes (offset binary, d5 the MSB) and decided flags dec5..dec0 per row.
 
     Each row is "time d5 d4 d3 d2 d1 d0 dec5 dec4 dec3 dec2 dec1 dec0" in
-    seconds and volts. d5 is 1 when vinp > vinn.
+    seconds and volts. d5 is 1 when vinp > vinn. A level between 30 % and 70 %
+    of vdd is an error, unless mid_level_undecided is set: then that bit reads
+    as undecided, its value is taken against vdd/2, and mid_levels counts it.
     """
     if not vdd > 0:
         raise ValueError("vdd must be positive")
     table = read_rows(path)
+    levels = table[:, 1:]
 
-    bits = logic_levels(table[:, 1 : 1 + BITS], vdd)
-    decided = logic_levels(table[:, 1 + BITS :], vdd).astype(bool)
+    mid = (levels >= LOW_FRACTION * vdd) & (levels <= HIGH_FRACTION * vdd)
+    if mid_level_undecided:
+        bits = (levels[:, :BITS] > vdd / 2).astype(int)
+        decided = (levels[:, BITS:] > vdd / 2) & ~mid[:, :BITS] & ~mid[:, BITS:]
+    else:
+        bits = logic_levels(levels[:, :BITS], vdd)
+        decided = logic_levels(levels[:, BITS:], vdd).astype(bool)
     weights = 2 ** np.arange(BITS - 1, -1, -1)
-    return Capture(time=table[:, 0], codes=bits @ weights, decided=decided)
+    return Capture(time=table[:, 0], codes=bits @ weights, decided=decided,
+                   mid_levels=int(np.count_nonzero(mid)) if mid_level_undecided else 0)

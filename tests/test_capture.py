@@ -101,3 +101,30 @@ def test_missing_file_fails(tmp_path):
 
 def test_codes_are_integers():
     assert np.issubdtype(capture.read_bits(EIGHT_CODES, VDD).codes.dtype, np.integer)
+
+
+def test_mid_level_reads_as_undecided_when_asked(tmp_path):
+    lines = [row(0.0, [1, 0, 1, 0, 1, 0], [1] * 6), row(1e-8, [1, 0, 1, 0, 1, 0], [1] * 6)]
+    fields = lines[1].split()
+    fields[3] = f"{0.45 * VDD:.6e}"
+    lines[1] = " ".join(fields)
+    result = capture.read_bits(write(tmp_path, *lines), VDD, mid_level_undecided=True)
+    assert result.mid_levels == 1
+    assert result.decided[0].all()
+    assert result.decided[1].tolist() == [True, True, False, True, True, True]
+    assert result.codes.tolist() == [42, 34]
+
+
+def test_mid_level_flag_reads_as_undecided(tmp_path):
+    fields = row(0.0, [1] * 6, [1] * 6).split()
+    fields[-1] = f"{0.6 * VDD:.6e}"
+    result = capture.read_bits(write(tmp_path, " ".join(fields)), VDD, mid_level_undecided=True)
+    assert result.mid_levels == 1
+    assert result.decided[0].tolist() == [True] * 5 + [False]
+    assert result.codes.tolist() == [63]
+
+
+def test_clean_record_has_no_mid_levels():
+    result = capture.read_bits(EIGHT_CODES, VDD, mid_level_undecided=True)
+    assert result.mid_levels == 0
+    assert result.codes.tolist() == [0, 63, 32, 31, 1, 62, 21, 42]
