@@ -106,14 +106,20 @@ event and an N event see the same circuit:
      - ``Minject_p``
      - 4 um, L = 0.5 um
 
-Every fire input is a 3 um NMOS and a 3 um PMOS, so the array's dummy loads are plain pairs that
-bring each fire line to 16 inputs. The select devices sit at the rails and carry the edges into
-the drawn wiring of the drive node (about 21 to 24 fF) without loading the fire lines.
+Every fire input is a 3 um NMOS and a 3 um PMOS. The select devices sit at the rails and carry
+the edges into the drawn wiring of the drive node without loading the fire lines.
 
-The cell is drawn as one row of diffusion-sharing chains, 60.4 um x 29.5 um, with the P side's
+The cell is drawn as one row of diffusion-sharing chains, 68.96 um x 28.30 um, with the P side's
 logic left of the injectors and the N side's right of them. The reset, the idle gate and the
-reservoir capacitor lie next to the injectors, which keeps the reservoir's wiring at 4.3 fF. The
-lower half of the array uses the cell with its P and N nets exchanged. The array holds both Cs (20 um square each), the VCIC decoupling and the lumped dummy cells.
+reservoir capacitor lie next to the injectors. The lower half of the array uses the cell with
+its P and N nets exchanged. The array holds both Cs (18.2 um square each, set for 0.6 Vpp of
+full scale at tt), the VCIC decoupling and the lumped dummy cells, 377.8 um x 246.1 um in all.
+
+The drawn drive and gate nodes carry 16 to 25 fF of wiring each. With that wiring the gate
+rises too slowly for a transfer pulse of about 200 ps: on the extracted array at tt the injector
+gate reaches VCIC/2 244 ps after the fire line rises and peaks at 0.41 V, and the unit step is
+4.88 mV against 10.31 mV on the schematic. The converter's benches therefore simulate the
+array's schematic until the gate drive is made fast enough for its wiring.
 
 VCIC is 0.70 V. A higher rail would speed the gate drive, but at ff 1.08 V 85 C the reservoir
 would then end above the lowest DAC node, and the injectors would leave saturation in the last

@@ -167,8 +167,8 @@ DUMMY_ROWS_ABOVE = [3, 4]
 # Capacitors of cic_array: name, plus, minus, w, l, the row whose tracks they join, and their side.
 # Each sampling capacitor lies beside its own DAC strap; the VCIC decoupling takes the other rows.
 ARRAY_CAPACITORS = [
-    ("Cs_p", "dac_p", "vss", 20.0, 20.0, 1, "left"),
-    ("Cs_n", "dac_n", "vss", 20.0, 20.0, 2, "right"),
+    ("Cs_p", "dac_p", "vss", 18.2, 18.2, 1, "left"),
+    ("Cs_n", "dac_n", "vss", 18.2, 18.2, 2, "right"),
     ("Cdecouple", "vcic", "vss", 26.0, 26.0, 2, "left"),
     ("Cdecouple2", "vcic", "vss", 26.0, 26.0, 1, "right"),
 ]

@@ -10,43 +10,65 @@ generates in ngspice.
 
 ```
  VINP ─50Ω─┤bootstrap_switch├─ DAC_P ──┬─────────────┬──────── Cs
-           └───────┬────────┘          │  6 x comparator (one per bit, domino)
+           └───────┬────────┘          │  6 x comparator (double-tail, one per bit, domino)
  VINN ─50Ω─┤bootstrap_switch├─ DAC_N ──┤      │
                    │ TRACK             │  6 x stage_ctrl ── D[5:0], DEC[5:0]
- CLK ──────┤clock_gen├── CAPTURE, RST, │      │ VALID, QP, QN
-                   ▲ EOC (stage 0)     │  5 x pulse_gen ── FIRE_P/N[5:1]
-                                       └── cic_array: 16 x cic_cell ── VCIC
+ CLK ──────┤clock_gen├── CAPTURE, RST, │      │ QP, QN, VALID
+                   ▲ EOC (stage 0)     │  5 x pulse_gen ── FIRE_P/N[5:1], next start from a replica
+                                       └── cic_array: 16 x cic_cell, dummy cells ── VCIC
 ```
+
+The CIC array with both Cs is drawn by `layout/cic_array.py` (gdstk), common-centroid and fully
+differential, and is DRC-clean and LVS-matched in `signoff/cic_array.toml`. The converter's
+benches still simulate the array's schematic, because the drawn cell's wiring halves the packet
+(see Open items).
 
 ## Results
 
-All figures are from transistor-level schematic simulations in ngspice, with estimated wire loads
-and no layout. Each names the run that made it.
+Each figure names the run that made it. All are from transistor-level ngspice runs on nominal
+devices unless a sample count is given, with the CIC array as a schematic unless the row says
+extracted.
 
 | Parameter | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|
-| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | 36.4 | | dB | `sndr` at tt |
-| SNDR, same bench, fast_hot | 30 | 33.2 | | dB | `sndr` at fast_hot |
-| SNDR, same bench, slow_cold | 30 | -5.5 (unmet) | | dB | `sndr` at slow_cold: every conversion times out |
-| SFDR, same record, tt | | 45.7 | | dB | `sndr` at tt |
-| ENOB, tt | | 5.76 | | bit | `sndr` at tt |
-| Full scale, differential, tt | 0.57 | 0.613 | 0.63 | Vpp | `sndr` at tt, from the MSB event |
-| Full scale, fast_hot / slow_cold | | 0.670 / 0.557 | | Vpp | `sndr` at those corners |
-| Power, VDD and VCIC, tt | | 1.05 | 3 | mW | `sndr` at tt |
-| DAC common-mode drop at a comparator's start | | 192 (tt), 234 (fast_hot) | 300 | mV | `sndr` |
-| Unit CIC step at the common mode, tt | | 10.2 | | mV | `cic_step` at tt, nominal devices |
-| Unit CIC step, 0.35 V below the common mode, tt | | 9.7 | | mV | `cic_step` at tt, nominal devices |
-| Unit CIC step sigma/mean, worst corner | | 2.9 | 5 | % | `cic_step`, 20 samples, slow_cold |
-| Comparator offset sigma | | 2.8 to 6.3 (unmet) | 3 | mV | `comp_offset`, 20 samples a point |
-| Charge from the unselected node | | 0.19 | 0.5 | % of packet | `unselected`, worst at fast_hot |
-| Start-up, tt and fast_hot | | 2 | 4 | cycles | `startup` |
+| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | {sndr_tt} | | dB | `sndr` at tt, schematic |
+| SNDR, same bench, fast_hot | 30 | {sndr_ff} | | dB | `sndr` at fast_hot, schematic |
+| SNDR, same bench, slow_cold | 30 | {sndr_ss} | | dB | `sndr` at slow_cold, schematic: {ss_note} |
+| SFDR, same record, tt | | {sfdr_tt} | | dB | `sndr` at tt, schematic |
+| ENOB, tt | | {enob_tt} | | bit | `sndr` at tt, schematic |
+| Full scale, differential, tt | 0.57 | {fs_tt} | 0.63 | Vpp | `sndr` at tt, schematic, from the MSB event |
+| Full scale, fast_hot / slow_cold | | {fs_ff} / {fs_ss} | | Vpp | `sndr` at those corners, schematic |
+| Power, VDD and VCIC, tt | | {power_tt} | 3 | mW | `sndr` at tt, schematic |
+| DAC common-mode drop at a comparator's start | | {cm_tt} (tt), {cm_ff} (fast_hot) | 300 | mV | `sndr`, schematic |
+| One bit, worst, tt / fast_hot / slow_cold | | 1.17 / 0.89 / 1.53 | | ns | `timing`, schematic |
+| Conversion, clock edge to TRACK rising, tt / fast_hot | | 6.35 / 4.99 | 7.0 | ns | `timing`, schematic; slow_cold is ended by the timeout |
+| Unit CIC step at the common mode, tt | | {step_tt} | | mV | `cic_step` at tt, schematic |
+| Unit CIC step sigma/mean, worst corner | | {spread} | 5 | % | `cic_step`, 20 samples a corner, schematic |
+| MSB-event weight over bit-event weight, per cell | 0.99 | {ew} | 1.01 | | `event_weight`, schematic |
+| Comparator offset sigma | | 1.46 to 2.83, and 4.05 at fast_hot, cm_drop 0 (unmet) | 3 | mV | `comp_offset`, 20 samples a point, schematic |
+| Comparator decision, 7 mV, tt / slow_cold / fast_hot | | 440 / 604 / 388 | | ps | `comparator_delay`, schematic |
+| Charge from the unselected node | | 0.003 | 0.5 | % of packet | `unselected` at tt, schematic |
+| Timeout delay, worst (ss 1.08 V 85 C) | | 2.87 | 3.0 | ns | `clock_timeout` |
+| CIC array area | | 377.8 x 246.1 | | um | `make layout` |
+| DAC_P / DAC_N capacitance of the array alone | | 791.7 / 791.4 | | fF | `array_balance` at tt, extracted, with Cs 20 um |
+| MSB step on DAC_P / DAC_N, array alone | | 48.4 / 70.8 (unmet balance) | | mV | `array_step` at tt, extracted, with Cs 20 um |
 
-The captured outputs matched every stage's decision in every conversion at tt and fast_hot
-(`capture_integrity`). The spectrum at tt is in `doc/plots/sndr_tt.png`, made by
-`scripts/plot_spectrum.py` from the `sndr` run's capture file.
+The spectrum at tt is in `doc/plots/sndr_tt.png`, made by `scripts/plot_spectrum.py` from the
+`sndr` run's capture file, and the array's layout in `doc/plots/cic_array_layout.png`, made by
+`make layout-png`. The blocks at the specification's crossings are in `doc/crossings.rst`.
 
 The full list of what is met, unmet and not built yet is printed by the test command; the open
 items are in `signoff/pending`.
+
+### Open items
+
+- The slow_cold conversion is ended by the timeout. One bit takes 1.53 ns there against about
+  1.1 ns that the period allows, 0.60 ns of it the comparator's decision.
+- The drawn cell's internal wiring (16 to 25 fF a node) slows its gate drive so much that the
+  extracted array's unit step is 4.88 mV at tt against 10.31 mV on the schematic, with the
+  transfer pulse of about 200 ps. The converter's benches therefore simulate the schematic
+  array, and `sndr_corners` is not yet judged on the extracted array.
+- The comparator's offset sigma is 4.05 mV at fast_hot with the DAC at VDD - 0.2 V.
 
 ## Using it
 
@@ -54,8 +76,8 @@ Run the main job, the SNDR bench at the typical corner:
 
     make sndr CORNER=tt
 
-Run the tests (the measurement code's pytest suite, then `signoff run` on each configuration in
-`signoff/`, then the open items):
+Run the tests (the measurement code's pytest suite, the layout, then `signoff run` on each
+configuration in `signoff/`, then the open items):
 
     make test
 
@@ -67,19 +89,23 @@ Run the tests (the measurement code's pytest suite, then `signoff run` on each c
 |---|---|
 | ngspice 45 with IHP SG13G2 ($PDK_ROOT/ihp-sg13g2) | every simulation |
 | `signoff` | the project's sign-off: it runs the benches at every corner, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the open-items list |
-| Python 3 with numpy, pytest | measurement code, post scripts and tables |
+| Python 3 with numpy, pytest, matplotlib, gdstk | measurement code, post scripts, tables, plots and the layout script |
+| KLayout, Magic and Netgen (through `signoff`) | DRC, LVS and extraction of the CIC array |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file: `bootstrap_switch`, `comparator`, `stage_ctrl`, `pulse_gen`, `cic_cell`, `clock_gen` (the leaf cells), `cic_array` and `mouflon_adc` (the levels above) |
+| `layout/cic_array.py` | the gdstk script that draws the CIC array (`make layout`, into `build/gds/`) |
 | `design/parameters.spice` | VCIC, one value for every corner |
 | `benches/` | ngspice decks and their post scripts |
 | `mouflon/` | measurement code: spectrum, DNL and INL, step spread, capture files |
 | `scripts/characterise.py`, `tables/` | the gm/ID and inverter delay tables and their generator |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design notes, the review table and the record of design failures |
+| `signoff/` | the sign-off configurations (`mouflon.toml` for the converter, `cic_array.toml` for the drawn array), the locked limits and the open items |
+| `signoff/crossings/` | the crossings of the specification's ranges, for `make crossings` |
+| `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
+| `doc/` | design notes, the review table, the crossings and the record of design failures |
 
 ## Run times
 
