@@ -428,3 +428,20 @@ the extracted injector gate reaches half of VCIC 244 ps after the fire line rise
 
 The fire pulse is set by the one-shot and is shorter than the drawn cell's gate-on delay, so the
 fix is in the pulse width or the cell's gate drive, not in the wiring.
+
+Full scale low after the cell and the bit loop were merged
+----------------------------------------------------------
+The symmetric cell with the 16 um VCIC driver and the 3.4 um reservoir gave 0.544 Vpp of full
+scale at tt in ``sndr`` (schematic), although ``cic_step`` read 10.3 mV a cell, which would be
+0.66 Vpp. The MSB event is read differentially, and the six double-tail comparators in reset,
+with their 40 um input pairs, couple a step on one DAC node onto the other through their
+floating tails, so the differential step is smaller than the single-ended one. Cs went from
+20 um to 18.2 um square, which gives 0.598 Vpp at tt (``timing``, schematic).
+
+SNDR post script stopped on a captured level between the logic levels
+---------------------------------------------------------------------
+At slow_cold one captured output sat at 0.465 V, and the capture reader refused the record, so
+the ``sndr`` run at that corner gave no figure at all, not even the DAC common mode. Such a
+level is a capture failure of the circuit, not a garbled file. The post script now reads it as
+an undecided bit and counts it as a capture mismatch, and the reader still refuses it everywhere
+else.
