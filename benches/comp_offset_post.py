@@ -8,7 +8,7 @@ import numpy as np
 
 # run from the project root as a plain script, so put the root on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from mouflon import offset  # noqa: E402
+from mouflon import offset, waveform  # noqa: E402
 
 HOLD_READ = 20e-12
 DECISION_READ = 30e-12
@@ -16,16 +16,6 @@ MAX_WIDTH = 1e-3
 START_CYCLES = 2
 
 
-def read_waveforms(path):
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"can't read {path}: {error}") from error
-    if table.shape[0] < 2 or table.shape[1] != len(names):
-        raise ValueError(f"{path} is empty or garbled")
-    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def cycle_records(waves):
@@ -63,7 +53,7 @@ def cycle_records(waves):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading comparator decisions in {folder}", file=sys.stderr)
-    records = cycle_records(read_waveforms(folder / "decisions.txt"))
+    records = cycle_records(waveform.read_named_table(folder / "decisions.txt"))
     letters = "".join({-1: "N", 0: "-", 1: "P"}[vote] for vote in records["votes"])
     print(f"{records['votes'].size} decisions: {letters}", file=sys.stderr)
 

@@ -8,7 +8,7 @@ import numpy as np
 
 # run from the project root as a plain script, so put the root on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from mouflon import offset  # noqa: E402
+from mouflon import offset, waveform  # noqa: E402
 
 FIRST_CYCLE = 2
 LAST_CYCLE = 3
@@ -20,16 +20,6 @@ DECIDED_RAMP = (6.8e-9, 7.0e-9, 0.3e-9)
 TINY_INPUTS = {"1mv": 1, "100uv": 2, "10uv": 3, "1uv": 4}
 
 
-def read_waveforms(path):
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"can't read {path}: {error}") from error
-    if table.shape[0] < 2 or table.shape[1] != len(names):
-        raise ValueError(f"{path} is empty or garbled")
-    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def window(time, start, end):
@@ -113,7 +103,7 @@ def energy(waves, vdd, cycles):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading comparator waveforms in {folder}", file=sys.stderr)
-    waves = read_waveforms(folder / "delay.txt")
+    waves = waveform.read_named_table(folder / "delay.txt")
     vdd = float(np.median(waves["vdd"]))
     cycles = clock_cycles(waves, vdd)
 

@@ -8,7 +8,7 @@ import numpy as np
 
 # run from the project root as a plain script, so put the root on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from mouflon import measure  # noqa: E402
+from mouflon import measure, waveform  # noqa: E402
 
 PERIOD = 10e-9
 SAMPLES = 64
@@ -18,13 +18,6 @@ HOLD_DELAY = 2.5e-9
 SETTLE_BAND = 0.94e-3
 
 
-def read_waveforms(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
-    if table.shape[0] == 0 or table.shape[1] != len(names):
-        raise ValueError(f"{path} is empty or garbled")
-    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def edges(time, signal, rising):
@@ -110,8 +103,8 @@ def sine_figures(waveforms, track_fall):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading sampler waveforms in {folder}", file=sys.stderr)
-    step = read_waveforms(folder / "step.txt")
-    sine = read_waveforms(folder / "sine.txt")
+    step = waveform.read_named_table(folder / "step.txt")
+    sine = waveform.read_named_table(folder / "sine.txt")
 
     figures = step_figures(step)
     track_fall = edges(step["time"], step["v(track)"], rising=False)[0]

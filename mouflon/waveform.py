@@ -48,3 +48,16 @@ def read_names(path):
         return Path(path).read_text().split()
     except OSError as error:
         raise ValueError(f"can't read trace names {path}: {error}") from error
+
+
+def read_named_table(path):
+    """Traces of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"can't read {path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != len(names):
+        raise ValueError(f"{path} is empty or garbled")
+    return {name: table[:, index] for index, name in enumerate(names)}

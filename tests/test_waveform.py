@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from mouflon import waveform
 from mouflon.waveform import Waveforms, read_names
 
 
@@ -37,3 +38,23 @@ def test_missing_files_are_errors(tmp_path):
         Waveforms(tmp_path / "none.txt", ["one"])
     with pytest.raises(ValueError):
         read_names(tmp_path / "none.txt")
+
+
+def test_named_table_reads_columns_by_name(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    traces = waveform.read_named_table(path)
+    assert traces["v(b)"].tolist() == [2.0, 4.0]
+    assert traces["time"][1] == pytest.approx(1e-9)
+
+
+def test_named_table_missing_column_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("time v(a) v(b)\n0 1\n1e-9 3\n")
+    with pytest.raises(ValueError):
+        waveform.read_named_table(path)
+
+
+def test_named_table_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="can't read"):
+        waveform.read_named_table(tmp_path / "absent.txt")
