@@ -109,16 +109,25 @@ configuration in `signoff/`, then the open items):
 
 ## Run times
 
-Measured on one 8-core machine, one thread per ngspice run.
+Measured on one 8-core machine, one thread per ngspice run, while other runs shared it.
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 3 | 990 to 1100 s of transient analysis, about 20 CPU-minutes with the operating point and the full-scale run |
-| `startup` | 3 | 85 to 121 s of transient analysis |
-| `cic_step` | 60 (20 samples at 3 corners) | about 20 s |
-| `comp_offset` | 180 (20 samples, 3 points, 3 corners) | about 12 s |
-| `unselected` | 3 | about 20 s |
+| `sndr` | 3 | {cpu_range} s of analysis, about {cpu_min} CPU-minutes |
+| `timing` | 9 (3 corners, 3 duties) | 117 to 126 s of analysis |
+| `startup` | 3 | about 126 s of analysis |
+| `cic_step` | 64 (20 samples at 3 corners, 4 nominal) | about 30 s |
+| `comp_offset` | 180 (20 samples, 3 points, 3 corners) | about 17 s |
+| `event_weight`, `unselected`, `exclusive`, `timeout`, `clock_timeout` | 3, 3, 1, 1, 9 | under a minute each |
+| `signoff/cic_array.toml` | DRC, LVS, extraction and 9 runs of the array benches | about 4 minutes in all |
 
-One `sndr` run takes longer than the 12 CPU-minutes that the plan allows. The whole
-`signoff run` took 34 minutes on 7 cores while other runs shared the machine, and `.ci/run`
-on a clean clone took 1214 s (20 minutes) on 8 cores.
+One `sndr` run takes longer than the 12 CPU-minutes that the plan allows. The `sndr` deck takes
+its step limit, tolerances and linear solver as parameters (`tstep`, `solver_reltol`,
+`solver_chgtol`, `solver_klu`), and `make solver-table` runs four settings at tt against a
+10 ps reference and prints, for each, the analysis time, the full scale and the codes unlike the
+reference. It was not run on the present circuit, so the deck keeps the 20 ps step and Sparse
+1.3. A 60 ns stretch of the first circuit's `sndr` deck took 100.6 s with KLU against 130.3 s
+with Sparse 1.3 (raw ngspice, one thread each, same step), which is why KLU is in the table.
+`.ci/run` prints its own wall time as its last line but one (`ci wall time`). For the first
+circuit it was 1360 s on a clean clone; the present circuit adds the `timing` runs, the drawn
+array's configuration and one planted fault on a short row.
