@@ -445,3 +445,13 @@ the ``sndr`` run at that corner gave no figure at all, not even the DAC common m
 level is a capture failure of the circuit, not a garbled file. The post script now reads it as
 an undecided bit and counts it as a capture mismatch, and the reader still refuses it everywhere
 else.
+
+Event weight ratio after the cell and the bit loop were merged (open)
+---------------------------------------------------------------------
+The lumped dummy cells gave a ratio of 0.995 at tt with the bit loop's own cell. With the
+symmetric cell (6 um select devices, mirrored reset) and dummy cells scaled to it, the
+``event_weight`` bench gives 0.986 at tt, 1.156 at slow_cold and 0.988 at fast_hot. Widening
+the dummy injector gates by an eighth, for the idle NOR's gates that the dummies lack, gave
+0.987 at tt, so the dummies' VCIC charge is not the main cause there. At slow_cold the packet is
+not complete within the fire pulse (see the crossings), and the MSB event, which switches 16
+gate drivers, then weighs more per cell than a bit event.
