@@ -31,20 +31,20 @@ extracted.
 
 | Parameter | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|
-| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | {sndr_tt} | | dB | `sndr` at tt, schematic |
-| SNDR, same bench, fast_hot | 30 | {sndr_ff} | | dB | `sndr` at fast_hot, schematic |
-| SNDR, same bench, slow_cold | 30 | {sndr_ss} | | dB | `sndr` at slow_cold, schematic: {ss_note} |
-| SFDR, same record, tt | | {sfdr_tt} | | dB | `sndr` at tt, schematic |
-| ENOB, tt | | {enob_tt} | | bit | `sndr` at tt, schematic |
-| Full scale, differential, tt | 0.57 | {fs_tt} | 0.63 | Vpp | `sndr` at tt, schematic, from the MSB event |
-| Full scale, fast_hot / slow_cold | | {fs_ff} / {fs_ss} | | Vpp | `sndr` at those corners, schematic |
-| Power, VDD and VCIC, tt | | {power_tt} | 3 | mW | `sndr` at tt, schematic |
-| DAC common-mode drop at a comparator's start | | {cm_tt} (tt), {cm_ff} (fast_hot) | 300 | mV | `sndr`, schematic |
+| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | 36.2 | | dB | `sndr` at tt, schematic |
+| SNDR, same bench, fast_hot | 30 | 36.1 | | dB | `sndr` at fast_hot, schematic |
+| SNDR, same bench, slow_cold | 30 | 32.0 | | dB | `sndr` at slow_cold, schematic: every conversion ended by the timeout, 65 undecided bits (unmet `undecided_bits`) |
+| SFDR, same record, tt | | 44.3 | | dB | `sndr` at tt, schematic |
+| ENOB, tt | | 5.73 | | bit | `sndr` at tt, schematic |
+| Full scale, differential, tt | 0.57 | 0.607 | 0.63 | Vpp | `sndr` at tt, schematic, from the MSB event |
+| Full scale, fast_hot / slow_cold | | 0.584 / 0.573 | | Vpp | `sndr` at those corners, schematic |
+| Power, VDD and VCIC, tt | | 1.83 | 3 | mW | `sndr` at tt, schematic |
+| DAC common-mode drop at a comparator's start | | 209 (tt), 228 (fast_hot) | 300 | mV | `sndr`, schematic |
 | One bit, worst, tt / fast_hot / slow_cold | | 1.17 / 0.89 / 1.53 | | ns | `timing`, schematic |
 | Conversion, clock edge to TRACK rising, tt / fast_hot | | 6.35 / 4.99 | 7.0 | ns | `timing`, schematic; slow_cold is ended by the timeout |
-| Unit CIC step at the common mode, tt | | {step_tt} | | mV | `cic_step` at tt, schematic |
-| Unit CIC step sigma/mean, worst corner | | {spread} | 5 | % | `cic_step`, 20 samples a corner, schematic |
-| MSB-event weight over bit-event weight, per cell | 0.99 | {ew} | 1.01 | | `event_weight`, schematic |
+| Unit CIC step at the common mode, tt | | 9.87 | | mV | `cic_step` at tt, schematic |
+| Unit CIC step sigma/mean, worst corner | | 4.8 (slow_cold) | 5 | % | `cic_step`, 20 samples a corner, schematic |
+| MSB-event weight over bit-event weight, per cell | 0.99 | 0.986 (tt), 1.156 (slow_cold, unmet) | 1.01 | | `event_weight`, schematic |
 | Comparator offset sigma | | 1.46 to 2.83, and 4.05 at fast_hot, cm_drop 0 (unmet) | 3 | mV | `comp_offset`, 20 samples a point, schematic |
 | Comparator decision, 7 mV, tt / slow_cold / fast_hot | | 440 / 604 / 388 | | ps | `comparator_delay`, schematic |
 | Charge from the unselected node | | 0.003 | 0.5 | % of packet | `unselected` at tt, schematic |
@@ -113,7 +113,7 @@ Measured on one 8-core machine, one thread per ngspice run, while other runs sha
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 3 | {cpu_range} s of analysis, about {cpu_min} CPU-minutes |
+| `sndr` | 3 | 1486 to 1589 s of analysis, about 26 CPU-minutes |
 | `timing` | 9 (3 corners, 3 duties) | 117 to 126 s of analysis |
 | `startup` | 3 | about 126 s of analysis |
 | `cic_step` | 64 (20 samples at 3 corners, 4 nominal) | about 30 s |
