@@ -50,8 +50,8 @@ extracted.
 | Charge from the unselected node | | 0.003 | 0.5 | % of packet | `unselected` at tt, schematic |
 | Timeout delay, worst (ss 1.08 V 85 C) | | 2.87 | 3.0 | ns | `clock_timeout` |
 | CIC array area | | 377.8 x 246.1 | | um | `make layout` |
-| DAC_P / DAC_N capacitance of the array alone | | 791.7 / 791.4 | | fF | `array_balance` at tt, extracted, with Cs 20 um |
-| MSB step on DAC_P / DAC_N, array alone | | 48.4 / 70.8 (unmet balance) | | mV | `array_step` at tt, extracted, with Cs 20 um |
+| DAC_P / DAC_N capacitance imbalance of the array alone, worst corner | | 0.039 | 0.25 | % | `array_balance`, extracted |
+| MSB step on DAC_P / DAC_N, array alone, tt | | 55.6 / 81.3 (unmet balance) | | mV | `array_step` at tt, extracted |
 
 The spectrum at tt is in `doc/plots/sndr_tt.png`, made by `scripts/plot_spectrum.py` from the
 `sndr` run's capture file, and the array's layout in `doc/plots/cic_array_layout.png`, made by
