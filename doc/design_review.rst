@@ -205,4 +205,5 @@ at other clock rates and crossings). Each finding now has a test or run.
      - moderate
      - The step limit, tolerances and the linear solver are parameters of the ``sndr`` deck,
        and ``make solver-table`` compares them against a 10 ps reference run.
-     - The table in the README. The CI wall time is recorded there too.
+     - ``make solver-table``, whose table goes in the README: not run on the present
+       circuit (listed as ``cpu-budget``). ``.ci/run`` prints its own wall time.
