@@ -150,7 +150,7 @@ one NOR of ``next_b`` and its own ``valid``.
 .. list-table::
    :header-rows: 1
 
-   * - Segment (``timing`` bench, schematic, nominal devices)
+   * - Segment (``timing`` bench, schematic, nominal devices, double-tail comparator)
      - tt
      - slow_cold
      - fast_hot
@@ -159,41 +159,41 @@ one NOR of ``next_b`` and its own ``valid``.
      - 0.26 ns
      - 0.13 ns
    * - TRACK falling to comparator 5's clock
-     - 0.16 ns
-     - 0.25 ns
-     - 0.12 ns
+     - 0.15 ns
+     - 0.24 ns
+     - 0.11 ns
    * - comparator clock to ``valid``, worst
-     - 0.47 ns
-     - 0.69 ns
-     - 0.35 ns
+     - 0.63 ns
+     - 0.70 ns
+     - 0.50 ns
    * - ``valid`` to fire line
      - 0.09 ns
-     - 0.15 ns
+     - 0.14 ns
      - 0.07 ns
    * - fire line to injector gate (VCIC/2)
-     - 0.16 ns
-     - 0.26 ns
-     - 0.12 ns
+     - 0.15 ns
+     - 0.24 ns
+     - 0.11 ns
    * - injector gate width
-     - 0.20 ns
-     - 0.29 ns
-     - 0.14 ns
+     - 0.19 ns
+     - 0.27 ns
+     - 0.13 ns
    * - injector gate off to the next comparator's clock
-     - 0.07 ns
-     - 0.10 ns
-     - 0.05 ns
+     - 0.12 ns
+     - 0.19 ns
+     - 0.08 ns
    * - fire pulse width
      - 0.21 ns
      - 0.29 to 0.30 ns
-     - 0.15 ns
+     - 0.15 to 0.16 ns
    * - one bit, worst
-     - 0.96 ns
-     - 1.45 ns
-     - 0.72 ns
+     - 1.17 ns
+     - 1.53 ns
+     - 0.89 ns
    * - clock edge to TRACK rising
-     - 5.66 ns
+     - 6.40 ns
      - 7.42 ns, by the timeout
-     - 4.21 ns
+     - 4.99 ns
 
 Timeout and clear
 -----------------
