@@ -41,7 +41,7 @@ extracted.
 | Power, VDD and VCIC, tt | | 1.83 | 3 | mW | `sndr` at tt, schematic |
 | DAC common-mode drop at a comparator's start | | 209 (tt), 228 (fast_hot) | 300 | mV | `sndr`, schematic |
 | One bit, worst, tt / fast_hot / slow_cold | | 1.17 / 0.89 / 1.53 | | ns | `timing`, schematic |
-| Conversion, clock edge to TRACK rising, tt / fast_hot | | 6.35 / 4.99 | 7.0 | ns | `timing`, schematic; slow_cold is ended by the timeout |
+| Conversion, clock edge to TRACK rising, tt / fast_hot | | 6.35 / 4.95 | 7.0 | ns | `timing`, schematic; slow_cold is ended by the timeout |
 | Unit CIC step at the common mode, tt | | 9.87 | | mV | `cic_step` at tt, schematic |
 | Unit CIC step sigma/mean, worst corner | | 4.8 (slow_cold) | 5 | % | `cic_step`, 20 samples a corner, schematic |
 | MSB-event weight over bit-event weight, per cell | 0.99 | 0.986 (tt), 1.156 (slow_cold, unmet) | 1.01 | | `event_weight`, schematic |
