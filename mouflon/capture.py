@@ -18,15 +18,18 @@ class Capture(NamedTuple):
     mid_levels: int = 0
 
 
+def between_levels(volts, vdd):
+    """True where a level is neither above 70% nor below 30% of vdd."""
+    return ~((volts > HIGH_FRACTION * vdd) | (volts < LOW_FRACTION * vdd))
+
+
 def logic_levels(volts, vdd):
     """1 above 70% of vdd, 0 below 30%; anything between is an error."""
-    high = volts > HIGH_FRACTION * vdd
-    low = volts < LOW_FRACTION * vdd
-    garbled = ~(high | low)
+    garbled = between_levels(volts, vdd)
     if np.any(garbled):
         row, column = np.argwhere(garbled)[0]
         raise ValueError(f"level {volts[row, column]:.3f} V in row {row + 1} is neither 0 nor 1")
-    return high.astype(int)
+    return (volts > HIGH_FRACTION * vdd).astype(int)
 
 
 def read_rows(path, columns=COLUMNS):
@@ -69,7 +72,7 @@ def read_bits(path, vdd, mid_level_undecided=False):
     table = read_rows(path)
     levels = table[:, 1:]
 
-    mid = (levels >= LOW_FRACTION * vdd) & (levels <= HIGH_FRACTION * vdd)
+    mid = between_levels(levels, vdd)
     if mid_level_undecided:
         bits = (levels[:, :BITS] > vdd / 2).astype(int)
         decided = (levels[:, BITS:] > vdd / 2) & ~mid[:, :BITS] & ~mid[:, BITS:]
