@@ -33,10 +33,10 @@ def label(setting):
     return f"step{step}_reltol{reltol}_chgtol{chgtol}_{'klu' if klu == '1' else 'sparse'}"
 
 
-def run(setting, extra=()):
+def run(setting):
     step, reltol, chgtol, klu = setting
     out = OUT / label(setting)
-    command = ["signoff", "sim", CONFIG, "sndr", *extra, "--corner", CORNER, "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", CONFIG, "sndr", "--corner", CORNER, "--samples", "0", "-j", "1",
                "--out", str(out), "--at", f"tstep={step}", "--at", f"solver_reltol={reltol}",
                "--at", f"solver_chgtol={chgtol}", "--at", f"solver_klu={klu}"]
     print(f"solver: running {label(setting)}", flush=True)
@@ -65,11 +65,9 @@ def figures(out):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 2
-    extra = ["--schematic"] if "--schematic" in sys.argv[2:] else []
-    print(f"solver: {len(SETTINGS)} sndr runs at {CORNER}, {jobs} at a time, "
-          f"{'schematic' if extra else 'extracted array'}", flush=True)
+    print(f"solver: {len(SETTINGS)} sndr runs at {CORNER}, {jobs} at a time", flush=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        folders = list(pool.map(lambda setting: run(setting, extra), SETTINGS))
+        folders = list(pool.map(run, SETTINGS))
 
     reference_codes, reference_scale, _ = figures(folders[0])
     print("| Step | reltol | chgtol | Solver | Analysis time | Full scale | Codes unlike the reference | Agrees |")
