@@ -32,11 +32,21 @@ XMmux_n7 drive_n_b fire_n_bit mux_n_b vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=
 XMmux_n8 mux_n_b sel vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=13.16u pd=13.16u
 
 * gate drive to dac_p, output on the VCIC rail
-XMgate_pp gate_p drive_p_b vcic vcic sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=4.64p ps=17.6u pd=33.16u   ; 28.5 uA/um at |VGS| = VCIC = 0.7 V, tt, so four fingers
+* The PMOS alone has only |VGS| = VCIC = 0.7 V and, with the drawn wiring of the gate (about
+* 24 fF), left the packet short at slow_cold. An NMOS from the VCIC rail, driven from VDD, lifts
+* the gate with up to 1.2 V of VGS and fades out near VCIC - its threshold; the PMOS finishes the
+* last part to VCIC, so the gate's high level is still VCIC at every corner.
+XMdrive_pp drive_p drive_p_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; the assist's gate, 12 um at 1.9 fF/um (table), rises with this edge
+XMdrive_pn drive_p drive_p_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; turns the assist off as the pull-down starts
+XMgate_pa vcic drive_p gate_p vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u   ; about 300 uA/um at VGS = 1.1 V (table): a source follower that keeps the injector gate one threshold below drive_p
+XMgate_pp gate_p drive_p_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u   ; the last part to VCIC; wider only loads drive_p_b
 XMgate_pn gate_p drive_p_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; fast turn-off, so drive_p_b's rise does not kick the gate up
 
 * gate drive to dac_n
-XMgate_np gate_n drive_n_b vcic vcic sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=4.64p ps=17.6u pd=33.16u
+XMdrive_np drive_n drive_n_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMdrive_nn drive_n drive_n_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMgate_na vcic drive_n gate_n vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
+XMgate_np gate_n drive_n_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 XMgate_nn gate_n drive_n_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * injector gates low, a ratioed NOR on the 0 to VCIC gate swing
