@@ -14,9 +14,9 @@ XMP1 any_b qp any_p1 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd
 XMP2 any_p1 qn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN1 any_b qp vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN2 any_b qn vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMP3 delay_p1 any_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u    ; small against the rppd at every corner
+XMP3 delay_p1 any_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.64p ad=2.32p ps=33.16u pd=17.16u   ; its resistance, which spreads like a gate delay, stays under a tenth of the rppd
 XMN3 delayed any_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRdelay delay_p1 delayed vss rppd w=0.5u l=10.4u   ; about 5.4 kohm
+XRdelay delay_p1 delayed vss rppd w=0.5u l=9.75u   ; about 5.1 kohm
 XCdelay delayed vss cap_cmim w=2.5u l=2.5u         ; about 10 fF
 XMP4 line delayed vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN4 line delayed vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; sharp end edge into both fire gates
@@ -39,13 +39,16 @@ XMN21 fire_n_n1 line vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58
 XMP22 fire_n fire_n_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.56p ad=5.76p ps=25.52u pd=37.92u
 XMN22 fire_n fire_n_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=2.9p ps=10.76u pd=21.16u
 
-* replica of a cell's drive: the mux pull-up, the VCIC gate driver and one injector gate
+* replica of a cell's drive: the mux pull-up, the gate driver with its assist, and one injector gate
 * Its drive node rises when the cells' injector gates turn off, which ends the transfer.
 XMrep_p1 rep_x fire_n vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u    ; wider than the cell's pair, so either side's edge at least keeps up with the cells
 XMrep_p2 rep_drive_b fire_p rep_x vdd sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u
 XMrep_n1 rep_drive_b fire_p vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; only the rising edge is a replica
 XMrep_n2 rep_drive_b fire_n vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMrep_gp rep_gate rep_drive_b vcic vcic sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=4.64p ps=17.6u pd=33.16u
+XMrep_dp rep_drive rep_drive_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMrep_dn rep_drive rep_drive_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMrep_ga vcic rep_drive rep_gate vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
+XMrep_gp rep_gate rep_drive_b vcic vcic sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 XMrep_gn rep_gate rep_drive_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMrep_load vss rep_gate vss vss sg13_lv_nmos w=5u l=0.5u as=1.45p ad=1.45p ps=10.58u pd=10.58u    ; injector and idle gates
 XMrep_reset vss rep_drive_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
