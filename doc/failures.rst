@@ -455,3 +455,20 @@ the dummy injector gates by an eighth, for the idle NOR's gates that the dummies
 0.987 at tt, so the dummies' VCIC charge is not the main cause there. At slow_cold the packet is
 not complete within the fire pulse (see the crossings), and the MSB event, which switches 16
 gate drivers, then weighs more per cell than a bit event.
+
+MSB step balance after the gate drive was redrawn (open)
+--------------------------------------------------------
+With the source-follower assist in the cell and the row reordered, the drawn wiring of cell 15 is
+9.3 and 9.5 fF on ``drive_p_b`` and ``drive_n_b``, 8.2 and 8.4 fF on the injector gates (0.25 fF
+between them) and 5.4 fF on each assist gate. ``array_step`` (extracted) reads 212.2 and
+218.5 mV at tt and 133.8 and 156.7 mV at slow_cold, so ``step_balance`` is still 2.9 and 15.7%.
+Two causes remain, both outside the cell:
+
+#. The pulse on ``fire_n5`` is wider than on ``fire_p5``: 201 against 192 ps at tt, 270 against
+   257 ps at slow_cold. In the pulse generator's NOR, qn's PMOS sits at the rail, so in an N
+   event the output also discharges the node between the two PMOS, and the delay line starts
+   later. The schematic already gives the smaller step on dac_p.
+#. The MSB fire lines carry 174 fF of wiring each, 42 fF of it between the two. With that
+   wiring taken out of the extracted netlist, ``array_step`` at slow_cold reads 182.3 and
+   188.9 mV (3.6%), so the slow fire edges, not the cell's gate nodes, now cut the packet short
+   and widen the imbalance.

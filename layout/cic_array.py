@@ -62,15 +62,21 @@ CELL_DEVICES = [
     ("Mmux_n7", "nmos", "drive_n_b", "fire_n_bit", "mux_n_b", "vss", 3.0, 0.13),
     ("Mmux_n8_a", "nmos", "mux_n_b", "sel", "vss", "vss", 3.0, 0.13),
     ("Mmux_n8_b", "nmos", "mux_n_b", "sel", "vss", "vss", 3.0, 0.13),
-    ("Mgate_pp_a", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),   # w=16u ng=4 as four fingers
+    ("Mdrive_pp", "pmos", "drive_p", "drive_p_b", "vdd", "vdd", 4.0, 0.13),
+    ("Mdrive_pn", "nmos", "drive_p", "drive_p_b", "vss", "vss", 2.0, 0.13),
+    ("Mgate_pa_a", "nmos", "vcic", "drive_p", "gate_p", "vss", 4.0, 0.13),   # w=12u ng=3 as three fingers
+    ("Mgate_pa_b", "nmos", "vcic", "drive_p", "gate_p", "vss", 4.0, 0.13),
+    ("Mgate_pa_c", "nmos", "vcic", "drive_p", "gate_p", "vss", 4.0, 0.13),
+    ("Mgate_pp_a", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),   # w=8u ng=2 as two fingers
     ("Mgate_pp_b", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),
-    ("Mgate_pp_c", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),
-    ("Mgate_pp_d", "pmos", "gate_p", "drive_p_b", "vcic", "vcic", 4.0, 0.13),
     ("Mgate_pn", "nmos", "gate_p", "drive_p_b", "vss", "vss", 4.0, 0.13),
-    ("Mgate_np_a", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),   # w=16u ng=4 as four fingers
+    ("Mdrive_np", "pmos", "drive_n", "drive_n_b", "vdd", "vdd", 4.0, 0.13),
+    ("Mdrive_nn", "nmos", "drive_n", "drive_n_b", "vss", "vss", 2.0, 0.13),
+    ("Mgate_na_a", "nmos", "vcic", "drive_n", "gate_n", "vss", 4.0, 0.13),   # w=12u ng=3 as three fingers
+    ("Mgate_na_b", "nmos", "vcic", "drive_n", "gate_n", "vss", 4.0, 0.13),
+    ("Mgate_na_c", "nmos", "vcic", "drive_n", "gate_n", "vss", 4.0, 0.13),
+    ("Mgate_np_a", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),   # w=8u ng=2 as two fingers
     ("Mgate_np_b", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),
-    ("Mgate_np_c", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),
-    ("Mgate_np_d", "pmos", "gate_n", "drive_n_b", "vcic", "vcic", 4.0, 0.13),
     ("Mgate_nn", "nmos", "gate_n", "drive_n_b", "vss", "vss", 4.0, 0.13),
     ("Midle_p1", "pmos", "idle_x", "gate_p", "vdd", "vdd", 0.5, 0.13),
     ("Midle_p2", "pmos", "idle", "gate_n", "idle_x", "vdd", 0.5, 0.13),
@@ -88,58 +94,89 @@ CELL_DEVICES = [
 ]
 
 # Placement of cic_cell along its row: fingers of one width in series share their diffusions, and a
-# join column ties a net's gate track to its diffusion track. A well section starts with its tap.
-# The P side's logic lies left of the injectors and the N side's right of them, so that no P-side net
-# runs beside an N-side one. The idle gate, which takes both injector gates, sits next to the injectors.
-# Each gate driver's NMOS has its own section beside the PMOS, so the injector gate's lower track is short,
-# and the fire inputs of both rails sit together, so the drive node's lower track is too.
+# join column ties a net's gate track to its diffusion track. The N side is the mirror image of the P
+# side, so its well sections end with their taps, and the reservoir's devices lie between the two on
+# the substrate that the sections beside them tie. Each gate driver sits beside the mux that feeds it
+# and its NMOS beside its PMOS. The idle pull-up and the reset stack are split into single devices, so
+# that every gate on gate_p or drive_p_b lies left of every gate on gate_n or drive_n_b and the two
+# sides never share a stretch of track. Only the reset's idle device has no mirror image.
 CELL_ROW = [
-    ("tap", "vdd"),
-    ("chain", ["mux_p_x", "Mmux_p1_b", "vdd", "Mmux_p1_a", "mux_p_x", "Mmux_p2", "drive_p_b", "Mmux_p4", "mux_p_y",
-               "Mmux_p3_a", "vdd", "Mmux_p3_b", "mux_p_y"]),
     ("tap", "vss"),
-    ("chain", ["mux_p_m", "Mmux_p6_b", "vss", "Mmux_p6_a", "mux_p_m", "Mmux_p5", "drive_p_b", "Mmux_p7", "mux_p_b",
-               "Mmux_p8_a", "vss", "Mmux_p8_b", "mux_p_b"]),
+    ("chain", ["mux_p_b", "Mmux_p8_b", "vss", "Mmux_p8_a", "mux_p_b", "Mmux_p7", "drive_p_b", "Mmux_p5", "mux_p_m",
+               "Mmux_p6_a", "vss", "Mmux_p6_b", "mux_p_m"]),
+    ("tap", "vdd"),
+    ("chain", ["mux_p_y", "Mmux_p3_b", "vdd", "Mmux_p3_a", "mux_p_y", "Mmux_p4", "drive_p_b", "Mmux_p2", "mux_p_x",
+               "Mmux_p1_a", "vdd", "Mmux_p1_b", "mux_p_x"]),
     ("join", "drive_p_b"),
-    ("tap", "vcic"),
-    ("chain", ["vcic", "Mgate_pp_a", "gate_p", "Mgate_pp_b", "vcic", "Mgate_pp_c", "gate_p", "Mgate_pp_d", "vcic"]),
+    ("chain", ["vdd", "Mdrive_pp", "drive_p"]),
     ("tap", "vss"),
-    ("chain", ["gate_p", "Mgate_pn", "vss"]),
+    ("chain", ["drive_p", "Mdrive_pn", "vss"]),
+    ("join", "drive_p"),
+    ("chain", ["vcic", "Mgate_pa_c", "gate_p", "Mgate_pa_b", "vcic", "Mgate_pa_a", "gate_p", "Mgate_pn", "vss"]),
+    ("tap", "vcic"),
+    ("chain", ["vcic", "Mgate_pp_a", "gate_p", "Mgate_pp_b", "vcic"]),
     ("join", "gate_p"),
-    ("chain", ["dac_p", "Minject_p", "reservoir", "Minject_n", "dac_n"]),
-    ("chain", ["reset_y", "Mreset_n1", "reset_x1", "Mreset_p1", "reservoir", "Mreset_n2", "reset_x2", "Mreset_p2",
-               "reset_y"]),
+    ("tap", "vss"),
+    ("chain", ["vss", "Midle_n1", "idle"]),
     ("join", "idle"),
-    ("chain", ["reset_y", "Mreset_idle", "vss", "Midle_n1", "idle", "Midle_n2", "vss"]),
+    ("chain", ["vss", "Mreset_idle", "reset_y", "Mreset_p2", "reset_x2"]),
     ("tap", "vdd"),
-    ("chain", ["vdd", "Midle_p1", "idle_x", "Midle_p2", "idle", "Midle_p4", "idle_y", "Midle_p3", "vdd"]),
+    ("chain", ["idle", "Midle_p4", "idle_y"]),
+    ("chain", ["vdd", "Midle_p1", "idle_x"]),
+    ("well", "vss"),
+    ("chain", ["reset_x1", "Mreset_p1", "reservoir"]),
+    ("chain", ["dac_p", "Minject_p", "reservoir", "Minject_n", "dac_n"]),
+    ("chain", ["reservoir", "Mreset_n2", "reset_x2"]),
+    ("well", "vdd"),
+    ("chain", ["idle_y", "Midle_p3", "vdd"]),
+    ("chain", ["idle_x", "Midle_p2", "idle"]),
+    ("tap", "vdd"),
+    ("well", "vss"),
+    ("chain", ["reset_x1", "Mreset_n1", "reset_y"]),
+    ("chain", ["idle", "Midle_n2", "vss"]),
     ("tap", "vss"),
-    ("chain", ["sel_b", "Msel_n", "vss"]),
-    ("join", "sel_b"),
+    ("well", "vcic"),
     ("join", "gate_n"),
-    ("chain", ["vss", "Mgate_nn", "gate_n"]),
+    ("chain", ["vcic", "Mgate_np_b", "gate_n", "Mgate_np_a", "vcic"]),
     ("tap", "vcic"),
-    ("chain", ["vcic", "Mgate_np_a", "gate_n", "Mgate_np_b", "vcic", "Mgate_np_c", "gate_n", "Mgate_np_d", "vcic"]),
+    ("well", "vss"),
+    ("chain", ["vss", "Mgate_nn", "gate_n", "Mgate_na_a", "vcic", "Mgate_na_b", "gate_n", "Mgate_na_c", "vcic"]),
+    ("join", "drive_n"),
+    ("chain", ["vss", "Mdrive_nn", "drive_n"]),
     ("tap", "vss"),
+    ("well", "vdd"),
+    ("chain", ["drive_n", "Mdrive_np", "vdd"]),
     ("join", "drive_n_b"),
-    ("chain", ["mux_n_b", "Mmux_n8_b", "vss", "Mmux_n8_a", "mux_n_b", "Mmux_n7", "drive_n_b", "Mmux_n5", "mux_n_m",
-               "Mmux_n6_a", "vss", "Mmux_n6_b", "mux_n_m"]),
+    ("chain", ["mux_n_x", "Mmux_n1_b", "vdd", "Mmux_n1_a", "mux_n_x", "Mmux_n2", "drive_n_b", "Mmux_n4", "mux_n_y",
+               "Mmux_n3_a", "vdd", "Mmux_n3_b", "mux_n_y"]),
+    ("tap", "vdd"),
+    ("well", "vss"),
+    ("chain", ["mux_n_m", "Mmux_n6_b", "vss", "Mmux_n6_a", "mux_n_m", "Mmux_n5", "drive_n_b", "Mmux_n7", "mux_n_b",
+               "Mmux_n8_a", "vss", "Mmux_n8_b", "mux_n_b"]),
+    ("tap", "vss"),
+    ("well", "vss"),
+    ("chain", ["vss", "Msel_n", "sel_b"]),
+    ("join", "sel_b"),
     ("tap", "vdd"),
     ("chain", ["sel_b", "Msel_p", "vdd"]),
-    ("chain", ["mux_n_y", "Mmux_n3_b", "vdd", "Mmux_n3_a", "mux_n_y", "Mmux_n4", "drive_n_b", "Mmux_n2", "mux_n_x",
-               "Mmux_n1_a", "vdd", "Mmux_n1_b", "mux_n_x"]),
 ]
+
+# Nets on the tracks next to the devices, in this order
+FAST_NETS = ["drive_p_b", "drive_n_b", "gate_p", "gate_n", "drive_p", "drive_n", "reservoir"]
 CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 3.4, 3.4)]
 
 # Ports of cic_cell that run through every cell of a row, and those that leave each cell on a riser
-# Full-width tracks: gate-only nets above the devices, diffusion nets below them, nearest first. Empty
-# slots (None) keep each long line 0.9 um from the next, which cuts its sidewall capacitance to a
-# third. The DAC tracks lie below every local track, so only the injector columns reach them, and
-# have only VCIC, which few columns reach, between them.
-CELL_TOP = ["fire_p_msb", None, "fire_n_msb", None]
+# Full-width tracks beyond the local ones: gate-only nets above the devices, diffusion nets below
+# them, nearest first. Empty slots (None) keep each long line 0.9 um from the next, which cuts its
+# sidewall capacitance to a third, and the MSB fire lines, with the most load, 1.5 um from theirs.
+# The DAC tracks lie below every local track, so only the injector columns reach them, and have only
+# VCIC, which few columns reach, between them. The N-side fire input rises at the right edge, beside
+# its mux.
+CELL_TOP = [None, "fire_p_msb", None, None, "fire_n_msb", None]
 CELL_BOTTOM_NEAR = ["vdd", None, "vss", None]
 CELL_BOTTOM_FAR = [None, "dac_p", None, "vcic", None, "dac_n", None, None]
 CELL_RISERS = ["fire_p_bit", "fire_n_bit", "sel"]
+CELL_RIGHT_RISERS = ["fire_n_bit"]
 
 # Array: group of each cell, grid of cells (row 0 at the top) and group nets
 GROUP_NETS = {4: ("fire_p4", "fire_n4", "sel4"), 3: ("fire_p3", "fire_n3", "sel3"),
@@ -151,6 +188,9 @@ ARRAY_GRID = [[8, 0, 1, 9],
               [10, 6, 7, 11]]
 ARRAY_PORTS = ["dac_p", "dac_n", "fire_p5", "fire_n5", "fire_p4", "fire_n4", "fire_p3", "fire_n3", "fire_p2",
                "fire_n2", "fire_p1", "fire_n1", "sel4", "sel3", "sel2", "sel1", "vcic", "vdd", "vss"]
+
+# Straps with an empty slot on either side: the MSB fire lines, which carry the most load
+SPACED_STRAPS = ["fire_p5", "fire_n5"]
 
 # Straps from the array outwards, left and right. Each DAC node has one strap, on its own side, so
 # the two are mirror images; an empty slot (None) keeps the next strap away from it.
@@ -272,22 +312,40 @@ def draw_chain(canvas, x_left, y_top, w, lengths, contacted):
             continue
         for k in range(count):
             canvas.rect(CONT, x - 0.08, first + k * 0.34, x + 0.08, first + k * 0.34 + 0.16)
-        canvas.rect(METAL1, x - STRIP / 2, via_y - 0.155, x + STRIP / 2, first + span + 0.05)
+        # Metal1 only as wide as the contacts keeps neighbouring strips 0.35 um apart, not 0.25 um.
+        canvas.rect(METAL1, x - 0.08, via_y - 0.155, x + 0.08, first + span + 0.05)
         canvas.via1(x, via_y)
     return {"diffusions": diffusions, "gates": gates, "via_y": via_y, "pad_y": pad_y, "right": right}
 
 
-def pack_tracks(intervals):
-    """Left-edge packing of {net: (x0, x1)} into tracks; returns {net: index}."""
-    ends, found = [], {}
-    for net, (x0, x1) in sorted(intervals.items(), key=lambda item: item[1]):
-        for index, end in enumerate(ends):
-            if end + 0.85 < x0:
-                ends[index], found[net] = x1, index
-                break
-        else:
-            found[net] = len(ends)
-            ends.append(x1)
+def pack_tracks(intervals, first=(), spaced=False):
+    """Packing of {net: (x0, x1)} into tracks, index 0 next to the devices; returns {net: index}.
+
+    The nets in first take the lowest free track in their order, the others follow by left edge.
+    With spaced, the others also leave free the tracks on either side of a first net that they would
+    run beside for more than 2 um.
+    """
+    order = [net for net in first if net in intervals]
+    order += sorted((net for net in intervals if net not in order), key=lambda net: intervals[net])
+    tracks, found = [], {}
+
+    def clear(index, x0, x1):
+        spans = tracks[index] if index < len(tracks) else []
+        return all(x1 + 0.85 < low or high + 0.85 < x0 for low, high, early in spans)
+
+    def beside(index, x0, x1):
+        spans = tracks[index] if 0 <= index < len(tracks) else []
+        return any(min(x1, high) - max(x0, low) > 2.0 for low, high, early in spans if early)
+
+    for net in order:
+        x0, x1 = intervals[net]
+        early = net in first or not spaced
+        index = 0
+        while not clear(index, x0, x1) or not early and (beside(index - 1, x0, x1) or beside(index + 1, x0, x1)):
+            index += 1
+        tracks += [[] for _ in range(index + 1 - len(tracks))]
+        tracks[index].append((x0, x1, early))
+        found[net] = index
     return found
 
 
@@ -307,13 +365,16 @@ class Block:
 
     Diffusions drop on Metal2 to the channel below, gates rise on Metal2 to the channel above. A net
     with both kinds of terminal gets a join column between two chains. Entries of the row are
-    ("chain", [net, device, net, ...]), ("tap", rail) at the start of each well section, and
-    ("join", net). Nets in top, bottom_near and bottom_far run the full width of the block, in that
-    order away from the devices, with the local tracks of the lower channel between the two bottom
-    groups (None leaves a slot empty). Nets in risers get a Metal4 riser to the bottom edge.
+    ("chain", [net, device, net, ...]), ("tap", rail) at the start of a well section, ("well", rail) at
+    the start of one whose tap comes last, as a ("tap", rail) of its own, and ("join", net). A section
+    on the substrate (vss) may go without a tap, since the sections beside it tie the substrate.
+    Local tracks lie next to the devices in both channels, with the nets in fast on the nearest ones.
+    Nets in top, bottom_near and bottom_far run the full width of the block beyond the local tracks,
+    in that order away from the devices (None leaves a slot empty). Nets in risers get a Metal4 riser
+    to the bottom edge, at the left edge of the block or, for those in right, at its right edge.
     """
 
-    def __init__(self, name, devices, row, top, bottom_near, bottom_far, risers=(), capacitors=()):
+    def __init__(self, name, devices, row, top, bottom_near, bottom_far, risers=(), capacitors=(), fast=(), right=()):
         self.canvas = Canvas(name)
         canvas = self.canvas
         placed_devices = [name for kind, entry in row if kind == "chain" for name in entry[1::2]]
@@ -328,7 +389,7 @@ class Block:
                     terminals.setdefault(net, set()).add("d")
                 terminals.setdefault(finger[2], set()).add("g")
 
-        self.external = {net for net in [*top, *bottom_near, *bottom_far, *risers] if net}
+        self.external = {net for net in [*top, *bottom_near, *bottom_far, *risers, *right] if net}
         self.external |= {net for capacitor in capacitors for net in capacitor[1:3]}
 
         # place along x: risers, then the row's entries, each on the next free column
@@ -340,12 +401,21 @@ class Block:
         x += 0.8
         placed, joins, columns_top, columns_bottom, taps, sections = [], [], [], [], [], []
         for kind, entry in row:
-            if kind == "tap":
-                x += 2.8 if sections else 0
-                taps.append((entry, x))
-                sections.append([])
+            if kind == "tap" and taps and taps[-1] == (entry, None):
+                # the closing tap of a well section, with the usual space to the next section
+                taps[-1] = (entry, x)
                 columns_bottom.append((entry, x))
-                x += COLUMN
+                x += COLUMN + 0.25
+            elif kind in ("tap", "well"):
+                # Wells on different nets keep 1.8 um of substrate between them, a well and a substrate
+                # section only the implant and tie spacings.
+                if sections:
+                    x += 2.8 if "vss" not in (entry, taps[-1][0]) else 1.0
+                taps.append((entry, x if kind == "tap" else None))
+                sections.append([])
+                if kind == "tap":
+                    columns_bottom.append((entry, x))
+                    x += COLUMN
             elif kind == "join":
                 # A join runs the block's full height, so it keeps a free column on each side.
                 x += COLUMN if joins and joins[-1][1] == x - COLUMN else 0
@@ -370,6 +440,12 @@ class Block:
                 for finger, xd in zip(fingers, diffusions):
                     columns_top.append((finger[2], xd + 0.19 + finger[6] / 2))
                 x = diffusions[-1] + 0.55
+        untapped = {rail for rail, xt in taps if xt is None} - {"vss"}
+        if untapped:
+            sys.exit(f"{name}: a well section on {sorted(untapped)} has no tap")
+        for index, net in enumerate(right):
+            self.riser_x[net] = x + 0.25 + index * COLUMN
+        x += len(right) * COLUMN
         self.width = snap(x + 1.2 + EDGE)
 
         # tracks: top channel above the devices, bottom channel below them
@@ -394,36 +470,33 @@ class Block:
         # devices and a join column down to its own track below them.
         top_local = {net: span for net, span in spans(columns_top).items() if net not in top}
         bottom_local = {net: span for net, span in spans(columns_bottom).items() if net not in through}
-        top_packed, bottom_packed = pack_tracks(top_local), pack_tracks(bottom_local)
+        top_packed, bottom_packed = pack_tracks(top_local, fast, spaced=True), pack_tracks(bottom_local, fast)
         top_count = max(top_packed.values(), default=-1) + 1
         bottom_count = max(bottom_packed.values(), default=-1) + 1
 
-        # bottom channel, from the lower edge up: far through tracks, local tracks, near through tracks
+        # bottom channel, from the lower edge up: far through tracks, near through tracks, local tracks
         self.track_y = {}
         y = 0.5 + TRACK_WIDTH / 2
-        for net in reversed(bottom_far):
+        for net in [*reversed(bottom_far), *reversed(bottom_near)]:
             if net:
                 self.track_y[net] = y
             y += TRACK_PITCH
         local_y = {}
+        y += LOCAL_PITCH - TRACK_PITCH
         for net, index in bottom_packed.items():
             local_y["bottom", net] = y + (bottom_count - 1 - index) * LOCAL_PITCH
-        y += max(bottom_count * LOCAL_PITCH - TRACK_PITCH, 0)
-        for net in reversed(bottom_near):
-            if net:
-                self.track_y[net] = y
-            y += TRACK_PITCH
-        y_top = snap(y - TRACK_PITCH + tallest + 0.75)
+        y += max(bottom_count - 1, 0) * LOCAL_PITCH
+        y_top = snap(y + tallest + 0.75)
 
-        # top channel, from the devices up: through tracks, then local tracks
-        y = y_top + 1.6 + TRACK_WIDTH / 2
+        # top channel, from the devices up: local tracks just above the taps, then through tracks
+        y = y_top + 0.9 + TRACK_WIDTH / 2
+        for net, index in top_packed.items():
+            local_y["top", net] = y + index * LOCAL_PITCH
+        y += top_count * LOCAL_PITCH
         for net in top:
             if net:
                 self.track_y[net] = y
             y += TRACK_PITCH
-        for net, index in top_packed.items():
-            local_y["top", net] = y + index * LOCAL_PITCH
-        y += max(top_count * LOCAL_PITCH - TRACK_PITCH, 0)
         self.height = snap(y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.6)
 
         def track(net, side):
@@ -461,10 +534,12 @@ class Block:
         # taps, implants and wells per section
         tap_y = y_top + 0.75 + TAP_HEIGHT / 2
         for (rail, xt), section in zip(taps, sections):
+            if xt is None:
+                continue
             left = min(l for l, fingers in section)
             right = max(l + 0.3 + sum(0.38 + f[6] for f in fingers) for l, fingers in section)
             low = min(y_top - fingers[0][5] for l, fingers in section)
-            tap_left, tap_right = xt - 0.3, right
+            tap_left, tap_right = min(xt - 0.3, left), max(xt + 0.3, right)
             canvas.rect(ACTIV, tap_left, tap_y - TAP_HEIGHT / 2, tap_right, tap_y + TAP_HEIGHT / 2)
             canvas.rect(METAL1, tap_left, tap_y - TAP_HEIGHT / 2, tap_right, tap_y + TAP_HEIGHT / 2)
             n = int((tap_right - tap_left - 0.38) / 0.5) + 1
@@ -571,17 +646,20 @@ def build_cell(name="cic_cell", swapped=False):
            for kind, entry in CELL_ROW]
     capacitors = [(name, side(plus), side(minus), w, l) for name, plus, minus, w, l in CELL_CAPACITORS]
     return Block(name, devices, row, [side(net) for net in CELL_TOP], [side(net) for net in CELL_BOTTOM_NEAR],
-                 [side(net) for net in CELL_BOTTOM_FAR], [side(net) for net in CELL_RISERS], capacitors)
+                 [side(net) for net in CELL_BOTTOM_FAR],
+                 [side(net) for net in CELL_RISERS if net not in CELL_RIGHT_RISERS], capacitors,
+                 [side(net) for net in FAST_NETS], [side(net) for net in CELL_RIGHT_RISERS])
 
 
 def dummy_side(line, count):
     """Devices and row entries of one lumped dummy cell, `count` cells' worth of the cell's fingers.
 
     Each cell's share is its selected mux branch (two 3 um select fingers and one 3 um fire finger on
-    either rail), its four 4 um gate-driver PMOS fingers and one NMOS, and one injector gate.
+    either rail), the assist's inverter (one 4 um PMOS and one 2 um NMOS finger), three 4 um assist
+    fingers, two 4 um VCIC PMOS fingers, one 4 um pull-down and one injector gate.
     """
     side = line[-2:]
-    drive, gate, upper, lower = (f"dummy_{net}_{side}" for net in ("drive", "gate", "x", "m"))
+    drive, on, gate, upper, lower = (f"dummy_{net}_{side}" for net in ("drive", "on", "gate", "x", "m"))
     devices = {}
 
     def finger(name, *terminals):
@@ -601,24 +679,42 @@ def dummy_side(line, count):
                 chain += [fire, middle, select[0], rail, select[1], middle]
         return chain
 
-    # gate drivers and injector gates
+    # assist inverters, one finger per cell on either rail
+    def inverter_chain(kind, rail, w):
+        chain = [rail]
+        for k in range(count):
+            chain += [finger(f"Mdummy_on_{side}_{kind[0]}{k}", kind, on, drive, rail, rail, w, 0.13),
+                      on if k % 2 == 0 else rail]
+        return chain
+
+    # VCIC PMOS, two fingers per cell
     driver_p = ["vcic"]
-    for k in range(2 * count):
+    for k in range(count):
         driver_p += [finger(f"Mdummy_gate_{side}_p{k}_a", "pmos", gate, drive, "vcic", "vcic", 4.0, 0.13), gate,
                      finger(f"Mdummy_gate_{side}_p{k}_b", "pmos", gate, drive, "vcic", "vcic", 4.0, 0.13), "vcic"]
+
+    # Pull-downs and assists share one 4 um chain. Two cells' worth runs from VSS over six assist
+    # fingers back to VSS, and an odd cell at the end stops on VCIC.
     driver_n = ["vss"]
-    for k in range(count):
-        driver_n += [finger(f"Mdummy_gate_{side}_n{k}", "nmos", gate, drive, "vss", "vss", 4.0, 0.13),
-                     gate if k % 2 == 0 else "vss"]
+    for k in range(0, count, 2):
+        pair = 2 if k + 1 < count else 1
+        driver_n += [finger(f"Mdummy_gate_{side}_n{k}", "nmos", gate, drive, "vss", "vss", 4.0, 0.13), gate]
+        for j in range(3 * pair):
+            driver_n += [finger(f"Mdummy_assist_{side}{k}_{j}", "nmos", "vcic", on, gate, "vss", 4.0, 0.13),
+                         "vcic" if j % 2 == 0 else gate]
+        if pair == 2:
+            driver_n += [finger(f"Mdummy_gate_{side}_n{k + 1}", "nmos", gate, drive, "vss", "vss", 4.0, 0.13), "vss"]
     inject = ["vss"]
     for k in range(count):
         inject += [finger(f"Mdummy_inject_{side}{k}", "nmos", "vss", gate, "vss", "vss", 4.0, 0.5), "vss"]
 
     sections = [
-        [("tap", "vdd"), ("chain", mux_chain("pmos", upper, "vss", "vdd")), ("join", "vss")],
+        [("tap", "vdd"), ("chain", mux_chain("pmos", upper, "vss", "vdd")), ("join", "vss"),
+         ("chain", inverter_chain("pmos", "vdd", 4.0))],
         [("tap", "vcic"), ("chain", driver_p)],
         [("tap", "vss"), ("chain", mux_chain("nmos", lower, "vdd", "vss")), ("join", "vdd"), ("join", drive),
-         ("chain", driver_n), ("join", gate), ("chain", inject)],
+         ("chain", inverter_chain("nmos", "vss", 2.0)), ("join", on), ("chain", driver_n), ("join", gate),
+         ("chain", inject)],
     ]
     return devices, sections
 
@@ -698,9 +794,11 @@ class Array:
 
         # straps at both sides, each tied to every line of its net
         strap_x = {}
-        for index, net in enumerate(STRAPS["left"]):
+        slots = {side: [slot for net in nets for slot in ([None, net, None] if net in SPACED_STRAPS else [net])]
+                 for side, nets in STRAPS.items()}
+        for index, net in enumerate(slots["left"]):
             strap_x.setdefault(net, []).append(-1.0 - index * STRAP_PITCH)
-        for index, net in enumerate(STRAPS["right"]):
+        for index, net in enumerate(slots["right"]):
             strap_x.setdefault(net, []).append(row_width + 1.0 + index * STRAP_PITCH)
         strap_x.pop(None)
         outer_left = min(min(xs) for xs in strap_x.values())
