@@ -49,25 +49,26 @@ save v(xadc.qp5) v(xadc.qp4) v(xadc.qp3) v(xadc.qp2) v(xadc.qp1) v(xadc.qp0)
 save v(xadc.qn5) v(xadc.qn4) v(xadc.qn3) v(xadc.qn2) v(xadc.qn1) v(xadc.qn0)
 save v(xadc.fire_p5) v(xadc.fire_p4) v(xadc.fire_p3) v(xadc.fire_p2) v(xadc.fire_p1)
 save v(xadc.fire_n5) v(xadc.fire_n4) v(xadc.fire_n3) v(xadc.fire_n2) v(xadc.fire_n1)
-save v(xadc.xdac.xcell15.gate_p) v(xadc.xdac.xcell15.gate_n) v(xadc.xdac.xcell0.gate_p) v(xadc.xdac.xcell0.gate_n)
-save v(xadc.xdac.xcell8.gate_p) v(xadc.xdac.xcell8.gate_n) v(xadc.xdac.xcell12.gate_p) v(xadc.xdac.xcell12.gate_n)
-save v(xadc.xdac.xcell14.gate_p) v(xadc.xdac.xcell14.gate_n)
+* The gate traces are the pulse generators' replica injector gates: the drawn array is
+* simulated from its flat extraction, where the cells' own gate nodes have no fixed names.
+save v(xadc.xpulse5.rep_gate) v(xadc.xpulse4.rep_gate) v(xadc.xpulse3.rep_gate)
+save v(xadc.xpulse2.rep_gate) v(xadc.xpulse1.rep_gate)
 save v(xadc.dac_p) v(xadc.dac_n)
 
 * six conversions; the post script reads conversions 1 to 4
 tran 20p 52n
 
-* one fire and one gate trace per event, the two sides being exclusive
+* one fire trace per event, the two sides being exclusive, and the replica gate of each event
 let fire5 = v(xadc.fire_p5) + v(xadc.fire_n5)
 let fire4 = v(xadc.fire_p4) + v(xadc.fire_n4)
 let fire3 = v(xadc.fire_p3) + v(xadc.fire_n3)
 let fire2 = v(xadc.fire_p2) + v(xadc.fire_n2)
 let fire1 = v(xadc.fire_p1) + v(xadc.fire_n1)
-let gate5 = v(xadc.xdac.xcell15.gate_p) + v(xadc.xdac.xcell15.gate_n)
-let gate4 = v(xadc.xdac.xcell0.gate_p) + v(xadc.xdac.xcell0.gate_n)
-let gate3 = v(xadc.xdac.xcell8.gate_p) + v(xadc.xdac.xcell8.gate_n)
-let gate2 = v(xadc.xdac.xcell12.gate_p) + v(xadc.xdac.xcell12.gate_n)
-let gate1 = v(xadc.xdac.xcell14.gate_p) + v(xadc.xdac.xcell14.gate_n)
+let gate5 = v(xadc.xpulse5.rep_gate)
+let gate4 = v(xadc.xpulse4.rep_gate)
+let gate3 = v(xadc.xpulse3.rep_gate)
+let gate2 = v(xadc.xpulse2.rep_gate)
+let gate1 = v(xadc.xpulse1.rep_gate)
 let dac_cm = (v(xadc.dac_p) + v(xadc.dac_n))/2
 let dac_diff = v(xadc.dac_p) - v(xadc.dac_n)
 

@@ -472,3 +472,14 @@ Two causes remain, both outside the cell:
    wiring taken out of the extracted netlist, ``array_step`` at slow_cold reads 182.3 and
    188.9 mV (3.6%), so the slow fire edges, not the cell's gate nodes, now cut the packet short
    and widen the imbalance.
+
+Extracted array in the converter's benches (open)
+-------------------------------------------------
+With the drawn array (assist gate drive, one-shot of 9.75 um) simulated from its extraction in
+``event_weight`` at slow_cold, group 4's select rose over about 600 ps and came 22 ps after its
+fire line, so the bit event moved nothing (ratio 11618). The drawn ``sel4`` route carries 319 fF
+and the fire lines 174 to 280 fF, against about 120 and 140 fF that the pulse generator's
+drivers were sized for. A select driver of 24 um / 10 um gave a select 109 ps ahead of the fire
+line and a ratio of 1.186 (schematic pulse generator, extracted array). The array's rows in
+``signoff run`` of the array alone: step_balance 1.76, 6.32 and 1.69 % at tt, slow_cold and
+fast_hot, DRC and LVS clean. The converter's benches still simulate the array's schematic.
