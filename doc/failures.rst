@@ -475,7 +475,7 @@ Two causes remain, both outside the cell:
 
 Extracted array in the converter's benches (open)
 -------------------------------------------------
-With the drawn array (assist gate drive, one-shot of 9.75 um) simulated from its extraction in
+With the drawn array (assist gate drive, one-shot delay resistor of 9.75 um) simulated from its extraction in
 ``event_weight`` at slow_cold, group 4's select rose over about 600 ps and came 22 ps after its
 fire line, so the bit event moved nothing (ratio 11618). The drawn ``sel4`` route carries 319 fF
 and the fire lines 174 to 280 fF, against about 120 and 140 fF that the pulse generator's
