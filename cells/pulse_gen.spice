@@ -9,17 +9,23 @@ XMN0 rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u 
 * delay line from the decision, qp OR qn
 * The qp edge that starts the pulse also starts the line, and the gates that end it match
 * the gates that start it, so the width is the line's delay. An rppd and cap_cmim set most
-* of that delay, because an RC spreads less over corners than inverters do.
-XMP1 any_b qp any_p1 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMP2 any_p1 qn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMN1 any_b qp vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMN2 any_b qn vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMP3 delay_p1 any_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.64p ad=2.32p ps=33.16u pd=17.16u   ; its resistance, which spreads like a gate delay, stays under a tenth of the rppd
+* of that delay, because an RC spreads less over corners than inverters do. The inverter
+* that reads the RC is balanced, so it switches near half of VDD at every corner: an
+* NMOS-strong one switches at a far lower share of the ramp at ff 1.32 V than at ss 1.08 V.
+* The NOR's pull-up is two mirrored stacks, so a qp and a qn event each find one inner node
+* charged: with one stack, the qn event also discharged the node under qp and started later.
+XMP1 any_b qp any_p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; reset edge only: 1u a device
+XMP2 any_p1 qn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMP1m any_b qn any_p2 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMP2m any_p2 qp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN1 any_b qp vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; a sharp start of the line: a slow edge here spreads like a gate
+XMN2 any_b qn vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMP3 delay_p1 any_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; its resistance, which spreads like a gate delay, stays near a tenth of the rppd; half the load on any_b
 XMN3 delayed any_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRdelay delay_p1 delayed vss rppd w=0.5u l=9.75u   ; about 5.1 kohm
+XRdelay delay_p1 delayed vss rppd w=0.5u l=6.6u   ; about 3.5 kohm: with the gates, the pulse is centred in 150 to 300 ps over the corners
 XCdelay delayed vss cap_cmim w=2.5u l=2.5u         ; about 10 fF
-XMP4 line delayed vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMN4 line delayed vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; sharp end edge into both fire gates
+XMP4 line delayed vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; 8u against 3u: balanced, switching near VDD/2
+XMN4 line delayed vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u      ; end edge into both fire gates
 XMP5 over line vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMN5 over line vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
