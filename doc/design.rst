@@ -45,7 +45,12 @@ Fire lines
 The pulse generator ANDs its one-shot with ``qp`` and with ``qn`` and drives two fire lines.
 The one-shot starts from the same ``qp`` or ``qn`` edge that starts the pulse, through a NOR,
 an rppd and cap_cmim delay and an inverter, so the width does not depend on the skew between
-the decision and ``valid``. A cell selects between two return-to-zero pulses per side (MSB
+the decision and ``valid``. The gates around the RC spread over the corners twice as much as
+the RC does, so the inverter that reads the RC is balanced (8 um against 3 um) and switches
+near VDD/2 at every corner, and the NOR has a strong pull-down for a sharp start and two
+mirrored pull-up stacks, so that qp and qn events start the line alike. ``timing``
+(schematic) gives 158 to 160 ps at fast_hot and 281 to 285 ps at slow_cold, inside 150 to
+300 ps. A cell selects between two return-to-zero pulses per side (MSB
 event or its own bit) with one mux gate per side. Each event has its own pull-up branch in that
 gate, with the fire device next to the output, so both events end with the same edge. Every
 fire line carries 16 cell inputs and one replica input. The cells that a group lacks are one

@@ -483,3 +483,40 @@ drivers were sized for. A select driver of 24 um / 10 um gave a select 109 ps ah
 line and a ratio of 1.186 (schematic pulse generator, extracted array). The array's rows in
 ``signoff run`` of the array alone: step_balance 1.76, 6.32 and 1.69 % at tt, slow_cold and
 fast_hot, DRC and LVS clean. The converter's benches still simulate the array's schematic.
+
+Transfer pulse at both edges of its window
+------------------------------------------
+With the assisted gate driver and the 9.75 um one-shot resistor, the project's CI run of
+``timing`` gave 149.9 ps at fast_hot, below the 150 ps of ``fire_width_min``, and up to
+299.5 ps at slow_cold (schematic): a spread of 2.0 over the corners, where the window allows 2.0.
+A probe of the one-shot alone on the MSB fire lines of the schematic array (raw ngspice, one run a
+corner) split the end path at fast_hot and slow_cold into the NOR's fall (39 and 78 ps), the RC
+to half of VDD (78 and 129 ps) and the inverter that reads the RC (45 and 118 ps). That inverter
+was NMOS-strong (4 um against 2 um), so it switched at a far lower share of the RC ramp at
+ff 1.32 V, where the thresholds are low, than at ss 1.08 V. The fix:
+
+#. the reading inverter balanced, 8 um PMOS against 3 um NMOS, so it switches near VDD/2 at
+   every corner (probe: spread 1.74 instead of 1.94);
+#. the NOR's NMOS from 2 to 4 um and the charging PMOS from 16 to 8 um, for a sharper start;
+#. the NOR's pull-up as two mirrored stacks, so a qn event no longer also discharges the node
+   under qp and starts its line later than a qp event;
+#. the rppd from 9.75 to 6.6 um, to centre the pulse in the window.
+
+``timing`` (schematic) now gives 158.2 to 160.1 ps at fast_hot, 204.5 to 208.1 ps at tt and
+281.4 to 284.9 ps at slow_cold. ``cic_step`` drove the pulse generator's decision input through
+a 1 um / 0.5 um inverter, a quarter of the stage control's 4 um / 1.5 um: with the stronger NOR
+its qp edge was slow enough to start the line well before the fire gates, and its pulse read
+152 ps at fast_hot where the converter's read 164 ps. The bench now drives it as the stage
+control does, and reads 169.2, 213.3 and 284.9 ps at fast_hot, tt and slow_cold.
+
+Operating point at slow_cold after the one-shot was resized
+-----------------------------------------------------------
+With the 7 um rppd and the balanced reading inverter, ``timing`` at slow_cold stopped before its
+first step: dynamic and true gmin stepping, source stepping and the transient operating point
+all failed, with every node voltage NaN. The same deck converged in gmin stepping with an ideal
+3.7 kohm resistor in place of the five rppd (r3_cmc) one-shots, and with the old pulse generator
+only after source stepping, so the resistor model makes the converter's operating point
+fragile. ``rshunt=1e12`` (1 Tohm from every node to ground, 1 pA at 1 V, about 12 uV on a DAC
+node over a conversion) lets gmin stepping converge at once; KLU did too, but the solver
+choice belongs to the solver table. The option is in the converter's sign-off configuration,
+so every bench of the converter and the crossings have it.
