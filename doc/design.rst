@@ -114,17 +114,21 @@ event and an N event see the same circuit:
 Every fire input is a 3 um NMOS and a 3 um PMOS. The select devices sit at the rails and carry
 the edges into the drawn wiring of the drive node without loading the fire lines.
 
-The cell is drawn as one row of diffusion-sharing chains, 68.96 um x 28.30 um, with the P side's
+The cell is drawn as one row of diffusion-sharing chains, 73.52 um x 30.0 um, with the P side's
 logic left of the injectors and the N side's right of them. The reset, the idle gate and the
 reservoir capacitor lie next to the injectors. The lower half of the array uses the cell with
 its P and N nets exchanged. The array holds both Cs (18.2 um square each, set for 0.6 Vpp of
-full scale at tt), the VCIC decoupling and the lumped dummy cells, 377.8 um x 246.1 um in all.
+full scale at tt), the VCIC decoupling and the lumped dummy cells, 403.3 um x 261.2 um in all
+(1.0535e5 um2, the sign-off figure of the drawn array).
 
-The drawn drive and gate nodes carry 16 to 25 fF of wiring each. With that wiring the gate
-rises too slowly for a transfer pulse of about 200 ps: on the extracted array at tt the injector
-gate reaches VCIC/2 244 ps after the fire line rises and peaks at 0.41 V, and the unit step is
-4.88 mV against 10.31 mV on the schematic. The converter's benches therefore simulate the
-array's schematic until the gate drive is made fast enough for its wiring.
+Before the source-follower assist, the drawn drive and gate nodes (16 to 25 fF of wiring each)
+made the gate rise too slowly for a transfer pulse of about 200 ps, and the extracted unit step
+was 4.88 mV against 10.31 mV on the schematic. With the assist, the array alone steps alike on
+both nodes (``array_step``, extracted). The drawn fire lines (174 to 280 fF) and the ``sel4``
+route (319 fF) are heavier than the pulse generator's drivers were sized for; a pulse generator
+resized for them met tt and fast_hot on the extracted array but gave 27.7 dB at slow_cold,
+where the conversions are ended by the timeout (see the record of design failures). The
+converter's benches therefore still simulate the array's schematic.
 
 VCIC is 0.70 V. A higher rail would speed the gate drive, but at ff 1.08 V 85 C the reservoir
 would then end above the lowest DAC node, and the injectors would leave saturation in the last

@@ -456,8 +456,8 @@ the dummy injector gates by an eighth, for the idle NOR's gates that the dummies
 not complete within the fire pulse (see the crossings), and the MSB event, which switches 16
 gate drivers, then weighs more per cell than a bit event.
 
-MSB step balance after the gate drive was redrawn (open)
---------------------------------------------------------
+MSB step balance after the gate drive was redrawn
+--------------------------------------------------
 With the source-follower assist in the cell and the row reordered, the drawn wiring of cell 15 is
 9.3 and 9.5 fF on ``drive_p_b`` and ``drive_n_b``, 8.2 and 8.4 fF on the injector gates (0.25 fF
 between them) and 5.4 fF on each assist gate. ``array_step`` (extracted) reads 212.2 and
@@ -473,6 +473,15 @@ Two causes remain, both outside the cell:
    188.9 mV (3.6%), so the slow fire edges, not the cell's gate nodes, now cut the packet short
    and widen the imbalance.
 
+The first cause went with the NOR's mirrored pull-up stacks (see "Transfer pulse at both edges
+of its window"). ``array_step`` itself drove the pulse generator's decision inputs through
+1 um / 0.5 um inverters, where the stage control drives them with 4 um / 1.5 um, so the qp and
+qn edges into the pulse generator were slow and its one-shot started well before its fire
+gates. With the stage control's inverter in the bench, ``array_step`` on the extracted array
+(``signoff sim signoff/cic_array.toml array_step``) reads 223.99 and 224.25 mV at tt,
+154.37 and 154.98 mV at slow_cold and 252.03 and 252.41 mV at fast_hot: a balance of 0.12,
+0.39 and 0.15 %.
+
 Extracted array in the converter's benches (open)
 -------------------------------------------------
 With the drawn array (assist gate drive, one-shot delay resistor of 9.75 um) simulated from its extraction in
@@ -483,6 +492,21 @@ drivers were sized for. A select driver of 24 um / 10 um gave a select 109 ps ah
 line and a ratio of 1.186 (schematic pulse generator, extracted array). The array's rows in
 ``signoff run`` of the array alone: step_balance 1.76, 6.32 and 1.69 % at tt, slow_cold and
 fast_hot, DRC and LVS clean. The converter's benches still simulate the array's schematic.
+
+A second attempt resized the pulse generator for the drawn lines (in a work tree, not in the
+converter's cells): the fire drivers doubled (48 um / 20 um) with the NAND in front of them
+unchanged, the select driver at 24 um / 10 um, the one-shot's rppd at 8.2 um, so that the
+slower NAND edge does not shorten the pulse, and VCIC at 0.665 V, since the sharper edges fill
+each packet (``event_weight`` on the extracted array at tt read 8.67, 9.22, 9.77 and 10.32 mV a
+cell at 0.64, 0.66, 0.68 and 0.70 V). Nominal devices, extracted array, ``signoff sim`` one
+corner a run: ``event_weight`` 0.997 at tt, 0.994 at fast_hot and 1.073 at slow_cold; ``timing`` fire pulses
+159.9 to 164.0 ps at fast_hot, 209.5 to 214.3 ps at tt and 273.4 to 283.8 ps at slow_cold, one
+bit 1.17 ns at tt and 1.61 ns at slow_cold; ``sndr`` 35.0 dB at tt (full scale 0.571 Vpp,
+2.41 mW), 35.4 dB at fast_hot (3.20 mW there) and 27.66 dB at slow_cold, where every conversion is ended by the
+timeout with 71 undecided bits and 94 capture mismatches. That misses ``sndr_corners`` (30 dB)
+at slow_cold, so the attempt was not taken into the converter: the bit loop at slow_cold must
+first finish within the timeout (``conversion_time``). One ``sndr`` run on the extracted array
+took more than 60 CPU-minutes, against about 25 on the schematic.
 
 Transfer pulse at both edges of its window
 ------------------------------------------

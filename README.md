@@ -31,27 +31,29 @@ extracted.
 
 | Parameter | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|
-| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | 36.2 | | dB | `sndr` at tt, schematic |
-| SNDR, same bench, fast_hot | 30 | 36.1 | | dB | `sndr` at fast_hot, schematic |
-| SNDR, same bench, slow_cold | 30 | 32.0 | | dB | `sndr` at slow_cold, schematic: every conversion ended by the timeout, 65 undecided bits (unmet `undecided_bits`) |
-| SFDR, same record, tt | | 44.3 | | dB | `sndr` at tt, schematic |
-| ENOB, tt | | 5.73 | | bit | `sndr` at tt, schematic |
-| Full scale, differential, tt | 0.57 | 0.607 | 0.63 | Vpp | `sndr` at tt, schematic, from the MSB event |
-| Full scale, fast_hot / slow_cold | | 0.584 / 0.573 | | Vpp | `sndr` at those corners, schematic |
-| Power, VDD and VCIC, tt | | 1.83 | 3 | mW | `sndr` at tt, schematic |
-| DAC common-mode drop at a comparator's start | | 209 (tt), 228 (fast_hot) | 300 | mV | `sndr`, schematic |
-| One bit, worst, tt / fast_hot / slow_cold | | 1.17 / 0.89 / 1.53 | | ns | `timing`, schematic |
-| Conversion, clock edge to TRACK rising, tt / fast_hot | | 6.35 / 4.95 | 7.0 | ns | `timing`, schematic; slow_cold is ended by the timeout |
-| Unit CIC step at the common mode, tt | | 9.87 | | mV | `cic_step` at tt, schematic |
-| Unit CIC step sigma/mean, worst corner | | 4.8 (slow_cold) | 5 | % | `cic_step`, 20 samples a corner, schematic |
-| MSB-event weight over bit-event weight, per cell | 0.99 | 0.986 (tt), 1.156 (slow_cold, unmet) | 1.01 | | `event_weight`, schematic |
-| Comparator offset sigma | | 1.46 to 2.83, and 4.05 at fast_hot, cm_drop 0 (unmet) | 3 | mV | `comp_offset`, 20 samples a point, schematic |
+| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | 35.9 | | dB | `sndr` at tt, schematic array |
+| SNDR, same bench, fast_hot | 30 | 35.9 | | dB | `sndr` at fast_hot, schematic array |
+| SNDR, same bench, slow_cold | 30 | 31.8 | | dB | `sndr` at slow_cold, schematic array: every conversion ended by the timeout, 64 undecided bits (unmet `undecided_bits`) |
+| SNDR, extracted array, tt / fast_hot / slow_cold | 30 | 35.0 / 35.4 / 27.7 | | dB | `sndr`, extracted array, with a pulse generator resized for the drawn lines that is not in the converter (see the open items) |
+| SFDR, same record, tt | | 42.9 | | dB | `sndr` at tt, schematic array |
+| ENOB, tt | | 5.67 | | bit | `sndr` at tt, schematic array |
+| Full scale, differential, tt | 0.57 | 0.612 | 0.63 | Vpp | `sndr` at tt, schematic array, from the MSB event |
+| Full scale, fast_hot / slow_cold | | 0.636 / 0.549 | | Vpp | `sndr` at those corners, schematic array |
+| Power, VDD and VCIC, tt | | 2.00 | 3 | mW | `sndr` at tt, schematic array |
+| DAC common-mode drop at a comparator's start | | 209 (tt), 241 (fast_hot) | 300 | mV | `sndr`, schematic array |
+| One bit, worst, tt / fast_hot / slow_cold | | 1.12 / 0.86 / 1.54 | | ns | `timing`, schematic array |
+| Conversion, clock edge to TRACK rising, tt / fast_hot | | 6.40 / 5.01 | 7.0 | ns | `timing`, schematic array; slow_cold is ended by the timeout |
+| Transfer pulse, fast_hot / tt / slow_cold | 150 | 158 to 160 / 205 to 208 / 281 to 285 | 300 | ps | `timing`, schematic array, every fire line |
+| Unit CIC step at the common mode, tt | | 10.35 | | mV | `cic_step` at tt, schematic array |
+| Unit CIC step sigma/mean, tt / fast_hot / slow_cold | | 0.8 / 0.8 / 1.9 | 5 | % | `cic_step`, 20 samples a corner, schematic array |
+| MSB-event weight over bit-event weight, per cell | 0.99 | 0.988 (tt), 0.991 (fast_hot), 1.047 (slow_cold); tt and slow_cold unmet | 1.01 | | `event_weight`, schematic array |
+| Comparator offset sigma | | 1.46 to 2.83, and 4.05 at fast_hot, cm_drop 0 (unmet) | 3 | mV | `comp_offset`, 20 samples a point, schematic, in the CI run of the earlier circuit; the comparator and its bench are unchanged since |
 | Comparator decision, 7 mV, tt / slow_cold / fast_hot | | 440 / 604 / 388 | | ps | `comparator_delay`, schematic |
-| Charge from the unselected node | | 0.003 | 0.5 | % of packet | `unselected` at tt, schematic |
+| Charge from the unselected node | | 0.003 | 0.5 | % of packet | `unselected` at tt, schematic array, before the pulse generator's last change |
 | Timeout delay, worst (ss 1.08 V 85 C) | | 2.87 | 3.0 | ns | `clock_timeout` |
-| CIC array area | | 377.8 x 246.1 | | um | `make layout` |
-| DAC_P / DAC_N capacitance imbalance of the array alone, worst corner | | 0.039 | 0.25 | % | `array_balance`, extracted |
-| MSB step on DAC_P / DAC_N, array alone, tt | | 55.6 / 81.3 (unmet balance) | | mV | `array_step` at tt, extracted |
+| CIC array area | | 403.3 x 261.2 (1.0535e5 um2) | | um | `signoff run signoff/cic_array.toml`, drawn array |
+| DAC_P / DAC_N capacitance imbalance of the array alone, worst corner | | 0.074 | 0.25 | % | `array_balance`, extracted |
+| MSB step on DAC_P / DAC_N, array alone, tt / slow_cold / fast_hot | | 224.0 / 224.3, 154.4 / 155.0, 252.0 / 252.4 | | mV | `array_step`, extracted; balance 0.12 / 0.39 / 0.15 % |
 
 The spectrum at tt is in `doc/plots/sndr_tt.png`, made by `scripts/plot_spectrum.py` from the
 `sndr` run's capture file, and the array's layout in `doc/plots/cic_array_layout.png`, made by
@@ -62,12 +64,12 @@ items are in `signoff/pending`.
 
 ### Open items
 
-- The slow_cold conversion is ended by the timeout. One bit takes 1.53 ns there against about
+- The slow_cold conversion is ended by the timeout. One bit takes 1.54 ns there against about
   1.1 ns that the period allows, 0.60 ns of it the comparator's decision.
-- The drawn cell's internal wiring (16 to 25 fF a node) slows its gate drive so much that the
-  extracted array's unit step is 4.88 mV at tt against 10.31 mV on the schematic, with the
-  transfer pulse of about 200 ps. The converter's benches therefore simulate the schematic
-  array, and `sndr_corners` is not yet judged on the extracted array.
+- The converter's benches simulate the CIC array's schematic. The drawn fire lines (174 to
+  280 fF) and `sel4` route (319 fF) need stronger pulse generator drivers; a pulse generator
+  resized for them gives 35.0 dB at tt and 35.4 dB at fast_hot on the extracted array, but
+  27.7 dB at slow_cold, where the timeout ends every conversion.
 - The comparator's offset sigma is 4.05 mV at fast_hot with the DAC at VDD - 0.2 V.
 
 ## Using it
@@ -113,7 +115,7 @@ Measured on one 8-core machine, one thread per ngspice run, while other runs sha
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 3 | 1486 to 1589 s of analysis, about 26 CPU-minutes |
+| `sndr` | 3 | 1468 to 1520 s of analysis, about 25 CPU-minutes (3395 to 3581 s on the extracted array, outside `make test`) |
 | `timing` | 9 (3 corners, 3 duties) | 117 to 126 s of analysis |
 | `startup` | 3 | about 126 s of analysis |
 | `cic_step` | 64 (20 samples at 3 corners, 4 nominal) | about 30 s |
