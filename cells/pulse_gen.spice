@@ -22,7 +22,7 @@ XMN1 any_b qp vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.
 XMN2 any_b qn vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMP3 delay_p1 any_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; its resistance, which spreads like a gate delay, stays near a tenth of the rppd; half the load on any_b
 XMN3 delayed any_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRdelay delay_p1 delayed vss rppd w=0.5u l=6.6u   ; about 3.5 kohm: with the gates, the pulse is centred in 150 to 300 ps over the corners
+XRdelay delay_p1 delayed vss rppd w=0.5u l=8.2u   ; about 4.3 kohm: with the gates, the pulse is centred in 150 to 300 ps over the corners
 XCdelay delayed vss cap_cmim w=2.5u l=2.5u         ; about 10 fF
 XMP4 line delayed vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; 8u against 3u: balanced, switching near VDD/2
 XMN4 line delayed vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u      ; end edge into both fire gates
@@ -34,16 +34,16 @@ XMP10 fire_p_b qp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u p
 XMP11 fire_p_b line vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 XMN10 fire_p_b qp fire_p_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; decision edge at the output of the stack
 XMN11 fire_p_n1 line vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP12 fire_p fire_p_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.56p ad=5.76p ps=25.52u pd=37.92u   ; 17 mux inputs and wire, about 140 fF
-XMN12 fire_p fire_p_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=2.9p ps=10.76u pd=21.16u
+XMP12 fire_p fire_p_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.32p ad=11.52p ps=63.44u pd=75.84u   ; 17 mux inputs on the drawn MSB line (174 fF of wire), and 257 to 280 fF on group 4's
+XMN12 fire_p fire_p_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=5.8p ps=31.92u pd=42.32u
 
 * fire_n = qn AND line
 XMP20 fire_n_b qn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMP21 fire_n_b line vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 XMN20 fire_n_b qn fire_n_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMN21 fire_n_n1 line vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP22 fire_n fire_n_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.56p ad=5.76p ps=25.52u pd=37.92u
-XMN22 fire_n fire_n_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=2.9p ps=10.76u pd=21.16u
+XMP22 fire_n fire_n_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.32p ad=11.52p ps=63.44u pd=75.84u
+XMN22 fire_n fire_n_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=5.8p ps=31.92u pd=42.32u
 
 * replica of a cell's drive: the mux pull-up, the gate driver with its assist, and one injector gate
 * Its drive node rises when the cells' injector gates turn off, which ends the transfer.
@@ -75,8 +75,8 @@ XMN33 done_n2 rst_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u
 * next, and the select of the next cell group behind two more inverters, off the clock path
 XMP34 next next_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN34 next next_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMP35 select_b next vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMN35 select_b next vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
-XMP36 select select_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; up to eight cell selects, about 120 fF
-XMN36 select select_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMP35 select_b next vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u      ; a quarter of the select driver
+XMN35 select_b next vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMP36 select select_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.56p ad=5.76p ps=25.52u pd=37.92u   ; eight cell selects on the drawn sel4 route, 319 fF of wire
+XMN36 select select_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=2.9p ps=10.76u pd=21.16u
 .ends pulse_gen
