@@ -29,13 +29,14 @@ XMhold_p latch_p fall_n vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p 
 XMhold_n latch_n fall_p vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
 
 * Outputs
-* The sense inverters are skewed to a high threshold (3 um PMOS over 0.5 um NMOS), because both
-* latch nodes rise together to about VDD/2 before they split (550 mV at tt for 1 mV of input).
-* The losing output then stays at ground.
+* The sense inverters are skewed to a high threshold (3 um PMOS over 1 um NMOS), because both
+* latch nodes rise together to about VDD/2 before they split (610 mV at slow_cold for 1 uV of
+* input). There the sense output still stays above 0.78 V, so the losing output stays low.
+* A 0.5 um NMOS tripped only at 0.8 VDD and cost 55 ps at slow_cold.
 XMsense_pp sense_p latch_p vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsense_pn sense_p latch_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMsense_pn sense_p latch_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMsense_np sense_n latch_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsense_nn sense_n latch_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMsense_nn sense_n latch_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMdrive_pp outp sense_p vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMdrive_pn outp sense_p vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XMdrive_np outn sense_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
