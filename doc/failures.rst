@@ -405,6 +405,27 @@ with a 4 um tail 559 ps (with 4.7 mV from 50 ohm), and the double-tail comparato
 604 ps. Its latch regenerates from VDD/2 with a time constant of about 65 ps at tt, set by
 the PMOS latch at L = 0.26 um, which its length mismatch requires.
 
+A sizing pass on the double-tail comparator (``comparator_delay`` at slow_cold, 7 mV, nominal
+devices, raw ngspice probes of the same deck) found no knob that leaves the offset alone and
+goes below about 540 ps:
+
+* pre-amplifier tail of 4, 3 or 2 um: 614, 617 and 606 ps, because a stronger tail starts the
+  latch earlier but with less split, and regeneration from VDD/2 is then slower;
+* input pair of 80 um (4 or 5 um tail) or 60 um (3.5 um tail): 617, 650 and 616 ps;
+* PMOS latch 16 um with a 32 um latch tail: 579 ps; latch tail alone at 32, 12 or 8 um: 576,
+  563 and 594 ps; PMOS latch 6 um: 616 ps;
+* hold pair 12 um or 6 um: 628 and 605 ps; NMOS latch 4 um or 1 um: 579 and 589 ps (with
+  1 um, the common level at 1 uV of input rises to 653 mV and eats the sense margin);
+* output stages with wider sense or driver devices: 539 to 587 ps, each with a higher peak on
+  the losing output (up to 25 mV at 1 uV of input);
+* a pull-down from each latch node gated by the other output: 547 to 557 ps.
+
+The sense inverters' NMOS went from 0.5 um to 1 um, so they trip near 0.65 VDD instead of
+0.8 VDD: 404, 549 and 361 ps at tt, slow_cold and fast_hot, with the offset at fast_hot,
+cm_drop = 0 at 4.07 mV (20 samples; 15 of the 20 draws unchanged, five moved by one ramp step).
+Only a shorter PMOS latch goes further (480 ps at L = 0.2 um, 403 ps at 0.13 um), at the cost
+of its length-mismatch share of the offset.
+
 Extracted packets cut short in the redrawn array (open)
 -------------------------------------------------------
 With the four-finger gate drivers, the 3.4 um reservoir and the lumped dummy cells drawn, the
