@@ -3,8 +3,8 @@
 .subckt comparator inp inn clk outp outn vdd vss
 
 * Latch clock
-XMclock_p clk_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMclock_n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMclock_p clk_b clk vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; turns the latch tail on early, see below
+XMclock_n clk_b clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * Pre-amplifier
 * The narrow tail limits the pair to about 9 uA/um, where the table gives gm/ID = 10 at
@@ -18,11 +18,15 @@ XMreset_n fall_n clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58
 
 * Latch
 * Latch nodes are held low through XMhold_p and XMhold_n while fall_n and fall_p are high.
-* Latch and hold lengths are above minimum because the kit's 2 nm length mismatch cost 5.4 mV
-* at L = 0.13 um in the PMOS pair alone.
-XMlatch_tail top clk_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u
-XMlatch_pp latch_p latch_n top vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
-XMlatch_pn latch_n latch_p top vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
+* The PMOS pair sets the regeneration, and its length trades speed for offset: the kit's 2 nm
+* length mismatch gives it 3.1 mV at L = 0.2 um and 2.4 mV at 0.26 um (fast_hot, cm_drop 0).
+* The strong tail and the fast clock inverter pay this back: the latch pulls harder and
+* sooner, so the hold devices let go while the fall nodes are still high and the input pair
+* still has gain. Longer or larger hold devices load the fall nodes and cost more delay than
+* the shorter pair gains.
+XMlatch_tail top clk_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.36p ad=4.56p ps=34.68u pd=26.28u
+XMlatch_pp latch_p latch_n top vdd sg13_lv_pmos w=8u l=0.2u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
+XMlatch_pn latch_n latch_p top vdd sg13_lv_pmos w=8u l=0.2u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
 XMlatch_np latch_p latch_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMlatch_nn latch_n latch_p vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMhold_p latch_p fall_n vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
@@ -30,8 +34,8 @@ XMhold_n latch_n fall_p vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p 
 
 * Outputs
 * The sense inverters are skewed to a high threshold (3 um PMOS over 1 um NMOS), because both
-* latch nodes rise together to about VDD/2 before they split (610 mV at slow_cold for 1 uV of
-* input). There the sense output still stays above 0.78 V, so the losing output stays low.
+* latch nodes rise together to about VDD/2 before they split (630 mV at slow_cold for 1 uV of
+* input). There the sense output still stays above 0.76 V, so the losing output stays low.
 * A 0.5 um NMOS tripped only at 0.8 VDD and cost 55 ps at slow_cold.
 XMsense_pp sense_p latch_p vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMsense_pn sense_p latch_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
