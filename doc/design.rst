@@ -245,8 +245,8 @@ hold devices, so both outputs are low. When ``clk`` rises, the input pair discha
 nodes from a narrow tail, and the inverted clock turns on the latch's PMOS tail. The hold
 device on the side of the higher input lets go first, its latch node rises, and the
 cross-coupled pairs regenerate. A sense inverter with a high threshold and a driver follow each
-latch node. Both latch nodes first rise together to about VDD/2 (550 mV at tt for 1 mV of
-input), and the high threshold keeps the losing output at ground meanwhile. The ports, the
+latch node. Both latch nodes first rise together to about VDD/2 (630 mV at slow_cold for 1 uV
+of input), and the high threshold keeps the losing output at ground meanwhile. The ports, the
 return-to-zero outputs and the reset on ``clk`` low are those of the StrongARM that it
 replaces.
 
@@ -266,14 +266,14 @@ replaces.
      - 2 / 0.13
      - Fall-node reset
    * - ``XMclock_p``, ``XMclock_n``
-     - 2 / 0.13, 1 / 0.13
-     - Inverted clock for the latch tail
+     - 4 / 0.13, 2 / 0.13
+     - Inverted clock for the latch tail, fast so the latch starts early
    * - ``XMlatch_tail``
-     - 16 / 0.13
+     - 24 / 0.13
      - Latch tail
    * - ``XMlatch_pp``, ``XMlatch_pn``
-     - 8 / 0.26
-     - PMOS latch
+     - 8 / 0.2
+     - PMOS latch, sets the regeneration
    * - ``XMlatch_np``, ``XMlatch_nn``
      - 2 / 0.13
      - NMOS latch
@@ -281,8 +281,8 @@ replaces.
      - 8 / 0.3
      - Hold the latch nodes low from the fall nodes
    * - ``XMsense_*``
-     - 3 / 0.13 over 0.5 / 0.13
-     - Sense inverters, high threshold
+     - 3 / 0.13 over 1 / 0.13
+     - Sense inverters, threshold near 0.65 VDD
    * - ``XMdrive_*``
      - 3 / 0.13 over 1.5 / 0.13
      - Output drivers for the stage control's set inputs
@@ -338,6 +338,15 @@ cm_drop = 0 at fast_hot above the limit (see the failure notes). The double-tail
 table were taken before the sense inverters and drivers were added; these act after the
 decision.
 
+The PMOS latch was later shortened from 0.26 um to 0.2 um for speed (464 ps instead of 549 ps
+for 7 mV at slow_cold), which raises its length-mismatch share. A 24 um latch tail and a
+4 um / 2 um clock inverter pay that back: the latch pulls harder and sooner, so the hold devices
+let go while the fall nodes are still high and the input pair still has gain. The share script
+then gives, at fast_hot and cm_drop = 0, 1.60 mV for the input pair, 2.30 mV for the hold pair
+and 3.54 mV for the PMOS latch (3.09 mV of it from length), 4.51 mV in all without the NMOS
+latch, against 4.56 mV before. A larger hold pair loads the fall nodes and costs more delay
+than the shorter latch gains (490 to 529 ps at slow_cold).
+
 Offset bench
 ~~~~~~~~~~~~
 
@@ -371,17 +380,17 @@ one of the 180 runs gave a value, and one run takes about 17 s of one core.
      - 0.15 V
      - 0.30 V
    * - tt
-     - 2.36
-     - 1.91
-     - 1.70
+     - 2.20
+     - 1.88
+     - 1.71
    * - slow_cold
-     - 1.67
-     - 1.58
+     - 1.65
+     - 1.57
      - 1.46
    * - fast_hot
-     - 4.05 (unmet)
-     - 2.83
-     - 2.23
+     - 3.87 (unmet)
+     - 2.88
+     - 2.38
 
 With nominal devices (``--samples 0``) every corner and cm_drop point gives a clean transition
 (0.10 mV at tt and fast_hot, 0.20 mV at slow_cold, one undecided cycle at the trip point).
@@ -399,42 +408,37 @@ highest level that both outputs of a comparator reach at the same time, over inp
      - tt
      - slow_cold
      - fast_hot
-     - ff, 1.32 V, -20 C
    * - Delay for 7 mV (ps)
-     - 440
-     - 604 (budget about 300)
-     - 388
-     - 318
+     - 347
+     - 464 (budget about 300)
+     - 303
    * - DAC common-mode drop per evaluation (mV)
      - 139
-     - 93
+     - 92
      - 190
-     - 184
    * - Decision-dependent differential kick (mV)
      - -1.21
      - -1.09
-     - -1.33
-     - -1.36
+     - -1.34
    * - Input capacitance per side in reset (fF)
-     - 46
-     - 59
+     - 47
+     - 63
      - 43
-     - 44
    * - Input capacitance per side after the decision (fF)
-     - 152
-     - 132
-     - 143
-     - 153
+     - 166
+     - 121
+     - 160
    * - Losing-output peak (mV)
-     - 0.24
-     - 0.38
-     - 0.27
-     - 0.28
+     - 1.60
+     - 0.43
+     - 2.02
    * - Energy per decision (fJ)
-     - 704
-     - 469
-     - 1027
-     - 952
+     - 767
+     - 516
+     - 1109
+
+These are from ``signoff sim signoff/mouflon.toml comparator_delay --at cm_drop=0``, one run a
+corner, on the present sizing. The bench was not run at ff 1.32 V -20 C on it.
 
 The StrongARM gave 295, 485 and 234 ps, a 94 mV common-mode drop at tt and a losing-output peak
 of 466 mV at tt for 1 uV in the same bench. The larger input pair draws about 50% more

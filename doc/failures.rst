@@ -395,7 +395,8 @@ is 4.14 mV there (2.89 mV at cm_drop = 0.15). Three attempts did not mend it:
   saturated: 1.21 mV per mV for those devices, and 517 ps at slow_cold.
 
 A narrower or longer pre-amplifier tail (1.5 um, 2 um / 0.26 um, 4 um / 0.5 um) left the hold
-pair at 0.76 to 0.77 mV per mV.
+pair at 0.76 to 0.77 mV per mV. The faster latch below (24 um tail, L = 0.2 um) brought the
+point to 3.87 mV, still above the limit.
 
 Decision delay above the bit budget (open)
 ------------------------------------------
@@ -425,6 +426,16 @@ The sense inverters' NMOS went from 0.5 um to 1 um, so they trip near 0.65 VDD i
 cm_drop = 0 at 4.07 mV (20 samples; 15 of the 20 draws unchanged, five moved by one ramp step).
 Only a shorter PMOS latch goes further (480 ps at L = 0.2 um, 403 ps at 0.13 um), at the cost
 of its length-mismatch share of the offset.
+
+The latch at L = 0.2 um alone was predicted at 4.71 mV at fast_hot, cm_drop = 0 (share script),
+against 4.56 mV at 0.26 um. Hold pairs of 6 um / 0.4 um, 8 um / 0.5 um and 12 um / 0.3 um gave
+483, 506 and 508 ps and 5.6, 5.1 and 4.9 mV, because a weaker hold raises the latch's share and
+a larger one loads the fall nodes; a wider latch (10 to 16 um) gained under 10 ps and lowered
+the sense margin. A 24 um latch tail with a 4 um / 2 um clock inverter, which starts the latch
+while the input pair still has gain, gives 347, 464 and 303 ps at tt, slow_cold and fast_hot,
+and 3.87 mV at fast_hot, cm_drop = 0 (20 samples), the other eight points staying at or below
+2.88 mV. A 32 um tail gave 457 ps but left only 743 mV of sense margin at 1 uV, and was not
+taken.
 
 Extracted packets cut short in the redrawn array (open)
 -------------------------------------------------------
