@@ -2,13 +2,9 @@
 
 .subckt pulse_gen qp qn rst fire_p fire_n next_b next select vcic vdd vss
 
-* local inverse of rst
-XMP0 rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN0 rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-
 * delay line from the decision, qp OR qn
 * The qp edge that starts the pulse also starts the line, and the gates that end it match
-* the gates that start it, so the width is the line's delay. An rppd and cap_cmim set most
+* the gates that start it, so the width is the line's delay. An rppd and cap_cmim set part
 * of that delay, because an RC spreads less over corners than inverters do. The inverter
 * that reads the RC is balanced, so it switches near half of VDD at every corner: an
 * NMOS-strong one switches at a far lower share of the ramp at ff 1.32 V than at ss 1.08 V.
@@ -18,30 +14,35 @@ XMP1 any_b qp any_p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd
 XMP2 any_p1 qn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP1m any_b qn any_p2 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP2m any_p2 qp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN1 any_b qp vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; a sharp start of the line: a slow edge here spreads like a gate
-XMN2 any_b qn vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP3 delay_p1 any_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; its resistance, which spreads like a gate delay, stays near a tenth of the rppd; half the load on any_b
+XMN1 any_b qp vss vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u      ; a sharp start of the line: a slow edge here spreads like a gate
+XMN2 any_b qn vss vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMP3 delay_p1 any_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; its resistance, which spreads like a gate delay, stays well below the rppd's; half the load on any_b
 XMN3 delayed any_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRdelay delay_p1 delayed vss rppd w=0.5u l=8.2u   ; about 4.3 kohm: with the gates, the pulse is centred in 150 to 300 ps over the corners
+XRdelay delay_p1 delayed vss rppd w=0.5u l=3.3u   ; about 1.8 kohm: with the gates, the pulse is centred in 150 to 300 ps over the corners
 XCdelay delayed vss cap_cmim w=2.5u l=2.5u         ; about 10 fF
 XMP4 line delayed vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; 8u against 3u: balanced, switching near VDD/2
-XMN4 line delayed vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u      ; end edge into both fire gates
-XMP5 over line vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN5 over line vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMN4 line delayed vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u      ; end edge into both fire gates and their shared foot
+
+* over = NOT line AND NOT rst: the one-shot has expired, and rst holds it off
+XMP5 over_p1 rst vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMP6 over line over_p1 vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMN5 over line vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN6 over rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * fire_p = qp AND line, same gate and load on both sides
+* The two NANDs share one line device at the foot: qp and qn are exclusive, so one side at a
+* time draws through it, and line carries one foot instead of two.
+XMN11 fire_foot line vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u
 XMP10 fire_p_b qp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP11 fire_p_b line vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
-XMN10 fire_p_b qp fire_p_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; decision edge at the output of the stack
-XMN11 fire_p_n1 line vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMP11 fire_p_b line vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u   ; the end edge, which the one-shot's RC cannot absorb at every corner
+XMN10 fire_p_b qp fire_foot vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u      ; decision edge at the output of the stack, a sixth of the 68 um driver
 XMP12 fire_p fire_p_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.32p ad=11.52p ps=63.44u pd=75.84u   ; 17 mux inputs on the drawn MSB line (174 fF of wire), and 257 to 280 fF on group 4's
 XMN12 fire_p fire_p_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=5.8p ps=31.92u pd=42.32u
 
 * fire_n = qn AND line
 XMP20 fire_n_b qn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP21 fire_n_b line vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
-XMN20 fire_n_b qn fire_n_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMN21 fire_n_n1 line vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMP21 fire_n_b line vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u
+XMN20 fire_n_b qn fire_foot vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u
 XMP22 fire_n fire_n_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.32p ad=11.52p ps=63.44u pd=75.84u
 XMN22 fire_n fire_n_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=5.8p ps=31.92u pd=42.32u
 
@@ -64,13 +65,11 @@ XMrep_reset vss rep_drive_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p 
 Cwire_rep_drive rep_drive_b vss 22f
 Cwire_rep_gate rep_gate vss 18f
 
-* next_b = NOT(over AND replica idle AND NOT rst), so rst clears it at once
+* next_b = NOT(over AND replica idle); rst clears it through over
 XMP31 next_b over vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP32 next_b rep_drive_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMP33 next_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN31 next_b rep_drive_b done_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; three in series, the replica edge on top
-XMN32 done_n1 over done_n2 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMN33 done_n2 rst_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMN31 next_b rep_drive_b done_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; the replica edge on top, the same load on rep_drive_b as before
+XMN32 done_n1 over vss vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * next, and the select of the next cell group behind two more inverters, off the clock path
 XMP34 next next_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u

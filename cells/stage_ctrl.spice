@@ -14,9 +14,9 @@ XMP1 qp_bar rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u p
 XMP2 set_p1 outp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP3 set_p1 qn_bar vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP4 qp_bar qp set_p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN1 qp_bar outp set_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; three in series, the decision edge on top
-XMN2 set_n1 qn_bar foot_p vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMN3 foot_p rst_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.14p ad=1.74p ps=7.52u pd=13.16u
+XMN1 qp_bar outp set_n1 vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u      ; three in series, the decision edge on top
+XMN2 set_n1 qn_bar foot_p vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+XMN3 foot_p rst_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 XMN4 qp_bar qp foot_p vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * decision latch, N side
@@ -24,15 +24,15 @@ XMP5 qn_bar rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u p
 XMP6 set_p2 outn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP7 set_p2 qp_bar vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP8 qn_bar qn set_p2 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN5 qn_bar outn set_n2 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMN6 set_n2 qp_bar foot_n vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMN7 foot_n rst_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.14p ad=1.74p ps=7.52u pd=13.16u
+XMN5 qn_bar outn set_n2 vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+XMN6 set_n2 qp_bar foot_n vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+XMN7 foot_n rst_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 XMN8 qn_bar qn foot_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * decision outputs to the pulse generator
-XMP9 qp qp_bar vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMN9 qp qp_bar vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
-XMP10 qn qn_bar vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMP9 qp qp_bar vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u    ; the fire NAND's 12 um input
+XMN9 qp qp_bar vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u   ; reset edge only
+XMP10 qn qn_bar vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMN10 qn qn_bar vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 
 * valid = qp OR qn
@@ -42,9 +42,10 @@ XMN11 valid qp_bar valid_n1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4
 XMN12 valid_n1 qn_bar vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * comparator clock = NOT start_b AND NOT valid, one gate from the previous stage's end
-* rst clears start_b at its source, so it needs no input here.
-XMP13 clk_p1 start_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u    ; comparator clock gates and wire, about 35 fF
-XMP14 clk_comp valid clk_p1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u
+* rst clears start_b at its source, so it needs no input here. start_b is the late input, so
+* its PMOS sits at the output and valid's at the rail keeps the inner node charged.
+XMP13 clk_p1 valid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u    ; comparator clock gates and wire, about 35 fF
+XMP14 clk_comp start_b clk_p1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u
 XMN13 clk_comp start_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN14 clk_comp valid vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
