@@ -34,7 +34,7 @@ XMN6 over rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.
 * time draws through it, and line carries one foot instead of two.
 XMN11 fire_foot line vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u
 XMP10 fire_p_b qp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP11 fire_p_b line vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u   ; the end edge, which the one-shot's RC cannot absorb at every corner
+XMP11 fire_p_b line vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u   ; end edge: a slow one widens the slow_cold pulse twice as much as the fast_hot one
 XMN10 fire_p_b qp fire_foot vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u      ; decision edge at the output of the stack, a sixth of the 68 um driver
 XMP12 fire_p fire_p_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.32p ad=11.52p ps=63.44u pd=75.84u   ; 17 mux inputs on the drawn MSB line (174 fF of wire), and 257 to 280 fF on group 4's
 XMN12 fire_p fire_p_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=5.8p ps=31.92u pd=42.32u
