@@ -65,7 +65,7 @@ XMsel2_p sel1 sel_mid vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.5
 XMsel2_n sel1 sel_mid 0 0 sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XMvalid1_p valid_mid valid_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMvalid1_n valid_mid valid_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMvalid2_p valid valid_mid vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; the stage control's qp inverter
+XMvalid2_p valid valid_mid vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u      ; the stage control's qp inverter
 XMvalid2_n valid valid_mid 0 0 sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 
 .control

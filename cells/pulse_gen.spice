@@ -2,6 +2,10 @@
 
 .subckt pulse_gen qp qn rst fire_p fire_n next_b next select vcic vdd vss
 
+* local inverse of rst
+XMP0 rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN0 rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
 * delay line from the decision, qp OR qn
 * The qp edge that starts the pulse also starts the line, and the gates that end it match
 * the gates that start it, so the width is the line's delay. An rppd and cap_cmim set part
@@ -23,11 +27,8 @@ XCdelay delayed vss cap_cmim w=2.5u l=2.5u         ; about 10 fF
 XMP4 line delayed vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; 8u against 3u: balanced, switching near VDD/2
 XMN4 line delayed vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u      ; end edge into both fire gates and their shared foot
 
-* over = NOT line AND NOT rst: the one-shot has expired, and rst holds it off
-XMP5 over_p1 rst vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMP6 over line over_p1 vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMN5 over line vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN6 over rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMP5 over line vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN5 over line vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * fire_p = qp AND line, same gate and load on both sides
 * The two NANDs share one line device at the foot: qp and qn are exclusive, so one side at a
@@ -65,11 +66,16 @@ XMrep_reset vss rep_drive_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p 
 Cwire_rep_drive rep_drive_b vss 22f
 Cwire_rep_gate rep_gate vss 18f
 
-* next_b = NOT(over AND replica idle); rst clears it through over
+* next_b = NOT(over AND replica idle AND NOT rst), so rst clears it at once
+* The three-high stack is slow on purpose: the replica's drive node rises as the injector gates
+* start to fall, and their last 0.3 V still couples charge into the DAC nodes. A two-high
+* stack started the next comparator with the MSB step 6 % short at tt.
 XMP31 next_b over vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP32 next_b rep_drive_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN31 next_b rep_drive_b done_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; the replica edge on top, the same load on rep_drive_b as before
-XMN32 done_n1 over vss vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMP33 next_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN31 next_b rep_drive_b done_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; three in series, the replica edge on top
+XMN32 done_n1 over done_n2 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMN33 done_n2 rst_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * next, and the select of the next cell group behind two more inverters, off the clock path
 XMP34 next next_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
