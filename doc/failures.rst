@@ -565,6 +565,36 @@ its qp edge was slow enough to start the line well before the fire gates, and it
 152 ps at fast_hot where the converter's read 164 ps. The bench now drives it as the stage
 control does, and reads 169.2, 213.3 and 284.9 ps at fast_hot, tt and slow_cold.
 
+Faster fire path against the one-shot's window
+----------------------------------------------
+The fire NAND drove the 68 um fire driver through two 4 um NMOS in series, so ``qp`` to the fire
+line took 242 ps at slow_cold on the extracted array. With a 12 um decision device on each side
+over one shared 16 um ``line`` foot (``qp`` and ``qn`` never fire together) it takes about
+130 ps, but the faster start widened the pulse: 509 ps at slow_cold and 293 ps at fast_hot with
+the 8.2 um rppd. Attempts to centre it again (one-shot alone, raw ngspice, or the extracted
+array in ``timing``):
+
+#. a shorter rppd alone (1 to 4 um): a spread of 1.86 to 1.97 over the corners, and 124 ps at
+   fast_hot with 1 um, because the RC's share of the width falls;
+#. larger reading inverters (12/4.5, 16/6 and 24/9 um) with a shorter rppd: 1.80 to 1.86, no
+   better than 8/3 um;
+#. three inverters reading the RC: a spread of 2.0;
+#. a 28 um fire-driver NMOS or a 12 um foot: the spread unchanged at 1.83, the start 7 to 16 ps
+   slower;
+#. rppd 3.5 um: 296.9 to 299.7 ps at slow_cold against the 300 ps limit.
+
+The NOR's pull-downs at 8 um and the rppd at 3.3 um give 156 to 159 ps at fast_hot and 290 to
+294 ps at slow_cold, which leaves only a few ps at either end of the window.
+
+Next comparator started while the injector gates were still falling
+-------------------------------------------------------------------
+With ``next_b`` made a NAND2 of the replica's drive node and the expired one-shot (rst moved
+into a NOR with ``line``), the next comparator started 40 to 60 ps sooner. The replica's drive
+node rises as the injector gates start to fall, and the gates' last 0.3 V still couples charge
+into the DAC nodes, so comparator 4 started with the MSB step at 133.4 mV of its final
+142 mV at tt (``timing``, extracted array), and the full scale read at its start fell from
+0.569 to 0.541 Vpp. The three-high NAND of the replica node, the one-shot and rst is back.
+
 Operating point at slow_cold after the one-shot was resized
 -----------------------------------------------------------
 With the 7 um rppd and the balanced reading inverter, ``timing`` at slow_cold stopped before its
