@@ -591,9 +591,10 @@ Next comparator started while the injector gates were still falling
 With ``next_b`` made a NAND2 of the replica's drive node and the expired one-shot (rst moved
 into a NOR with ``line``), the next comparator started 40 to 60 ps sooner. The replica's drive
 node rises as the injector gates start to fall, and the gates' last 0.3 V still couples charge
-into the DAC nodes, so comparator 4 started with the MSB step at 133.4 mV of its final
-142 mV at tt (``timing``, extracted array), and the full scale read at its start fell from
-0.569 to 0.541 Vpp. The three-high NAND of the replica node, the one-shot and rst is back.
+into the DAC nodes. Comparator 4 started with the MSB step at 133.4 mV at tt, where the
+earlier end path read 142.0 mV, although the two steps agreed within 0.8 mV 400 ps later
+(``timing``, extracted array). The full scale read at comparator 4's start fell from 0.569 to
+0.541 Vpp. The three-high NAND of the replica node, the one-shot and rst is back.
 
 Operating point at slow_cold after the one-shot was resized
 -----------------------------------------------------------
