@@ -98,9 +98,12 @@ event and an N event see the same circuit:
    * - Select devices at the rails
      - ``Mmux_p1``, ``Mmux_p3`` (PMOS), ``Mmux_p6``, ``Mmux_p8`` (NMOS)
      - 6 um each
+   * - Drive inverter
+     - ``Mdrive_pp``, ``Mdrive_pn``
+     - 4 um, 2 um
    * - Gate driver on VCIC
-     - ``Mgate_pp``, ``Mgate_pn``
-     - 16 um PMOS in four fingers, 4 um NMOS
+     - ``Mgate_pa`` (NMOS follower from VCIC), ``Mgate_pp``, ``Mgate_pn``
+     - 12 um in three fingers, 8 um PMOS in two fingers, 4 um NMOS
    * - Idle NOR, shared
      - ``Midle_p1`` to ``Midle_p4``, ``Midle_n1``, ``Midle_n2``
      - 0.5 um PMOS, 1 um NMOS
@@ -125,14 +128,14 @@ Before the source-follower assist, the drawn drive and gate nodes (16 to 25 fF o
 made the gate rise too slowly for a transfer pulse of about 200 ps, and the extracted unit step
 was 4.88 mV against 10.31 mV on the schematic. With the assist, the array alone steps alike on
 both nodes (``array_step``, extracted). The drawn fire lines (174 to 280 fF) and the ``sel4``
-route (319 fF) are heavier than the pulse generator's drivers were sized for; a pulse generator
-resized for them met tt and fast_hot on the extracted array but gave 27.7 dB at slow_cold,
-where the conversions are ended by the timeout (see the record of design failures). The
-converter's benches therefore still simulate the array's schematic.
+route (319 fF) set the pulse generator's drivers: 48 um / 20 um on each fire line and
+24 um / 10 um on each select. Every bench of the converter simulates the array from its
+extraction.
 
-VCIC is 0.70 V. A higher rail would speed the gate drive, but at ff 1.08 V 85 C the reservoir
-would then end above the lowest DAC node, and the injectors would leave saturation in the last
-steps. The gate driver's PMOS is made wide instead.
+VCIC is 0.69 V. It sets the packet and so the full scale, which it centres in 0.57 to 0.63 Vpp
+at tt on the extracted array. A higher rail would speed the gate drive, but at ff 1.08 V 85 C
+the reservoir would then end above the lowest DAC node, and the injectors would leave
+saturation in the last steps (``cic_step`` prints that flatness).
 
 About a third of the packet flows while the gate falls, through the injector's gate-source
 capacitance. The ``cic_step`` and ``event_weight`` benches read the DAC node after the gate is
