@@ -540,6 +540,18 @@ at slow_cold, so the attempt was not taken into the converter: the bit loop at s
 first finish within the timeout (``conversion_time``). One ``sndr`` run on the extracted array
 took more than 60 CPU-minutes, against about 25 on the schematic.
 
+Select lines coupled into one DAC node in the drawn array (open)
+----------------------------------------------------------------
+With the extracted array in the converter's ``unselected`` bench, the DAC node that a P event
+does not select rose by about 6 mV: 3.0 % of the packet at tt and 3.4 % at fast_hot, against
+0.5 % (the schematic array gives 0.003 %). The extraction couples ``sel4`` to ``dac_n`` by
+4.94 fF but to ``dac_p`` by only 0.69 fF, and ``sel2`` to ``dac_p`` by 4.66 fF; ``fire_p3`` and
+``fire_p4`` add 3.66 fF to ``dac_p`` and 3.41 fF to ``dac_n``. ``sel4`` rises by VDD after the
+MSB event and stays high, so in the converter ``dac_n`` steps up by about 7 mV before
+comparator 4 and ``dac_p`` by 1 mV, a differential shift of about 0.6 LSB on every later
+decision. The select routes must be drawn away from the DAC tracks or shielded from them.
+Until they are, the converter's benches simulate the array's schematic.
+
 Transfer pulse at both edges of its window
 ------------------------------------------
 With the assisted gate driver and the 9.75 um one-shot resistor, the project's CI run of
