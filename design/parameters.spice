@@ -1,4 +1,4 @@
 * Design parameters
 
 * CIC gate-drive rail, one value at every corner
-.param vcic=0.69
+.param vcic=0.70
