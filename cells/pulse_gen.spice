@@ -22,7 +22,7 @@ XMN1 any_b qp vss vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=1
 XMN2 any_b qn vss vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMP3 delay_p1 any_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; its resistance, which spreads like a gate delay, stays well below the rppd's; half the load on any_b
 XMN3 delayed any_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRdelay delay_p1 delayed vss rppd w=0.5u l=3.3u   ; about 1.8 kohm: with the gates, the pulse is centred in 150 to 300 ps over the corners
+XRdelay delay_p1 delayed vss rppd w=0.5u l=3.4u   ; about 1.9 kohm: with the gates, the pulse is centred in 150 to 300 ps over the corners
 XCdelay delayed vss cap_cmim w=2.5u l=2.5u         ; about 10 fF
 XMP4 line delayed vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u   ; 8u against 3u: balanced, switching near VDD/2
 XMN4 line delayed vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u      ; end edge into both fire gates and their shared foot

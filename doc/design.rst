@@ -129,11 +129,12 @@ made the gate rise too slowly for a transfer pulse of about 200 ps, and the extr
 was 4.88 mV against 10.31 mV on the schematic. With the assist, the array alone steps alike on
 both nodes (``array_step``, extracted). The drawn fire lines (174 to 280 fF) and the ``sel4``
 route (319 fF) set the pulse generator's drivers: 48 um / 20 um on each fire line and
-24 um / 10 um on each select. Every bench of the converter simulates the array from its
-extraction.
+24 um / 10 um on each select. The converter's benches still simulate the array's schematic,
+because the drawn ``sel4`` and ``sel2`` routes couple into one DAC node (see the record of
+design failures).
 
-VCIC is 0.69 V. It sets the packet and so the full scale, which it centres in 0.57 to 0.63 Vpp
-at tt on the extracted array. A higher rail would speed the gate drive, but at ff 1.08 V 85 C
+VCIC is 0.70 V. It sets the packet and so the full scale, which it centres in 0.57 to 0.63 Vpp
+at tt. A higher rail would speed the gate drive, but at ff 1.08 V 85 C
 the reservoir would then end above the lowest DAC node, and the injectors would leave
 saturation in the last steps (``cic_step`` prints that flatness).
 
