@@ -48,9 +48,12 @@ an rppd and cap_cmim delay and an inverter, so the width does not depend on the 
 the decision and ``valid``. The gates around the RC spread over the corners twice as much as
 the RC does, so the inverter that reads the RC is balanced (8 um against 3 um) and switches
 near VDD/2 at every corner, and the NOR has a strong pull-down for a sharp start and two
-mirrored pull-up stacks, so that qp and qn events start the line alike. ``timing``
-(schematic) gives 158 to 160 ps at fast_hot and 281 to 285 ps at slow_cold, inside 150 to
-300 ps. A cell selects between two return-to-zero pulses per side (MSB
+mirrored pull-up stacks, so that qp and qn events start the line alike. The two fire NANDs
+share one 16 um ``line`` device at their foot, which is safe because ``qp`` and ``qn`` never
+rise together, and each has a 12 um decision device at its output, a sixth of the fire
+driver's width. ``qp`` then reaches the fire line in about 130 ps at slow_cold instead of
+240 ps. The pulse still spreads by about 1.9 from fast_hot to slow_cold, so it fills most of
+the 150 to 300 ps window. A cell selects between two return-to-zero pulses per side (MSB
 event or its own bit) with one mux gate per side. Each event has its own pull-up branch in that
 gate, with the fire device next to the output, so both events end with the same edge. Every
 fire line carries 16 cell inputs and one replica input. The cells that a group lacks are one
@@ -157,8 +160,11 @@ Bit loop
 The end of a transfer is sensed on a replica in each pulse generator: the mux pull-up, the
 VCIC gate driver and an injector gate load, driven by the same fire lines as the cells. Its
 drive node rises when the cells' injector gates turn off, and a NAND of that node, the
-expired one-shot and the inverse of rst gives ``next_b``. The next stage's comparator clock is
-one NOR of ``next_b`` and its own ``valid``.
+expired one-shot and the inverse of rst gives ``next_b``. That NAND is three high on purpose:
+the replica's drive node rises as the injector gates start to fall, and their last 0.3 V
+still couples charge into the DAC nodes, which a faster two-high NAND let the next comparator
+miss. The next stage's comparator clock is one NOR of ``next_b`` and its own ``valid``, with
+``next_b``, the later input, at the output side of its PMOS stack.
 
 .. list-table::
    :header-rows: 1
