@@ -172,9 +172,11 @@ CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 3.4, 3.4)]
 # The DAC tracks lie below every local track, so only the injector columns reach them, and have only
 # VCIC, which few columns reach, between them. The N-side fire input rises at the right edge, beside
 # its mux.
+# A second VSS track at the lower edge keeps the array's select and fire buses off the DAC track
+# nearest them. Without it the bus next to a row coupled about 4 fF into one DAC node only.
 CELL_TOP = [None, "fire_p_msb", None, None, "fire_n_msb", None]
 CELL_BOTTOM_NEAR = ["vdd", None, "vss", None]
-CELL_BOTTOM_FAR = [None, "dac_p", None, "vcic", None, "dac_n", None, None]
+CELL_BOTTOM_FAR = [None, "dac_p", None, "vcic", None, "dac_n", None, "vss"]
 CELL_RISERS = ["fire_p_bit", "fire_n_bit", "sel"]
 CELL_RIGHT_RISERS = ["fire_n_bit"]
 
@@ -220,6 +222,7 @@ TRACK_PITCH = 0.6
 LOCAL_PITCH = 1.2     # local tracks with a free slot between them
 BUS_PITCH = 1.2       # channel buses and straps keep 0.9 um and 0.74 um of space
 STRAP_PITCH = 1.0
+RISER_CLEARANCE = 4.2  # from the outer risers of the edge cells to the DAC straps
 TRACK_WIDTH = 0.3
 STRIP = 0.26          # Metal1 over a contact column, Metal2 and Metal4 column width
 TAP_HEIGHT = 0.34
@@ -370,8 +373,10 @@ class Block:
     on the substrate (vss) may go without a tap, since the sections beside it tie the substrate.
     Local tracks lie next to the devices in both channels, with the nets in fast on the nearest ones.
     Nets in top, bottom_near and bottom_far run the full width of the block beyond the local tracks,
-    in that order away from the devices (None leaves a slot empty). Nets in risers get a Metal4 riser
-    to the bottom edge, at the left edge of the block or, for those in right, at its right edge.
+    in that order away from the devices (None leaves a slot empty). A net given twice there gets a
+    shield track in the farther slot, joined to its own track at the net's taps. Nets in risers get a
+    Metal4 riser to the bottom edge, at the left edge of the block or, for those in right, at its right
+    edge.
     """
 
     def __init__(self, name, devices, row, top, bottom_near, bottom_far, risers=(), capacitors=(), fast=(), right=()):
@@ -476,8 +481,11 @@ class Block:
 
         # bottom channel, from the lower edge up: far through tracks, near through tracks, local tracks
         self.track_y = {}
+        self.shield_y = []
         y = 0.5 + TRACK_WIDTH / 2
         for net in [*reversed(bottom_far), *reversed(bottom_near)]:
+            if net in self.track_y:
+                self.shield_y.append((net, self.track_y[net]))
             if net:
                 self.track_y[net] = y
             y += TRACK_PITCH
@@ -503,9 +511,8 @@ class Block:
             return local_y[side, net] if (side, net) in local_y else self.track_y[net]
         self.track = track
 
-        # through and local tracks
-        for net in through:
-            yt = self.track_y[net]
+        # through, shield and local tracks
+        for net, yt in [*self.track_y.items(), *self.shield_y]:
             canvas.rect(METAL3, 0, yt - TRACK_WIDTH / 2, self.width, yt + TRACK_WIDTH / 2)
         for side, local in (("top", top_local), ("bottom", bottom_local)):
             for net, (x0, x1) in local.items():
@@ -549,6 +556,10 @@ class Block:
             canvas.via1(xt, tap_y)
             canvas.column(METAL2, xt, tap_y, track(rail, "bottom"))
             canvas.via2(xt, track(rail, "bottom"))
+            for net, ys in self.shield_y:
+                if net == rail:
+                    canvas.column(METAL2, xt, tap_y, ys)
+                    canvas.via2(xt, ys)
             if rail == "vss":
                 canvas.rect(PSD, tap_left - 0.1, tap_y - TAP_HEIGHT / 2 - 0.1, tap_right + 0.1, tap_y + TAP_HEIGHT / 2 + 0.1)
             else:
@@ -793,13 +804,19 @@ class Array:
             canvas.via3(x, bus)
 
         # straps at both sides, each tied to every line of its net
+        # The edge cells' select and fire risers run beside the DAC straps for a row's height or more,
+        # so the straps keep the same clearance from them on both sides. The right riser sits further
+        # in, so that side's gap is narrower.
+        left_gap = snap(RISER_CLEARANCE - min(plain.riser_x.values()))
+        right_gap = snap(RISER_CLEARANCE - (width_cell - max(plain.riser_x.values())))
+        print(f"strap gaps: {left_gap:.2f} um left, {right_gap:.2f} um right")
         strap_x = {}
         slots = {side: [slot for net in nets for slot in ([None, net, None] if net in SPACED_STRAPS else [net])]
                  for side, nets in STRAPS.items()}
         for index, net in enumerate(slots["left"]):
-            strap_x.setdefault(net, []).append(-1.0 - index * STRAP_PITCH)
+            strap_x.setdefault(net, []).append(-left_gap - index * STRAP_PITCH)
         for index, net in enumerate(slots["right"]):
-            strap_x.setdefault(net, []).append(row_width + 1.0 + index * STRAP_PITCH)
+            strap_x.setdefault(net, []).append(row_width + right_gap + index * STRAP_PITCH)
         strap_x.pop(None)
         outer_left = min(min(xs) for xs in strap_x.values())
         outer_right = max(max(xs) for xs in strap_x.values())
@@ -869,6 +886,8 @@ class Array:
             global_y = snap(y + block.height - yt if mirrored else y + yt)
             self.tracks.append((rename.get(net, net), global_y))
             self.row_track[key, rename.get(net, net)] = global_y
+        for net, yt in block.shield_y:
+            self.tracks.append((net, snap(y + block.height - yt if mirrored else y + yt)))
 
 
 def write(cell, path, extra=()):
