@@ -778,8 +778,11 @@ class Array:
                 buses = self.channel_nets(channel_rows)
                 count = len(buses[0]) + len(buses[1])
                 channel_y = y + 0.6
-                for index, net in enumerate(buses[0] + buses[1]):
-                    # row+1's buses lie next to it, below row's own
+                # Row+1's buses lie next to it, below row's own, and each row's buses run outward from its
+                # edge in the order of its list. A riser's run over the channel couples to the DAC track
+                # nearest its row's edge, dac_n in the plain rows and dac_p in the swapped ones, so a
+                # group's risers should cross about as much of the channel in both halves.
+                for index, net in enumerate(buses[0] + buses[1][::-1]):
                     side = channel_rows[0] if index < len(buses[0]) else channel_rows[1]
                     bus = channel_y + index * BUS_PITCH
                     self.bus_y[side, net] = bus
