@@ -173,10 +173,11 @@ CELL_CAPACITORS = [("Creservoir", "reservoir", "vss", 3.4, 3.4)]
 # VCIC, which few columns reach, between them. The N-side fire input rises at the right edge, beside
 # its mux.
 # A second VSS track at the lower edge keeps the array's select and fire buses off the DAC track
-# nearest them. Without it the bus next to a row coupled about 4 fF into one DAC node only.
+# nearest them; without it the bus next to a row coupled about 4 fF into one DAC node only. Two
+# empty slots between it and dac_n halve what it adds to the DAC nodes.
 CELL_TOP = [None, "fire_p_msb", None, None, "fire_n_msb", None]
 CELL_BOTTOM_NEAR = ["vdd", None, "vss", None]
-CELL_BOTTOM_FAR = [None, "dac_p", None, "vcic", None, "dac_n", None, "vss"]
+CELL_BOTTOM_FAR = [None, "dac_p", None, "vcic", None, "dac_n", None, None, "vss"]
 CELL_RISERS = ["fire_p_bit", "fire_n_bit", "sel"]
 CELL_RIGHT_RISERS = ["fire_n_bit"]
 
@@ -482,7 +483,7 @@ class Block:
         # bottom channel, from the lower edge up: far through tracks, near through tracks, local tracks
         self.track_y = {}
         self.shield_y = []
-        y = 0.5 + TRACK_WIDTH / 2
+        y = 0.2 + TRACK_WIDTH / 2
         for net in [*reversed(bottom_far), *reversed(bottom_near)]:
             if net in self.track_y:
                 self.shield_y.append((net, self.track_y[net]))
