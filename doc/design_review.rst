@@ -141,9 +141,10 @@ at other clock rates and crossings). Each finding now has a test or run.
      - The next comparator starts from a replica of the cells' gate drive on the same fire
        lines, the comparator clock is one NOR from the previous stage, the fire pulse is timed
        from the decision through an rppd delay, and the gate driver is a 16 um PMOS on VCIC.
-       One bit now takes 1.17 ns at tt and 0.89 ns at fast_hot with the double-tail
-       comparator (0.96 and 0.72 ns with the StrongARM). At slow_cold it still takes 1.53 ns,
-       so the conversion is still ended by the timeout there (listed).
+       A faster comparator latch and a fire NAND with a wide decision device followed. One
+       bit now takes 0.95 ns at tt and 0.72 ns at fast_hot. At slow_cold it still takes
+       1.43 ns, so the conversions with small residues are still ended by the timeout there
+       (listed).
      - The ``timing`` bench at every corner and at 45 % and 55 % duty, with the rows
        ``conversion_time``, ``track_time``, ``no_timeout``, ``fire_width_min`` and
        ``fire_width_max``.
@@ -166,7 +167,7 @@ at other clock rates and crossings). Each finding now has a test or run.
        double-tail comparator sized by its shares.
      - ``comp_offset``, 20 samples at three common-mode points and three corners, with every
        draw giving a value (``comparator_offset``). Met at eight of the nine points; open at
-       fast_hot with cm_drop 0 (listed). ``comparator_delay`` gives the decision time.
+       fast_hot with cm_drop 0, 3.87 mV (listed). ``comparator_delay`` gives the decision time.
    * - R3.4
      - The MSB event's weight per cell was about 5 % below a bit event's.
      - serious
@@ -174,8 +175,8 @@ at other clock rates and crossings). Each finding now has a test or run.
        the array, the reservoir reset is held off by the drive nodes, and each group's fire
        line carries a lumped dummy cell, so that every event draws the same charge from VCIC.
      - The ``event_weight`` bench (all 16 cells as the MSB event, group 4 as its bit event),
-       row ``event_weight_ratio`` within 0.99 to 1.01 at every corner. Open: 0.986 at tt,
-       1.156 at slow_cold and 0.988 at fast_hot with the symmetric cell (listed).
+       row ``event_weight_ratio`` within 0.99 to 1.01 at every corner. Open: 0.990 at tt,
+       0.981 at slow_cold and 0.992 at fast_hot (listed).
    * - R3.5
      - Both decision latches of a stage could be set at a tiny input.
      - serious

@@ -138,12 +138,20 @@ with the ``timing`` bench (DC input, schematic, nominal devices):
    replica pull-up and fire driver, and VCIC back at 0.70 V with a 16 um driver: 0.96 ns and
    5.7 ns at tt, 0.72 ns and 4.21 ns at fast_hot, 1.45 ns a bit at slow_cold, where the
    timeout still ends every conversion at 7.42 ns.
+#. The comparator's PMOS latch at 0.2 um with a 24 um tail (464 ps for 7 mV at slow_cold
+   instead of 604 ps), a fire NAND with 12 um decision devices over a shared foot, a 6 um
+   decision latch and 8 um ``qp`` and ``qn`` drivers: 0.95 ns a bit and 5.58 ns at tt,
+   0.72 ns and 4.33 ns at fast_hot and 1.43 ns a bit at slow_cold (``timing``, schematic
+   array). The timeout still ends every conversion of the ``timing`` run at slow_cold, whose
+   DC input leaves tiny residues, but in ``sndr`` only 19 bits of 64 conversions are left
+   undecided there, and SNDR is 36.5 dB.
 
-At slow_cold the comparator clock to ``valid`` alone is 0.69 ns, of which the comparator's
-decision is about 0.5 ns. The rest of the bit (0.76 ns) is the latch, the fire path, a
+Before the last attempt, the comparator clock to ``valid`` alone was 0.69 ns at slow_cold, of
+which the comparator's decision was about 0.5 ns. The rest of the bit (0.76 ns) is the latch, the fire path, a
 300 ps pulse and the replica's end path. At ss 1.08 V 85 C (before the last step) the bit took
-1.50 ns, and the conversion ended by itself only at 55 % duty, 8.36 ns after the edge. The ``conversion_time`` and ``no_timeout`` rows stay
-open at slow_cold, and so do ``sndr_corners``, ``startup`` and ``capture_integrity`` there.
+1.50 ns, and the conversion ended by itself only at 55 % duty, 8.36 ns after the edge. The
+``conversion_time`` and ``no_timeout`` rows stay open at slow_cold, and so do
+``undecided_bits`` and ``capture_integrity`` there.
 
 Leakage read as charge from the unselected node
 -----------------------------------------------
@@ -539,6 +547,13 @@ timeout with 71 undecided bits and 94 capture mismatches. That misses ``sndr_cor
 at slow_cold, so the attempt was not taken into the converter: the bit loop at slow_cold must
 first finish within the timeout (``conversion_time``). One ``sndr`` run on the extracted array
 took more than 60 CPU-minutes, against about 25 on the schematic.
+
+A third attempt had VCIC at 0.68 V and the comparator's 1 um sense NMOS (549 ps at slow_cold):
+``sndr`` on the extracted array read 34.7 dB at tt (full scale 0.600 Vpp) and 29.4 dB at
+slow_cold, with 65 undecided bits and 16 capture mismatches, still under 30 dB. In the same
+state the converter's ``unselected`` bench read 3.0 % at tt and 3.4 % at fast_hot on the
+extracted array, which led to the DAC shields (see below). The faster comparator latch and bit
+loop, and the shielded array, have not been run together in the converter yet.
 
 Select lines coupled into one DAC node in the drawn array (open)
 ----------------------------------------------------------------

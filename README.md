@@ -20,40 +20,39 @@ generates in ngspice.
 
 The CIC array with both Cs is drawn by `layout/cic_array.py` (gdstk), common-centroid and fully
 differential, and is DRC-clean and LVS-matched in `signoff/cic_array.toml`. The converter's
-benches still simulate the array's schematic, because the drawn cell's wiring halves the packet
-(see Open items).
+benches still simulate the array's schematic (see Open items).
 
 ## Results
 
 Each figure names the run that made it. All are from transistor-level ngspice runs on nominal
 devices unless a sample count is given, with the CIC array as a schematic unless the row says
-extracted.
+extracted. The converter figures come from `signoff sim signoff/mouflon.toml BENCH --corner C
+--samples 0`, one run a corner; the `sndr` and tt `timing` runs had the one-shot's rppd at
+3.3 um, 0.1 um shorter than now, which moves the pulse by about 2 ps.
 
 | Parameter | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|
-| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | 35.9 | | dB | `sndr` at tt, schematic array |
-| SNDR, same bench, fast_hot | 30 | 35.9 | | dB | `sndr` at fast_hot, schematic array |
-| SNDR, same bench, slow_cold | 30 | 31.8 | | dB | `sndr` at slow_cold, schematic array: every conversion ended by the timeout, 64 undecided bits (unmet `undecided_bits`) |
-| SNDR, extracted array, tt / fast_hot / slow_cold | 30 | 35.0 / 35.4 / 27.7 | | dB | `sndr`, extracted array, with a pulse generator resized for the drawn lines that is not in the converter (see the open items) |
-| SFDR, same record, tt | | 42.9 | | dB | `sndr` at tt, schematic array |
-| ENOB, tt | | 5.67 | | bit | `sndr` at tt, schematic array |
-| Full scale, differential, tt | 0.57 | 0.612 | 0.63 | Vpp | `sndr` at tt, schematic array, from the MSB event |
-| Full scale, fast_hot / slow_cold | | 0.636 / 0.549 | | Vpp | `sndr` at those corners, schematic array |
-| Power, VDD and VCIC, tt | | 2.00 | 3 | mW | `sndr` at tt, schematic array |
-| DAC common-mode drop at a comparator's start | | 209 (tt), 241 (fast_hot) | 300 | mV | `sndr`, schematic array |
-| One bit, worst, tt / fast_hot / slow_cold | | 1.12 / 0.86 / 1.54 | | ns | `timing`, schematic array |
-| Conversion, clock edge to TRACK rising, tt / fast_hot | | 6.40 / 5.01 | 7.0 | ns | `timing`, schematic array; slow_cold is ended by the timeout |
-| Transfer pulse, fast_hot / tt / slow_cold | 150 | 158 to 160 / 205 to 208 / 281 to 285 | 300 | ps | `timing`, schematic array, every fire line |
-| Unit CIC step at the common mode, tt | | 10.35 | | mV | `cic_step` at tt, schematic array |
-| Unit CIC step sigma/mean, tt / fast_hot / slow_cold | | 0.8 / 0.8 / 1.9 | 5 | % | `cic_step`, 20 samples a corner, schematic array |
-| MSB-event weight over bit-event weight, per cell | 0.99 | 0.988 (tt), 0.991 (fast_hot), 1.047 (slow_cold); tt and slow_cold unmet | 1.01 | | `event_weight`, schematic array |
-| Comparator offset sigma | | 1.46 to 2.83, and 4.05 at fast_hot, cm_drop 0 (unmet) | 3 | mV | `comp_offset`, 20 samples a point, schematic, in the CI run of the earlier circuit; the comparator and its bench are unchanged since |
-| Comparator decision, 7 mV, tt / slow_cold / fast_hot | | 440 / 604 / 388 | | ps | `comparator_delay`, schematic |
-| Charge from the unselected node | | 0.003 | 0.5 | % of packet | `unselected` at tt, schematic array, before the pulse generator's last change |
+| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | 36.9 | | dB | `sndr` at tt, schematic array |
+| SNDR, same bench, fast_hot / slow_cold | 30 | 36.7 / 36.5 | | dB | `sndr`, schematic array; at slow_cold the timeout ends the conversions that need the most time, with 19 undecided bits (unmet `undecided_bits`) |
+| SFDR, same record, tt | | 43.5 | | dB | `sndr` at tt, schematic array |
+| ENOB, tt | | 5.84 | | bit | `sndr` at tt, schematic array |
+| Full scale, differential, tt | 0.57 | 0.608 | 0.63 | Vpp | `sndr` at tt, schematic array, from the MSB event |
+| Full scale, fast_hot / slow_cold | | 0.620 / 0.564 | | Vpp | `sndr` at those corners, schematic array |
+| Power, VDD and VCIC, tt | | 2.25 | 3 | mW | `sndr` at tt, schematic array (3.02 at fast_hot) |
+| DAC common-mode drop at a comparator's start | | 216 (tt), 250 (fast_hot) | 300 | mV | `sndr`, schematic array |
+| One bit, worst, tt / fast_hot / slow_cold | | 0.95 / 0.72 / 1.43 | | ns | `timing`, schematic array |
+| Conversion, clock edge to TRACK rising, tt / fast_hot | | 5.58 / 4.33 | 7.0 | ns | `timing`, schematic array; slow_cold is ended by the timeout |
+| Transfer pulse, fast_hot / tt / slow_cold | 150 | 153 to 158 / 200 to 203 / 288 to 292 | 300 | ps | `timing`, schematic array, every fire line |
+| Unit CIC step sigma/mean | | | 5 | % | `cic_step`, 20 samples a corner: not run on the present circuit outside CI |
+| MSB-event weight over bit-event weight, per cell | 0.99 | 0.990 (tt), 0.992 (fast_hot), 0.981 (slow_cold, unmet) | 1.01 | | `event_weight`, schematic array |
+| Comparator offset sigma | | 1.46 to 2.88, and 3.87 at fast_hot, cm_drop 0 (unmet) | 3 | mV | `comp_offset`, 20 samples a point, schematic |
+| Comparator decision, 7 mV, tt / slow_cold / fast_hot | | 347 / 464 / 303 | | ps | `comparator_delay`, schematic |
+| Charge from the unselected node | | 0.001 (tt), 0.10 (fast_hot) | 0.5 | % of packet | `unselected`, schematic array; 0.26 and 0.15 on the extracted array |
 | Timeout delay, worst (ss 1.08 V 85 C) | | 2.87 | 3.0 | ns | `clock_timeout` |
-| CIC array area | | 403.3 x 261.2 (1.0535e5 um2) | | um | `signoff run signoff/cic_array.toml`, drawn array |
-| DAC_P / DAC_N capacitance imbalance of the array alone, worst corner | | 0.074 | 0.25 | % | `array_balance`, extracted |
-| MSB step on DAC_P / DAC_N, array alone, tt / slow_cold / fast_hot | | 224.0 / 224.3, 154.4 / 155.0, 252.0 / 252.4 | | mV | `array_step`, extracted; balance 0.12 / 0.39 / 0.15 % |
+| CIC array area | | about 406 x 262 | | um | `make layout`, drawn array with the DAC shields |
+| DAC_P / DAC_N capacitance of the array alone, tt | | 697.97 / 697.49 | | fF | `array_balance`, extracted, before the DAC shields (about 8 fF more on each node with them) |
+| DAC_P / DAC_N capacitance imbalance of the array alone, worst corner | | 0.060 | 0.25 | % | `array_balance`, extracted, with the DAC shields |
+| MSB step on DAC_P, array alone, tt / slow_cold / fast_hot | | 220.7 / 182.5 / 245.3 | | mV | `array_step`, extracted, with the DAC shields; balance 0.037 / 0.056 / 0.078 % |
 
 The spectrum at tt is in `doc/plots/sndr_tt.png`, made by `scripts/plot_spectrum.py` from the
 `sndr` run's capture file, and the array's layout in `doc/plots/cic_array_layout.png`, made by
@@ -64,13 +63,15 @@ items are in `signoff/pending`.
 
 ### Open items
 
-- The slow_cold conversion is ended by the timeout. One bit takes 1.54 ns there against about
-  1.1 ns that the period allows, 0.60 ns of it the comparator's decision.
-- The converter's benches simulate the CIC array's schematic. The drawn fire lines (174 to
-  280 fF) and `sel4` route (319 fF) need stronger pulse generator drivers; a pulse generator
-  resized for them gives 35.0 dB at tt and 35.4 dB at fast_hot on the extracted array, but
-  27.7 dB at slow_cold, where the timeout ends every conversion.
-- The comparator's offset sigma is 4.05 mV at fast_hot with the DAC at VDD - 0.2 V.
+- The slow_cold conversion is still ended by the timeout when its residues are small. One bit
+  takes 1.43 ns there against about 1.1 ns that the period allows, 0.46 ns of it the
+  comparator's decision.
+- The converter's benches simulate the CIC array's schematic. The drawn array with its DAC
+  shields couples its select and fire lines alike into both DAC nodes, but the converter's
+  `sndr` and `timing` benches have not been run on that extraction yet.
+- The comparator's offset sigma is 3.87 mV at fast_hot with the DAC at VDD - 0.2 V.
+- The transfer pulse spreads by about 1.9 over the corners and leaves only a few ps at either
+  end of its 150 to 300 ps window.
 
 ## Using it
 
@@ -115,7 +116,7 @@ Measured on one 8-core machine, one thread per ngspice run, while other runs sha
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 3 | 1468 to 1520 s of analysis, about 25 CPU-minutes (3395 to 3581 s on the extracted array, outside `make test`) |
+| `sndr` | 3 | 1401 to 1437 s of analysis, about 24 CPU-minutes (3395 to 3581 s on an earlier extracted array, outside `make test`) |
 | `timing` | 9 (3 corners, 3 duties) | 117 to 126 s of analysis |
 | `startup` | 3 | about 126 s of analysis |
 | `cic_step` | 64 (20 samples at 3 corners, 4 nominal) | about 30 s |
