@@ -555,8 +555,8 @@ state the converter's ``unselected`` bench read 3.0 % at tt and 3.4 % at fast_ho
 extracted array, which led to the DAC shields (see below). The faster comparator latch and bit
 loop, and the shielded array, have not been run together in the converter yet.
 
-Select lines coupled into one DAC node in the drawn array (open)
-----------------------------------------------------------------
+Select lines coupled into one DAC node in the drawn array
+---------------------------------------------------------
 With the extracted array in the converter's ``unselected`` bench, the DAC node that a P event
 does not select rose by about 6 mV: 3.0 % of the packet at tt and 3.4 % at fast_hot, against
 0.5 % (the schematic array gives 0.003 %). The extraction couples ``sel4`` to ``dac_n`` by
@@ -564,8 +564,15 @@ does not select rose by about 6 mV: 3.0 % of the packet at tt and 3.4 % at fast_
 ``fire_p4`` add 3.66 fF to ``dac_p`` and 3.41 fF to ``dac_n``. ``sel4`` rises by VDD after the
 MSB event and stays high, so in the converter ``dac_n`` steps up by about 7 mV before
 comparator 4 and ``dac_p`` by 1 mV, a differential shift of about 0.6 LSB on every later
-decision. The select routes must be drawn away from the DAC tracks or shielded from them.
-Until they are, the converter's benches simulate the array's schematic.
+decision. All four were the channel bus next to a row, which ran beside that row's nearest DAC
+track (``dac_n`` in the plain rows, ``dac_p`` in the swapped ones) with only empty slots between.
+Each cell now has a second vss track below its DAC tracks, the first strap on each side keeps
+4.2 um from the outer riser, and each row's buses run outward in the same order, so a group's
+risers cross alike in both halves. Every select and fire line then couples at most 0.88 fF
+into each DAC node and at most 0.08 fF more into one than the other, the array grew by 0.8 %,
+and ``unselected`` on the extracted array reads 0.26 % at tt and 0.15 % at fast_hot. Most of
+what is left is the 5.7 fF between the two DAC nodes inside the cells, a gain error in the
+converter.
 
 Transfer pulse at both edges of its window
 ------------------------------------------
