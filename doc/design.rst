@@ -120,12 +120,15 @@ event and an N event see the same circuit:
 Every fire input is a 3 um NMOS and a 3 um PMOS. The select devices sit at the rails and carry
 the edges into the drawn wiring of the drive node without loading the fire lines.
 
-The cell is drawn as one row of diffusion-sharing chains, 73.52 um x 30.0 um, with the P side's
+The cell is drawn as one row of diffusion-sharing chains, 73.52 um x 31.5 um, with the P side's
 logic left of the injectors and the N side's right of them. The reset, the idle gate and the
-reservoir capacitor lie next to the injectors. The lower half of the array uses the cell with
-its P and N nets exchanged. The array holds both Cs (18.2 um square each, set for 0.6 Vpp of
-full scale at tt), the VCIC decoupling and the lumped dummy cells, 403.3 um x 261.2 um in all
-(1.0535e5 um2, the sign-off figure of the drawn array).
+reservoir capacitor lie next to the injectors. A vss track below the cell's DAC tracks shields
+them from the channel bus of the next row, which otherwise coupled a select line into one DAC
+node only. The lower half of the array uses the cell with its P and N nets exchanged, and each
+row's buses run outward from its own edge in the same order, so that a group's risers cross
+alike in both halves. The first strap on each side keeps 4.2 um from the outermost riser. The
+array holds both Cs (18.2 um square each), the VCIC decoupling and the lumped dummy cells,
+1.062e5 um2 in all (the sign-off figure of the drawn array).
 
 Before the source-follower assist, the drawn drive and gate nodes (16 to 25 fF of wiring each)
 made the gate rise too slowly for a transfer pulse of about 200 ps, and the extracted unit step

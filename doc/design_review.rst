@@ -143,7 +143,7 @@ at other clock rates and crossings). Each finding now has a test or run.
        from the decision through an rppd delay, and the gate driver is a 16 um PMOS on VCIC.
        A faster comparator latch and a fire NAND with a wide decision device followed. One
        bit now takes 0.95 ns at tt and 0.72 ns at fast_hot. At slow_cold it still takes
-       1.43 ns, so the conversions with small residues are still ended by the timeout there
+       1.44 ns, so the conversions with small residues are still ended by the timeout there
        (listed).
      - The ``timing`` bench at every corner and at 45 % and 55 % duty, with the rows
        ``conversion_time``, ``track_time``, ``no_timeout``, ``fire_width_min`` and

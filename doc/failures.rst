@@ -140,11 +140,11 @@ with the ``timing`` bench (DC input, schematic, nominal devices):
    timeout still ends every conversion at 7.42 ns.
 #. The comparator's PMOS latch at 0.2 um with a 24 um tail (464 ps for 7 mV at slow_cold
    instead of 604 ps), a fire NAND with 12 um decision devices over a shared foot, a 6 um
-   decision latch and 8 um ``qp`` and ``qn`` drivers: 0.95 ns a bit and 5.58 ns at tt,
-   0.72 ns and 4.33 ns at fast_hot and 1.43 ns a bit at slow_cold (``timing``, schematic
-   array). The timeout still ends every conversion of the ``timing`` run at slow_cold, whose
-   DC input leaves tiny residues, but in ``sndr`` only 19 bits of 64 conversions are left
-   undecided there, and SNDR is 36.5 dB.
+   decision latch and 8 um ``qp`` and ``qn`` drivers: 0.95 ns a bit and 5.59 ns at tt,
+   0.72 ns and 4.33 ns at fast_hot and 1.44 ns a bit at slow_cold (``timing`` in the CI run,
+   schematic array). The timeout still ends every conversion of the ``timing`` run at
+   slow_cold, whose DC input leaves tiny residues, but in ``sndr`` only 33 bits of 64
+   conversions are left undecided there, and SNDR is 36.5 dB.
 
 Before the last attempt, the comparator clock to ``valid`` alone was 0.69 ns at slow_cold, of
 which the comparator's decision was about 0.5 ns. The rest of the bit (0.76 ns) is the latch, the fire path, a

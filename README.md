@@ -26,33 +26,32 @@ benches still simulate the array's schematic (see Open items).
 
 Each figure names the run that made it. All are from transistor-level ngspice runs on nominal
 devices unless a sample count is given, with the CIC array as a schematic unless the row says
-extracted. The converter figures come from `signoff sim signoff/mouflon.toml BENCH --corner C
---samples 0`, one run a corner; the `sndr` and tt `timing` runs had the one-shot's rppd at
-3.3 um, 0.1 um shorter than now, which moves the pulse by about 2 ps.
+extracted. "CI" is the `.ci/run` run on a clean clone of the present circuit (commit bc4fa17,
+`make test`, the benches at every corner).
 
 | Parameter | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|
-| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | 36.9 | | dB | `sndr` at tt, schematic array |
-| SNDR, same bench, fast_hot / slow_cold | 30 | 36.7 / 36.5 | | dB | `sndr`, schematic array; at slow_cold the timeout ends the conversions that need the most time, with 19 undecided bits (unmet `undecided_bits`) |
-| SFDR, same record, tt | | 43.5 | | dB | `sndr` at tt, schematic array |
-| ENOB, tt | | 5.84 | | bit | `sndr` at tt, schematic array |
-| Full scale, differential, tt | 0.57 | 0.608 | 0.63 | Vpp | `sndr` at tt, schematic array, from the MSB event |
-| Full scale, fast_hot / slow_cold | | 0.620 / 0.564 | | Vpp | `sndr` at those corners, schematic array |
-| Power, VDD and VCIC, tt | | 2.25 | 3 | mW | `sndr` at tt, schematic array (3.02 at fast_hot) |
-| DAC common-mode drop at a comparator's start | | 216 (tt), 250 (fast_hot) | 300 | mV | `sndr`, schematic array |
-| One bit, worst, tt / fast_hot / slow_cold | | 0.95 / 0.72 / 1.43 | | ns | `timing`, schematic array |
-| Conversion, clock edge to TRACK rising, tt / fast_hot | | 5.58 / 4.33 | 7.0 | ns | `timing`, schematic array; slow_cold is ended by the timeout |
-| Transfer pulse, fast_hot / tt / slow_cold | 150 | 153 to 158 / 200 to 203 / 288 to 292 | 300 | ps | `timing`, schematic array, every fire line |
-| Unit CIC step sigma/mean | | | 5 | % | `cic_step`, 20 samples a corner: not run on the present circuit outside CI |
-| MSB-event weight over bit-event weight, per cell | 0.99 | 0.990 (tt), 0.992 (fast_hot), 0.981 (slow_cold, unmet) | 1.01 | | `event_weight`, schematic array |
-| Comparator offset sigma | | 1.46 to 2.88, and 3.87 at fast_hot, cm_drop 0 (unmet) | 3 | mV | `comp_offset`, 20 samples a point, schematic |
-| Comparator decision, 7 mV, tt / slow_cold / fast_hot | | 347 / 464 / 303 | | ps | `comparator_delay`, schematic |
-| Charge from the unselected node | | 0.001 (tt), 0.10 (fast_hot) | 0.5 | % of packet | `unselected`, schematic array; 0.26 and 0.15 on the extracted array |
-| Timeout delay, worst (ss 1.08 V 85 C) | | 2.87 | 3.0 | ns | `clock_timeout` |
-| CIC array area | | about 406 x 262 | | um | `make layout`, drawn array with the DAC shields |
-| DAC_P / DAC_N capacitance of the array alone, tt | | 697.97 / 697.49 | | fF | `array_balance`, extracted, before the DAC shields (about 8 fF more on each node with them) |
+| SNDR, 31/64 fs, -1 dBFS, 64 points, tt | 33 | 36.9 | | dB | `sndr` at tt in CI, schematic array |
+| SNDR, same bench, fast_hot / slow_cold | 30 | 36.7 / 36.5 | | dB | `sndr` in CI, schematic array; at slow_cold the timeout ends the conversions that need the most time, with 33 undecided bits (unmet `undecided_bits`) |
+| SFDR, same record, tt | | 43.5 | | dB | `sndr` at tt in CI, schematic array |
+| ENOB, tt | | 5.84 | | bit | `sndr` at tt in CI, schematic array |
+| Full scale, differential, tt | 0.57 | 0.611 | 0.63 | Vpp | `sndr` at tt in CI, schematic array, from the MSB event |
+| Full scale, fast_hot / slow_cold | | 0.624 / 0.567 | | Vpp | `sndr` in CI, schematic array |
+| Power, VDD and VCIC, tt | | 2.25 | 3 | mW | `sndr` at tt in CI, schematic array (3.02 at fast_hot) |
+| DAC common-mode drop at a comparator's start | | 216 (tt), 252 (fast_hot) | 300 | mV | `sndr` in CI, schematic array |
+| One bit, worst, tt / fast_hot / slow_cold | | 0.95 / 0.72 / 1.44 | | ns | `timing` in CI, schematic array |
+| Conversion, clock edge to TRACK rising, tt / fast_hot | | 5.59 / 4.33 | 7.0 | ns | `timing` in CI, schematic array; slow_cold is ended by the timeout |
+| Transfer pulse, fast_hot / tt / slow_cold | 150 | 153 to 158 / 203 to 206 / 288 to 292 | 300 | ps | `timing` in CI, schematic array, every fire line |
+| Unit CIC step sigma/mean, tt / fast_hot / slow_cold | | 0.9 / 0.9 / 2.4 | 5 | % | `cic_step` in CI, 20 samples a corner, schematic array |
+| MSB-event weight over bit-event weight, per cell | 0.99 | 0.990 (tt), 0.992 (fast_hot), 0.981 (slow_cold, unmet) | 1.01 | | `event_weight` in CI, schematic array |
+| Comparator offset sigma | | 1.46 to 2.88, and 3.87 at fast_hot, cm_drop 0 (unmet) | 3 | mV | `comp_offset` in CI, 20 samples a point, schematic |
+| Comparator decision, 7 mV, tt / slow_cold / fast_hot | | 347 / 464 / 303 | | ps | `comparator_delay`, schematic, one `signoff sim` run a corner |
+| Charge from the unselected node | | 0.001 (tt), 0.10 (fast_hot) | 0.5 | % of packet | `unselected` in CI, schematic array; 0.26 and 0.15 on the extracted array (`signoff sim` with the array's layout key) |
+| Timeout delay, worst corner / ss 1.08 V 85 C | | 2.43 / 2.87 | 3.0 | ns | `clock_timeout` in CI; the crossing from `make crossings` |
+| CIC array area | | 1.062e5 | | um2 | `signoff run signoff/cic_array.toml` in CI, drawn array (406.8 x 264.5 um bounding box from `make layout`) |
+| DAC_P / DAC_N capacitance of the array alone, tt | | 697.97 / 697.49 | | fF | `array_balance`, extracted, before the DAC shields, which add about 8 fF to each node |
 | DAC_P / DAC_N capacitance imbalance of the array alone, worst corner | | 0.060 | 0.25 | % | `array_balance`, extracted, with the DAC shields |
-| MSB step on DAC_P, array alone, tt / slow_cold / fast_hot | | 220.7 / 182.5 / 245.3 | | mV | `array_step`, extracted, with the DAC shields; balance 0.037 / 0.056 / 0.078 % |
+| MSB step on DAC_P, array alone, slow_cold to fast_hot | | 191.4 to 251.8 | | mV | `array_step` in CI, extracted |
 
 The spectrum at tt is in `doc/plots/sndr_tt.png`, made by `scripts/plot_spectrum.py` from the
 `sndr` run's capture file, and the array's layout in `doc/plots/cic_array_layout.png`, made by
@@ -64,7 +63,7 @@ items are in `signoff/pending`.
 ### Open items
 
 - The slow_cold conversion is still ended by the timeout when its residues are small. One bit
-  takes 1.43 ns there against about 1.1 ns that the period allows, 0.46 ns of it the
+  takes 1.44 ns there against about 1.1 ns that the period allows, 0.46 ns of it the
   comparator's decision.
 - The converter's benches simulate the CIC array's schematic. The drawn array with its DAC
   shields couples its select and fire lines alike into both DAC nodes, but the converter's
@@ -116,7 +115,7 @@ Measured on one 8-core machine, one thread per ngspice run, while other runs sha
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 3 | 1401 to 1437 s of analysis, about 24 CPU-minutes (3395 to 3581 s on an earlier extracted array, outside `make test`) |
+| `sndr` | 3 | 1351 to 1382 s of analysis in CI, about 23 CPU-minutes (3395 to 3581 s on an earlier extracted array, outside `make test`) |
 | `timing` | 9 (3 corners, 3 duties) | 117 to 126 s of analysis |
 | `startup` | 3 | about 126 s of analysis |
 | `cic_step` | 64 (20 samples at 3 corners, 4 nominal) | about 30 s |
@@ -131,6 +130,6 @@ its step limit, tolerances and linear solver as parameters (`tstep`, `solver_rel
 reference. It was not run on the present circuit, so the deck keeps the 20 ps step and Sparse
 1.3. A 60 ns stretch of the first circuit's `sndr` deck took 100.6 s with KLU against 130.3 s
 with Sparse 1.3 (raw ngspice, one thread each, same step), which is why KLU is in the table.
-`.ci/run` prints its own wall time as its last line but one (`ci wall time`). For the first
-circuit it was 1360 s on a clean clone; the present circuit adds the `timing` runs, the drawn
-array's configuration and one planted fault on a short row.
+`.ci/run` prints its own wall time as its last line but one (`ci wall time`). For the present
+circuit it was 1595 s on a clean clone with 8 cores, the array's schematic in the converter's
+benches.
