@@ -60,7 +60,9 @@ The figures below are from one ``make crossings`` pass of the block benches (``-
 ``--samples 0``). That pass ran with Cs at 20 um square, before Cs was set to 18.2 um for the
 typical full scale, so full scale and unit step are about 10 % lower here than with the final
 Cs. The ``sampler`` bench at the crossings and the ``sndr`` runs at 45 % and 55 % duty at
-slow_cold and ``ss_hot_low`` were not run in that pass.
+slow_cold and ``ss_hot_low`` were not run in that pass. It was also made before the
+comparator's latch, the pulse generator's fire path and one-shot, the stage control's decision
+latch and VCIC took their present values, and it has not been repeated since.
 
 .. list-table::
    :header-rows: 1
