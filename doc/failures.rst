@@ -552,8 +552,23 @@ A third attempt had VCIC at 0.68 V and the comparator's 1 um sense NMOS (549 ps 
 ``sndr`` on the extracted array read 34.7 dB at tt (full scale 0.600 Vpp) and 29.4 dB at
 slow_cold, with 65 undecided bits and 16 capture mismatches, still under 30 dB. In the same
 state the converter's ``unselected`` bench read 3.0 % at tt and 3.4 % at fast_hot on the
-extracted array, which led to the DAC shields (see below). The faster comparator latch and bit
-loop, and the shielded array, have not been run together in the converter yet.
+extracted array, which led to the DAC shields (see below).
+
+The fourth attempt put the shielded array's extraction into every converter bench with the
+faster comparator latch and bit loop and VCIC at 0.70 V (``signoff sim`` with the array's
+layout key, nominal devices, one run a corner). ``sndr`` reads 36.5 dB at tt (full scale
+0.613 Vpp, 2.57 mW), 37.4 dB at fast_hot and 31.8 dB at slow_cold, where every conversion loses
+its last bit to the timeout (64 undecided bits, 13 capture mismatches) and comparator 0 is not
+clocked in 5 conversions. ``timing`` gives 0.96, 0.73 and 1.47 ns a bit, ``event_weight``
+0.993, 0.991 and 1.007 at tt, fast_hot and slow_cold. ``unselected`` reads 0.28 % at tt and
+0.16 % at fast_hot but 2.36 % at slow_cold. That bench holds rst high for only 1 ns between
+its conversions, and at slow_cold ``qp`` clears 0.77 ns after rst rises, because the decision
+latch's 1 um reset pull-up now drives the 8 um ``qp`` inverter. The next event's one-shot then
+starts before its delay node has reset, its fire pulse is 180 to 200 ps wide instead of
+296 ps, and the drawn cells, unlike the schematic ones, do not fill their reservoirs in it
+(the selected node moves 24 mV instead of 161 mV). One extracted ``sndr`` run took 2668 to
+2785 s of analysis. ``comparator_starts`` and ``unselected_charge``, both met on the schematic
+array, would fail at slow_cold, so the converter's configuration keeps the schematic array.
 
 Select lines coupled into one DAC node in the drawn array
 ---------------------------------------------------------

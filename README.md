@@ -46,7 +46,7 @@ extracted. "CI" is the `.ci/run` run on a clean clone of the present circuit (co
 | MSB-event weight over bit-event weight, per cell | 0.99 | 0.990 (tt), 0.992 (fast_hot), 0.981 (slow_cold, unmet) | 1.01 | | `event_weight` in CI, schematic array |
 | Comparator offset sigma | | 1.46 to 2.88, and 3.87 at fast_hot, cm_drop 0 (unmet) | 3 | mV | `comp_offset` in CI, 20 samples a point, schematic |
 | Comparator decision, 7 mV, tt / slow_cold / fast_hot | | 347 / 464 / 303 | | ps | `comparator_delay`, schematic, one `signoff sim` run a corner |
-| Charge from the unselected node | | 0.001 (tt), 0.10 (fast_hot) | 0.5 | % of packet | `unselected` in CI, schematic array; 0.26 and 0.15 on the extracted array (`signoff sim` with the array's layout key) |
+| Charge from the unselected node | | 0.001 (tt), 0.10 (fast_hot) | 0.5 | % of packet | `unselected` in CI, schematic array; 0.28, 0.16 and 2.36 (slow_cold) on the shielded extracted array (`signoff sim` with the array's layout key) |
 | Timeout delay, worst corner / ss 1.08 V 85 C | | 2.43 / 2.87 | 3.0 | ns | `clock_timeout` in CI; the crossing from `make crossings` |
 | CIC array area | | 1.062e5 | | um2 | `signoff run signoff/cic_array.toml` in CI, drawn array (406.8 x 264.5 um bounding box from `make layout`) |
 | DAC_P / DAC_N capacitance of the array alone, tt | | 697.97 / 697.49 | | fF | `array_balance`, extracted, before the DAC shields, which add about 8 fF to each node |
@@ -65,9 +65,11 @@ items are in `signoff/pending`.
 - The slow_cold conversion is still ended by the timeout when its residues are small. One bit
   takes 1.44 ns there against about 1.1 ns that the period allows, 0.46 ns of it the
   comparator's decision.
-- The converter's benches simulate the CIC array's schematic. The drawn array with its DAC
-  shields couples its select and fire lines alike into both DAC nodes, but the converter's
-  `sndr` and `timing` benches have not been run on that extraction yet.
+- The converter's benches simulate the CIC array's schematic. On the shielded array's
+  extraction `sndr` reads 36.5 dB at tt, 37.4 dB at fast_hot and 31.8 dB at slow_cold
+  (`signoff sim`, one run a corner), but at slow_cold comparator 0 is not clocked in 5
+  conversions and the `unselected` bench reads 2.36 %, because the decision latch clears
+  `qp` slowly and a following fire pulse comes out short.
 - The comparator's offset sigma is 3.87 mV at fast_hot with the DAC at VDD - 0.2 V.
 - The transfer pulse spreads by about 1.9 over the corners and leaves only a few ps at either
   end of its 150 to 300 ps window.
@@ -115,7 +117,7 @@ Measured on one 8-core machine, one thread per ngspice run, while other runs sha
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 3 | 1351 to 1382 s of analysis in CI, about 23 CPU-minutes (3395 to 3581 s on an earlier extracted array, outside `make test`) |
+| `sndr` | 3 | 1351 to 1382 s of analysis in CI, about 23 CPU-minutes (2668 to 2785 s on the shielded extracted array, outside `make test`) |
 | `timing` | 9 (3 corners, 3 duties) | 117 to 126 s of analysis |
 | `startup` | 3 | about 126 s of analysis |
 | `cic_step` | 64 (20 samples at 3 corners, 4 nominal) | about 30 s |
