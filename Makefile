@@ -7,10 +7,11 @@ CROSSING_BENCHES := comparator_delay comp_offset exclusive cic_step event_weight
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: test pytest signoff sndr tables layout layout-png crossings solver-table clean
+.PHONY: test pytest signoff sndr tables layout layout-png rtl crossings solver-table clean
 
-# README test command: measurement tests, the layout, then every configuration, then the open items
-test: pytest layout signoff
+# README test command: measurement tests, the layout and the output register, then every
+# configuration, then the open items
+test: pytest layout rtl signoff
 
 pytest:
 	python3 -m pytest -q
@@ -26,7 +27,7 @@ signoff:
 	exit $$status
 
 # main job: the SNDR bench at one corner
-sndr: layout
+sndr: layout rtl
 	signoff sim $(CONFIG) sndr --corner $(CORNER)
 
 # sizing tables from ngspice
@@ -36,6 +37,25 @@ tables:
 # CIC array and its cell as GDS (build/gds/cic_array.gds, cic_cell.gds), from the gdstk script
 layout:
 	python3 layout/cic_array.py
+
+# output register for ngspice's d_cosim: an Icarus image for the register's own deck, and a
+# Verilator library for the sndr bench
+# The sndr deck runs a second transient after reset, where an Icarus instance reloads with no
+# ports, so that deck takes Verilator's. vlnggen builds in the current folder and names the
+# library after the first .v file.
+rtl: build/rtl/sar_out_cosim.vvp build/rtl/sar_out_cosim.so
+
+build/rtl/sar_out_cosim.vvp: rtl/sar_out.sv rtl/sar_out_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s sar_out_cosim -o $@ rtl/sar_out.sv rtl/sar_out_cosim.sv
+
+build/rtl/sar_out_cosim.so: rtl/sar_out.sv rtl/sar_out_cosim.sv
+	rm -rf build/rtl/verilator
+	mkdir -p build/rtl/verilator
+	cp rtl/sar_out_cosim.sv build/rtl/verilator/sar_out_cosim.v
+	cp rtl/sar_out.sv build/rtl/verilator/sar_out.v
+	cd build/rtl/verilator && ngspice vlnggen -- -sv --top-module sar_out_cosim sar_out_cosim.v sar_out.v
+	mv build/rtl/verilator/sar_out_cosim.so $@
 
 # small plot of the array for the documents
 layout-png:
