@@ -47,6 +47,7 @@ TIMING_KEYS = (
     "resolve_tau_ns",
     "resolve_ref_mv",
     "timeout_ns",
+    "capture_ns",
     "track_min_ns",
 )
 NON_NEGATIVE_KEYS = (
@@ -333,8 +334,15 @@ def regeneration_ns(params, input_v):
 
 
 def deadline_ns(params, fclk_hz, duty):
-    """Timeout after the CLK rising edge: the falling edge (duty / fclk) plus timeout_ns."""
-    return 1e9 * duty / fclk_hz + params["timing"]["timeout_ns"]
+    """Last instant after the CLK rising edge at which a decision is still captured.
+
+        t = duty / fclk + timeout_ns + capture_ns
+
+    The timeout raises TRACK timeout_ns after the falling edge, and the capture latches stay
+    open capture_ns longer, so a decision that lands in that window is captured as decided.
+    """
+    timing = params["timing"]
+    return 1e9 * duty / fclk_hz + timing["timeout_ns"] + timing["capture_ns"]
 
 
 def output_codes(bits, decided):

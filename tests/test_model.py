@@ -324,6 +324,18 @@ def test_output_substitution_follows_sar_out():
     assert model.output_codes(bits, np.ones_like(decided))[0] == 0b101011
 
 
+def test_capture_window_extends_the_deadline():
+    # deadline 5.0 + 0.35 + 0.3 ns at 100 MS/s, so comparator 0, holding at 5.5 ns, is in time;
+    # with a 0.1 ns window the deadline is 5.45 ns and bit 0 is lost
+    params = ideal(first_clock_ns=0.45, bit_ns=0.95, decision_ns=0.3, timeout_ns=0.35, capture_ns=0.3)
+    assert model.deadline_ns(params, 100e6, 0.5) == pytest.approx(5.65)
+    codes, decided = quiet_codes(params, [5e-3])
+    assert list(decided) == [True]
+    params = ideal(first_clock_ns=0.45, bit_ns=0.95, decision_ns=0.3, timeout_ns=0.35, capture_ns=0.1)
+    codes, decided = quiet_codes(params, [5e-3])
+    assert list(decided) == [False]
+
+
 # picks and figures
 
 
