@@ -1,4 +1,4 @@
-"""SNDR bench figures from the captured codes"""
+"""SNDR bench figures from the output register's codes, and the model at the same corner"""
 
 import os
 import sys
@@ -7,10 +7,70 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from mouflon import capture, measure  # noqa: E402
+from mouflon import capture, characterise, measure, model  # noqa: E402
 
 SIGNAL_BIN = 31
 COMPARATORS = 6
+CONVERSIONS = 64
+REGISTER_COLUMNS = 9
+CELLS_INCLUDE = ".include cells.spice"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def register_codes(path, vdd):
+    """CODE, VALID and META of the output register, one row a conversion.
+
+    Each row is "time code5 code4 code3 code2 code1 code0 valid meta" in seconds and volts.
+    """
+    table = capture.read_rows(path, columns=REGISTER_COLUMNS)
+    levels = capture.logic_levels(table[:, 1:], vdd)
+    weights = 2 ** np.arange(capture.BITS - 1, -1, -1)
+    return levels[:, : capture.BITS] @ weights, levels[:, -2].astype(bool), levels[:, -1].astype(bool)
+
+
+def best_estimate(codes, decided):
+    """Codes as sar_out gives them: from the highest undecided bit down, 1 then 0s."""
+    codes = np.array(codes, dtype=int)
+    for row in range(codes.size):
+        undecided = np.flatnonzero(~decided[row])
+        if undecided.size:
+            bit = capture.BITS - 1 - undecided[0]
+            codes[row] = (codes[row] >> (bit + 1) << (bit + 1)) | (1 << bit)
+    return codes
+
+
+def deck_header(run_dir):
+    """The run's own models, corner and options: its deck up to the cells' include."""
+    lines = (run_dir / "run.sp").read_text().splitlines()
+    if CELLS_INCLUDE not in lines:
+        raise SystemExit(f"{run_dir / 'run.sp'} has no '{CELLS_INCLUDE}' line")
+    header = run_dir / "model_header.spice"
+    header.write_text("\n".join(lines[1 : lines.index(CELLS_INCLUDE)]) + "\n")
+    return header
+
+
+def block_netlist(run_dir):
+    """The run's cells and the CIC cell's schematic, which the block decks use alone.
+
+    The converter holds the cells only inside the drawn array, so its netlist has no cic_cell
+    of its own; the model bench gets the same schematic from the sign-off netlist.
+    """
+    cells = (run_dir / "cells.spice").read_text()
+    netlist = run_dir / "model_cells.spice"
+    netlist.write_text(cells + "\n" + (ROOT / "cells" / "cic_cell.spice").read_text())
+    return netlist
+
+
+def model_sndr(run_dir, vdd, sample_delay_s):
+    """The model's SNDR on this record, blocks characterised at this corner, noise off."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    print(f"characterising the blocks at {corner} for the model, nominal devices")
+    params, cpu = characterise.characterise(
+        deck_header(run_dir), block_netlist(run_dir), run_dir / "model", corner, vdd, temp
+    )
+    params = model.load_parameters(run_dir / "model" / "model_parameters.json")
+    return model.sndr_nominal(params, start_s=sample_delay_s), sum(cpu.values())
 
 
 def main():
@@ -18,12 +78,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"reading captures in {run_dir}")
 
-    # codes as registered at the next clock edge
+    # captured D and DEC, and the register's codes one clock edge later
     # A captured output between the logic levels is a capture failure of the circuit, so it
     # counts as a mismatch and an undecided bit instead of stopping the measurement.
     outputs = capture.read_bits(run_dir / "capture.txt", vdd, mid_level_undecided=True)
-    if outputs.codes.size != 64:
-        raise SystemExit(f"expected 64 captured codes, read {outputs.codes.size}")
+    codes, valid, meta = register_codes(run_dir / "code.txt", vdd)
+    for name, record in (("captured", outputs.codes), ("registered", codes)):
+        if record.size != CONVERSIONS:
+            raise SystemExit(f"expected {CONVERSIONS} {name} codes, read {record.size}")
+    if not np.all(valid):
+        raise SystemExit(f"VALID is low for {int(np.count_nonzero(~valid))} registered codes")
 
     # decisions held in the stages at the end of each conversion
     decisions = capture.read_bits(run_dir / "decision.txt", vdd, mid_level_undecided=True)
@@ -32,8 +96,13 @@ def main():
     mismatches += outputs.mid_levels
     undecided = int(np.count_nonzero(~outputs.decided))
 
-    # spectrum of the 64 codes
-    result = measure.spectrum(outputs.codes - outputs.codes.mean(), signal_bin=SIGNAL_BIN)
+    # the register against its rule applied to the captured bits
+    expected = best_estimate(outputs.codes, outputs.decided)
+    register_mismatches = int(np.count_nonzero(codes != expected))
+    register_mismatches += int(np.count_nonzero(meta != np.any(~outputs.decided, axis=1)))
+
+    # spectrum of the 64 registered codes
+    result = measure.spectrum(codes - codes.mean(), signal_bin=SIGNAL_BIN)
 
     # DAC common mode at each comparator's start, against the input common mode
     cm_table = capture.read_rows(run_dir / "cm.txt", columns=1 + COMPARATORS)
@@ -43,7 +112,11 @@ def main():
         raise SystemExit("no comparator started in any conversion")
     drop_mv = np.where(started, 1e3 * ((vdd - 0.2) - starts), -np.inf)
 
-    print(f"codes: {' '.join(str(code) for code in outputs.codes)}")
+    # the model on the same record, sampled when TRACK fell in the first scored conversion
+    sample_delay = capture.read_rows(run_dir / "sample.txt", columns=1)[0, 0]
+    model_db, model_cpu = model_sndr(run_dir, vdd, sample_delay)
+
+    print(f"codes: {' '.join(str(code) for code in codes)}")
     for index in range(COMPARATORS):
         stage = COMPARATORS - 1 - index
         if np.any(started[:, index]):
@@ -52,9 +125,14 @@ def main():
     print(f"missing_starts = {int(np.count_nonzero(~started))}")
     print(f"capture_mismatches = {mismatches}")
     print(f"undecided_bits = {undecided}")
+    print(f"register_mismatches = {register_mismatches}")
+    print(f"meta_codes = {int(np.count_nonzero(meta))}")
     print(f"sndr_db = {result.sndr_db:.3f}")
     print(f"sfdr_db = {result.sfdr_db:.3f}")
     print(f"enob_bits = {result.enob_bits:.3f}")
+    print(f"model_sndr_db = {model_db:.3f}")
+    print(f"sndr_delta_db = {abs(model_db - result.sndr_db):.3f}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
 
 
 if __name__ == "__main__":
