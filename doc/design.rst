@@ -457,3 +457,109 @@ The StrongARM gave 295, 485 and 234 ps, a 94 mV common-mode drop at tt and a los
 of 466 mV at tt for 1 uV in the same bench. The larger input pair draws about 50% more
 inversion charge from the DAC nodes. The delay and the offset at fast_hot, cm_drop = 0, remain
 open.
+
+Output register
+---------------
+
+``rtl/sar_out.sv`` registers D[5:0] and DEC[5:0] at the rising CLK edge after CAPTURE and gives
+CODE[5:0] (offset binary, D5 the MSB), VALID and META. D and DEC change only at CAPTURE, 3 to
+8.5 ns after the clock edge, so the register has at least 1.5 ns of setup and 3 ns of hold.
+RST_N is asynchronous and clears every output. VALID rises with the first registered conversion
+after reset.
+
+A bit whose comparator had not decided when the timeout raised TRACK is undecided, and so is
+every bit below it. The residue then sat close to that comparator's threshold, so the register
+gives the code just above that transition: the highest undecided bit reads 1, the bits below it
+read 0, and META is set. The error is at most half an LSB about the transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``clk``
+     - in
+     - converter clock, 100 MHz
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``d[5:0]``, ``dec[5:0]``
+     - in
+     - captured bits and decided flags of the converter
+   * - ``code[5:0]``
+     - out
+     - offset-binary code, best estimate where a bit is undecided
+   * - ``valid``
+     - out
+     - a registered conversion is on ``code``
+   * - ``meta``
+     - out
+     - the conversion had an undecided bit
+
+The register is checked by a self-checking Icarus testbench (``tests/logic/sar_out_tb.sv``) against
+a reference model written as a loop over the bits, with every one of the 64 DEC patterns and
+fixed-seed random stimulus, and by a reset test that counts unknown outputs after reset at
+power-up and in operation (``benches/logic_bench.py``). ``scripts/flow_sar_out.py`` takes it
+through the kit's stock OpenROAD flow with the slow and fast Liberty and reports route
+violations and each corner's slack with a 5 % derate, from ``flow/sar_out/``. In the ``sndr``
+bench the register runs in ngspice's d_cosim as a Verilator library, and the codes that the
+bench scores are the register's. The bridges take their threshold (50 % of VDD), delay (253 ps)
+and edges (172 and 131 ps) from the kit's typical Liberty of ``sg13g2_dfrbpq_1``, the flip-flop
+that synthesis uses.
+
+Model of errors and noise
+-------------------------
+
+``mouflon/model.py`` follows the conversion step by step, vectorised over mismatch draws and
+samples. The sampled differential input is the sampler's polynomial of the input plus kT/C of
+each DAC node. Comparator 5 decides the sign of the input plus its offset and noise, and the MSB
+event then lowers the node that it found higher by the sum of sixteen cell steps. After each of
+comparators 4 to 1 the group that the bit owns does the same, and comparator 0 ends the
+conversion. Each step is the bit event's unit step at the node's level below the input common
+mode, scaled by the MSB event's weight ratio in the MSB event, by the cell's own error and by
+the error that its group's pulse generator shares. Each comparator's offset is drawn once per
+model converter at the DAC common mode that it sees. A comparator decides at its clock time plus
+its decision delay plus ``tau ln(v_ref/|v|)`` for inputs below ``v_ref``; a comparator that has
+not decided by the timeout leaves its bit and those below it undecided, and the code is taken as
+``sar_out`` takes it.
+
+The ``model`` bench (``benches/model_bench.py``) characterises the blocks at the corner and
+mismatch sample that it is given, with the short decks in ``benches/model/``, writes
+``model_parameters.json`` and prints the model's figures over 200 fixed-seed draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - How it is measured
+   * - Unit step, step against the DAC level, MSB-event weight, DAC node capacitance
+     - ``array.sp``
+     - extracted array with pulse generators 5 and 4: the MSB event on ``dac_n`` and group 4's
+       bit event on ``dac_p`` from the same level, at the common mode and 0.15, 0.25 and 0.35 V
+       below it; the node capacitance from a known 50 fC injected into the held node
+   * - Cell spread
+     - ``cell_spread.sp``
+     - sixteen cells, each on its own tracked node, fired by one pulse generator, so that one
+       mismatch sample gives sixteen steps from their own devices
+   * - Comparator offsets and regeneration
+     - ``comparators.sp``
+     - six comparators with their samplers and DAC node load on one slow ramp at cm_drop 0,
+       0.15 and 0.30 V; the decision delay against the distance from the trip point gives tau
+   * - Comparator noise (estimate)
+     - ``comparator_noise.sp``
+     - ``.noise`` of the comparator's tail and input pair at the start of evaluation, integrated
+       over the integration time measured in ``comparators.sp``; the latch's noise is left out
+   * - Sampler polynomial
+     - ``sampler.sp``
+     - sixteen held samples at 48.4 MHz with 1.5 ns of track, fitted to c1, c2 and c3
+   * - Bit time, first clock, timeout
+     - ``timing.sp``
+     - clock generator and stages 5 to 3 with sixteen cells and the drawn line loads, DC input
+
+ngspice has no periodic noise analysis, so the comparator noise is an estimate from ``.noise``
+and is printed as one. The transistor ``sndr`` bench is noiseless, so its post script runs the
+same characterisation at its corner on nominal devices and the model with its noise terms off on
+the same 64-point record, sampled at the instant TRACK falls, and prints the difference as
+``sndr_delta_db``.

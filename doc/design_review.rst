@@ -24,8 +24,12 @@ Review of the plan
      - CAPTURE at TRACK's rising edge closes a capture latch per stage, and D and DEC are
        held from one CAPTURE to the next.
      - The ``capture_integrity`` row: the ``sndr`` run compares the captured D and DEC with
-       every stage's held decision in every conversion, at every corner. The 45% and 55%
-       duty runs at slow_cold and the Icarus bench: not yet (corner closure, output logic).
+       every stage's held decision in every conversion, at every corner. The ``logic_bench`` and
+       ``logic_reset`` rows (Icarus bench of ``sar_out``, with D and DEC changing only at
+       CAPTURE), and the flow's setup and hold rows with D and DEC arriving 3 to 8.5 ns after
+       the edge. In the ``sndr`` run the register's codes are compared with its rule applied to
+       the captured bits (``register_mismatches``). The 45% and 55% duty runs of ``sndr`` at
+       slow_cold: not yet (listed as ``duty-cycle``).
    * - DR2
      - A CIC mux gated by the held bit of the previous conversion sent part of a packet from
        the wrong node.
@@ -51,8 +55,9 @@ Review of the plan
      - serious
      - Each comparator is reset as soon as its stage holds the decision, which starts its
        transfer pulse.
-     - Visible in every ``sndr`` run. The model's DNL row with measured factors: not yet
-       (model step).
+     - Visible in every ``sndr`` run. The ``dnl`` row: the model bench measures each
+       comparator's offset with its samplers and the DAC node's load at the three common-mode
+       points, and the model draws it at the common mode that each comparator sees.
    * - DR5
      - Comparator inversion charge added to the CIC drop and pulled the DAC common mode
        outside the offset row's points.
@@ -71,7 +76,9 @@ Review of the plan
      - The noise budget cost 1 dB, and a model with noise would fail the agreement row.
      - moderate
      - Noise budget 0.06 LSB rms, agreement with noise off.
-     - Not yet (model step).
+     - The ``model_agreement`` row runs the model with its noise terms off; the ``model``
+       bench prints the noise's cost in dB apart (``noise_cost_db``), from a ``.noise``
+       estimate.
    * - DR8
      - The lowest DAC node was counted with the steps twice.
      - moderate
@@ -116,7 +123,7 @@ Second review
      - serious
      - The ``full_scale_typical`` row holds ``sndr.full_scale_vpp`` within 0.57 to
        0.63 V at tt.
-     - The ``full_scale_typical`` row. On the extracted array: not yet (layout step).
+     - The ``full_scale_typical`` row, on the extracted array.
 
 Review of the first circuit
 ---------------------------

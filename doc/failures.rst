@@ -656,3 +656,55 @@ fragile. ``rshunt=1e12`` (1 Tohm from every node to ground, 1 pA at 1 V, about 1
 node over a conversion) lets gmin stepping converge at once; KLU did too, but the solver
 choice belongs to the solver table. The option is in the converter's sign-off configuration,
 so every bench of the converter and the crossings have it.
+
+The converter on the extracted array at four corners (open)
+-----------------------------------------------------------
+With the drawn array's layout key in the converter's configuration, every converter bench
+simulates the array's C-only extraction with the leaf cells as schematics. ``signoff sim``,
+nominal devices, one run a corner (tt, slow_cold, slow_hot, fast_hot):
+
+* ``sndr``: 36.50, 31.80, 38.51 and 37.41 dB, full scale 0.613, 0.545, 0.597 and 0.631 Vpp.
+  ``sndr_corners`` holds at every corner, but at slow_cold every conversion loses its last bit
+  to the timeout (64 undecided bits, 13 capture mismatches) and comparator 0 is not clocked in 5
+  conversions, and at slow_hot 3 bits are undecided and 93 captured bits differ from the held
+  decisions, because the last comparators decide while the capture latches are open.
+* ``unselected``: 0.28, 2.36, 0.26 and 0.16 % of a packet. slow_cold misses 0.5 %, because the
+  bench's 1 ns reset window and the slow ``qp`` clear shorten the next fire pulse (see the entry
+  on the extracted array in the converter's benches).
+* ``event_weight``: 0.993, 1.007, 0.998 and 0.991, met at every corner, where the schematic array
+  gave 0.990 at tt and 0.981 at slow_cold.
+* ``timing``: 0.96, 1.47, 1.46 and 0.73 ns a bit; slow_cold and slow_hot are ended by the
+  timeout (7.42 and 7.86 ns after the edge).
+* ``cic_step`` (20 samples): sigma/mean 1.06, 2.62, 2.39 and 0.97 %.
+
+The rows once met on the schematic array that the extraction misses are ``unselected_charge`` and
+``comparator_starts`` at slow_cold. The slow_cold bit loop already has four recorded attempts
+(conversion too slow for the timeout), so these stay open with their figures until the bit loop
+is redesigned.
+
+The fourth corner, slow_hot (open)
+----------------------------------
+At ss, 1.08 V, 85 C the bit loop is as slow as at slow_cold (1.46 ns a bit on the extracted
+array) and the timeout delay is longest (2.87 ns), so every conversion of the 50 % duty runs is
+ended by the timeout 7.86 ns after the edge. ``timing`` at 45 % duty ends all 4 conversions by
+the timeout. At 55 % duty the conversions end by themselves at 8.36 ns, within 15 ps of the
+timeout, and in the next conversion comparator 4 is clocked 0.3 ns after comparator 5, before
+the MSB event (23 comparator clocks rise while another is high over the run, and the run's
+first conversion clocks every comparator within 0.35 ns). The ``startup`` bench's last read at
+slow_hot has an undecided bit, so the code is not counted as settled, although it reads 42 from
+the third edge on. Every other row holds there: ``cic_step_spread`` 2.39 %, ``event_weight_ratio``
+0.998, ``unselected_charge`` 0.26 %, ``timeout_delay`` 2.87 ns with 1.63 ns of track left at 55 %
+duty, and the array's ``dac_balance`` 0.052 % and ``step_balance`` 0.060 %. The misses are in
+``signoff/pending``. They share the slow_cold cause, the bit loop's speed, which comes back with
+new levers in a later step of work.
+
+Output register in the sndr run with Icarus
+-------------------------------------------
+``sar_out`` first ran in the ``sndr`` deck through d_cosim with Icarus (``ivlng``). The deck runs a
+second transient after ``alterparam`` and ``reset``, and there the Icarus instance reloads with
+no ports (ngspice warns of mismatched XSPICE and co-simulator input counts, 14 against 0), so
+CODE and VALID stay low for the whole record and only a warning tells. In a shortened copy of
+the deck, a Verilator library built from the same RTL (``ngspice vlnggen``) registered all six
+conversions as the captured D and DEC. The ``sndr`` deck takes the Verilator library, the
+register's own deck keeps Icarus, and the post script fails unless VALID is high for every
+registered code.
