@@ -12,31 +12,15 @@ from mouflon import capture, characterise, measure, model  # noqa: E402
 SIGNAL_BIN = 31
 COMPARATORS = 6
 CONVERSIONS = 64
-REGISTER_COLUMNS = 9
 CELLS_INCLUDE = ".include cells.spice"
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def register_codes(path, vdd):
-    """CODE, VALID and META of the output register, one row a conversion.
-
-    Each row is "time code5 code4 code3 code2 code1 code0 valid meta" in seconds and volts.
-    """
-    table = capture.read_rows(path, columns=REGISTER_COLUMNS)
-    levels = capture.logic_levels(table[:, 1:], vdd)
-    weights = 2 ** np.arange(capture.BITS - 1, -1, -1)
-    return levels[:, : capture.BITS] @ weights, levels[:, -2].astype(bool), levels[:, -1].astype(bool)
-
-
 def best_estimate(codes, decided):
-    """Codes as sar_out gives them: from the highest undecided bit down, 1 then 0s."""
-    codes = np.array(codes, dtype=int)
-    for row in range(codes.size):
-        undecided = np.flatnonzero(~decided[row])
-        if undecided.size:
-            bit = capture.BITS - 1 - undecided[0]
-            codes[row] = (codes[row] >> (bit + 1) << (bit + 1)) | (1 << bit)
-    return codes
+    """Codes as sar_out gives them, from the captured codes and decided flags (dec5 first)."""
+    bits = np.array([(codes >> k) & 1 for k in range(capture.BITS)], dtype=bool)
+    flags = decided[:, ::-1].T
+    return model.output_codes(bits, flags)
 
 
 def deck_header(run_dir):
@@ -82,7 +66,7 @@ def main():
     # A captured output between the logic levels is a capture failure of the circuit, so it
     # counts as a mismatch and an undecided bit instead of stopping the measurement.
     outputs = capture.read_bits(run_dir / "capture.txt", vdd, mid_level_undecided=True)
-    codes, valid, meta = register_codes(run_dir / "code.txt", vdd)
+    codes, valid, meta = capture.read_register(run_dir / "code.txt", vdd)
     for name, record in (("captured", outputs.codes), ("registered", codes)):
         if record.size != CONVERSIONS:
             raise SystemExit(f"expected {CONVERSIONS} {name} codes, read {record.size}")

@@ -7,6 +7,7 @@ import numpy as np
 
 BITS = 6
 COLUMNS = 1 + 2 * BITS
+REGISTER_COLUMNS = 1 + BITS + 2
 HIGH_FRACTION = 0.7
 LOW_FRACTION = 0.3
 
@@ -82,3 +83,23 @@ def read_bits(path, vdd, mid_level_undecided=False):
     weights = 2 ** np.arange(BITS - 1, -1, -1)
     return Capture(time=table[:, 0], codes=bits @ weights, decided=decided,
                    mid_levels=int(np.count_nonzero(mid)) if mid_level_undecided else 0)
+
+
+class Register(NamedTuple):
+    codes: np.ndarray
+    valid: np.ndarray
+    meta: np.ndarray
+
+
+def read_register(path, vdd):
+    """Codes (offset binary, code5 the MSB), VALID and META of the output register per row.
+
+    Each row is "time code5 code4 code3 code2 code1 code0 valid meta" in seconds and volts.
+    A level between the logic levels is an error.
+    """
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    levels = logic_levels(read_rows(path, columns=REGISTER_COLUMNS)[:, 1:], vdd)
+    weights = 2 ** np.arange(BITS - 1, -1, -1)
+    return Register(codes=levels[:, :BITS] @ weights, valid=levels[:, BITS].astype(bool),
+                    meta=levels[:, BITS + 1].astype(bool))

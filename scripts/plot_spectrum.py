@@ -20,15 +20,18 @@ SIGNAL_BIN = 31
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run_dir", type=Path, help="folder of one sndr run (holds capture.txt)")
+    parser.add_argument("run_dir", type=Path, help="folder of one sndr run (holds code.txt)")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--label", required=True, help="corner and source, printed in the title")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
 
-    # read the 64 codes and take their spectrum
-    print(f"reading {args.run_dir / 'capture.txt'}")
-    codes = capture.read_bits(args.run_dir / "capture.txt", args.vdd).codes
+    # read the output register's 64 codes and take their spectrum
+    print(f"reading {args.run_dir / 'code.txt'}")
+    register = capture.read_register(args.run_dir / "code.txt", args.vdd)
+    if not register.valid.all():
+        raise SystemExit("the register's VALID is low in the record")
+    codes = register.codes
     result = measure.spectrum(codes - codes.mean(), signal_bin=SIGNAL_BIN)
     power_dbfs = 10 * np.log10(np.maximum(result.power, 1e-20) / (32.0**2 / 2))
 
