@@ -205,8 +205,11 @@ end
 * power over the 64 conversions, VDD and VCIC together
 meas tran i_vdd avg i(vdd) from=41n to=681n
 meas tran i_vcic avg i(vcic) from=41n to=681n
-let p_mw = -1e3*(i_vdd*v(vdd)[0] + i_vcic*v(vcic_source)[0])
-let p_mw_value = p_mw
+let p_vdd_value = -1e3*i_vdd*v(vdd)[0]
+let p_vcic_value = -1e3*i_vcic*v(vcic_source)[0]
+let p_mw_value = p_vdd_value + p_vcic_value
+echo "power_vdd_mw = $&p_vdd_value"
+echo "power_vcic_mw = $&p_vcic_value"
 echo "power_mw = $&p_mw_value"
 rusage time
 .endc
