@@ -335,8 +335,10 @@ def characterise(header, netlist, folder, corner, vdd, temp, seed=None, decks=No
 
     # bit-loop timing
     timing, _ = runner.run("timing")
-    first_clock, bit_54, bit_43, timeout, capture = require(
-        timing, ["first_clock_ns", "bit_54_ns", "bit_43_ns", "timeout_ns", "capture_ns"], "timing"
+    first_clock, bit_54, bit_43, timeout, capture, decision = require(
+        timing,
+        ["first_clock_ns", "bit_54_ns", "bit_43_ns", "timeout_ns", "capture_ns", "decision_ns"],
+        "timing",
     )
 
     params = {
@@ -361,7 +363,7 @@ def characterise(header, netlist, folder, corner, vdd, temp, seed=None, decks=No
         "timing": {
             "first_clock_ns": first_clock,
             "bit_ns": (bit_54 + bit_43) / 2,
-            "decision_ns": comparators["delay_at_ref_s"] * 1e9,
+            "decision_ns": decision,
             "resolve_tau_ns": comparators["resolve_tau_s"] * 1e9,
             "resolve_ref_mv": RESOLVE_REF * 1e3,
             "timeout_ns": timeout,

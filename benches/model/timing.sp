@@ -1,8 +1,7 @@
 Bit-loop timing of the first three stages, large DC input
 
-* clock_gen, stages 5 to 3 with the pulse generators of stages 5 and 4, sixteen cells with
-* the wire loads of the drawn fire and select routes, and the samplers on Cs. No stage below
-* 3 exists, so every conversion is ended by the timeout.
+* clock_gen, stages 5 to 3 with the pulse generators of stages 5 and 4, the drawn array and
+* the samplers. No stage below 3 exists, so every conversion is ended by the timeout.
 .param cm={vdd-0.2}
 .param diff_dc=0.06
 .param fclk=100e6 duty=0.5
@@ -13,7 +12,6 @@ Bit-loop timing of the first three stages, large DC input
 Vdd vdd 0 {vdd}
 Vcic vcic_source 0 {vcic}
 Rcic vcic_source vcic 10
-Cvcic vcic 0 1.4p
 
 * clock through 50 ohm, 100 ps edges, first rising edge at 1 ns
 Vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p {duty/fclk-100p} {1/fclk})
@@ -26,8 +24,6 @@ Rinp inp_source vinp 50
 Rinn inn_source vinn 50
 Xsample_p vinp dac_p track vdd 0 bootstrap_switch
 Xsample_n vinn dac_n track vdd 0 bootstrap_switch
-XCs_p dac_p 0 cap_cmim w=18.2u l=18.2u
-XCs_n dac_n 0 cap_cmim w=18.2u l=18.2u
 
 Xclock clk 0 track capture rst start_b5 sel5 vdd 0 clock_gen
 Xcomp5 dac_p dac_n clk5 outp5 outn5 vdd 0 comparator
@@ -49,38 +45,17 @@ Xcomp2 dac_p dac_n 0 outp2 outn2 vdd 0 comparator
 Xcomp1 dac_p dac_n 0 outp1 outn1 vdd 0 comparator
 Xcomp0 dac_p dac_n 0 outp0 outn0 vdd 0 comparator
 
-* sixteen cells in their groups
-Xcell0 dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 cell_sel4 vcic vdd 0 cic_cell
-Xcell1 dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 cell_sel4 vcic vdd 0 cic_cell
-Xcell2 dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 cell_sel4 vcic vdd 0 cic_cell
-Xcell3 dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 cell_sel4 vcic vdd 0 cic_cell
-Xcell4 dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 cell_sel4 vcic vdd 0 cic_cell
-Xcell5 dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 cell_sel4 vcic vdd 0 cic_cell
-Xcell6 dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 cell_sel4 vcic vdd 0 cic_cell
-Xcell7 dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 cell_sel4 vcic vdd 0 cic_cell
-Xcell8 dac_p dac_n fire_p5 fire_n5 0 0 cell_sel3 vcic vdd 0 cic_cell
-Xcell9 dac_p dac_n fire_p5 fire_n5 0 0 cell_sel3 vcic vdd 0 cic_cell
-Xcell10 dac_p dac_n fire_p5 fire_n5 0 0 cell_sel3 vcic vdd 0 cic_cell
-Xcell11 dac_p dac_n fire_p5 fire_n5 0 0 cell_sel3 vcic vdd 0 cic_cell
-Xcell12 dac_p dac_n fire_p5 fire_n5 0 0 0 vcic vdd 0 cic_cell
-Xcell13 dac_p dac_n fire_p5 fire_n5 0 0 0 vcic vdd 0 cic_cell
-Xcell14 dac_p dac_n fire_p5 fire_n5 0 0 0 vcic vdd 0 cic_cell
-Xcell15 dac_p dac_n fire_p5 fire_n5 0 0 0 vcic vdd 0 cic_cell
+* the drawn array with both Cs and its VCIC decoupling, groups 3 to 1 idle
+Xdac dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 0 0 0 0 0 0 cell_sel4 cell_sel3 0 0 vcic vdd 0 cic_array
 
-* drawn route loads: the MSB lines, group 4's lines with its dummy inputs, the select routes
-Cwire_p5 fire_p5 0 174f
-Cwire_n5 fire_n5 0 174f
-Cwire_p4 fire_p4 0 360f
-Cwire_n4 fire_n4 0 360f
-Cwire_sel4 cell_sel4 0 319f
-Cwire_sel3 cell_sel3 0 160f
+* estimated wire loads of the converter's top level
 Cwire_track track 0 20f
 Cwire_capture capture 0 15f
 Cwire_rst rst 0 20f
 
 .control
 set num_threads=1
-save clk track capture clk5 clk4 clk3 vdd
+save clk track capture clk5 clk4 clk3 valid5 vdd
 tran 20p 19.5n
 let half = v(vdd)[0]/2
 
@@ -92,8 +67,10 @@ let t_clk3 = -1
 let t_fall = -1
 let t_track = -1
 let t_capture = -1
+let t_valid5 = -1
 meas tran t_edge when v(clk)=$&half rise=2
 meas tran t_clk5 when v(clk5)=$&half rise=1 from=10.5n
+meas tran t_valid5 when v(valid5)=$&half rise=1 from=10.5n
 meas tran t_clk4 when v(clk4)=$&half rise=1 from=10.5n
 meas tran t_clk3 when v(clk3)=$&half rise=1 from=10.5n
 meas tran t_fall when v(clk)=$&half fall=2
@@ -101,7 +78,7 @@ meas tran t_track when v(track)=$&half rise=1 from=$&t_fall
 
 * the capture latches close when CAPTURE falls after TRACK has risen
 meas tran t_capture when v(capture)=$&half fall=1 from=$&t_track
-if t_edge < 0 or t_clk5 < t_edge or t_clk4 < t_clk5 or t_clk3 < t_clk4 or t_fall < 0 or t_track < t_fall or t_capture < t_track
+if t_edge < 0 or t_clk5 < t_edge or t_clk4 < t_clk5 or t_clk3 < t_clk4 or t_fall < 0 or t_track < t_fall or t_capture < t_track or t_valid5 < t_clk5
   echo "error: a comparator clock or the timeout is missing in the second conversion"
   quit 1
 end
@@ -110,10 +87,12 @@ let bit_54 = 1e9*(t_clk4 - t_clk5)
 let bit_43 = 1e9*(t_clk3 - t_clk4)
 let timeout = 1e9*(t_track - t_fall)
 let capture_window = 1e9*(t_capture - t_track)
+let decision = 1e9*(t_valid5 - t_clk5)
 echo "figure: first_clock_ns = $&first_clock"
 echo "figure: bit_54_ns = $&bit_54"
 echo "figure: bit_43_ns = $&bit_43"
 echo "figure: timeout_ns = $&timeout"
 echo "figure: capture_ns = $&capture_window"
+echo "figure: decision_ns = $&decision"
 .endc
 .end
