@@ -708,3 +708,40 @@ the deck, a Verilator library built from the same RTL (``ngspice vlnggen``) regi
 conversions as the captured D and DEC. The ``sndr`` deck takes the Verilator library, the
 register's own deck keeps Icarus, and the post script fails unless VALID is high for every
 registered code.
+
+Model lost every late decision at slow_hot
+------------------------------------------
+The model's first deadline for a decision was the timeout alone, the clock's falling edge plus
+the timeout delay. At slow_hot the transistor converter ends every conversion by the timeout
+too, but comparator 0's late decision still lands while the capture latches are open, so only
+3 of 64 conversions had an undecided bit, where the model left 46 undecided and read 30.87 dB
+against the transistors' 37.94 dB (``sndr`` post script on the extracted array's run, nominal
+devices). The model's deadline now adds the capture window, CAPTURE falling after TRACK has
+risen, which the model bench's ``timing`` deck measures (0.45 ns at slow_hot). The model then
+leaves 3 conversions undecided and reads 34.90 dB. The remaining 3.0 dB is the record's: on
+64 points every code that flips near a transition moves SNDR by about 0.7 dB, and the model's
+SNDR at slow_hot moves between 34.9 and 37.3 dB when any one term changes by a tenth of an LSB
+(flat steps, an MSB weight ratio of 1, no mean comparator offset, or the sampling instant
+0.2 ns later). The agreement row stays open at slow_hot (see ``signoff/pending``).
+
+Planted fault for a model figure (open)
+---------------------------------------
+The circuit fault ``narrow_input_pair`` (the comparator's input pair drawn with the finger
+width as its total width) raises the offset sigma from 2.2 to 3.1 mV to 5.3 to 6.7 mV at tt,
+and the model bench's ``dnl`` reads 1.20 to 1.60 LSB over three samples in a patched copy, two
+of them above 1.3 LSB, against 0.67 to 1.00 LSB without it. The ``dnl`` row already fails at fast_hot without the
+fault (1.68 LSB, from the comparator's offset at fast_hot), so signoff cannot judge a fault on
+that row. Four slips aimed at ``sfdr`` instead, each run by the model bench in a patched copy
+with two samples, left it above 47 dB, because the bootstrapped sampler stays linear and equal
+comparator offsets act as an input offset in a loop-unrolled converter:
+
+#. the sampler's boost-path device to vss instead of the input: the comparators' deck stops,
+   because the samplers no longer track (a crash, which catches nothing);
+#. the boost connection device ten times narrower (0.8 um): 47.7 to 50.2 dB at tt;
+#. VCIC at 0.90 V instead of 0.70 V, with less injector headroom: 47.7 to 50.1 dB at fast_hot;
+#. the sampling switch at L = 0.5 um instead of 0.13 um: 48.3 to 49.9 dB at tt.
+
+Since the model's timing came from the drawn array and the stage's ``valid``, ``sfdr`` fails at
+slow_cold too (40.7 dB in one sample), so neither row can judge a fault now. The fault stays on
+the ``dnl`` row, listed as open, until the comparator's offset at fast_hot and the slow bit loop
+are mended.

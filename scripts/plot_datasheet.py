@@ -19,7 +19,7 @@ from mouflon import measure, model  # noqa: E402
 CORNERS = ("slow_cold", "slow_hot", "tt", "fast_hot")
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 LINEARITY_DRAWS = 200
-LINEARITY_SEED = 0
+LINEARITY_SEED = 2039  # the model bench's own draws
 
 
 def run_figures(folder):
