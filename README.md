@@ -49,17 +49,17 @@ typical and maximum.
 | MSB-event weight over bit-event weight, per cell | 0.99 to 1.01 | 0.993 | 1.007 | 0.998 | 0.991 | | `event_weight` sim, extracted |
 | Charge from the unselected node | 0.5 | 0.28 | 2.36 | 0.26 | 0.16 | % of packet | `unselected` sim, extracted (unmet at slow_cold) |
 | Start-up | 4 | 2 | no settled code | last read undecided | 2 | cycles | `startup` sim, extracted (unmet at the slow corners) |
-| DNL p95 over 200 draws, 3 samples | 1.3 | MODEL_DNL | | | | LSB | `model` sim |
-| SFDR median near Nyquist, 4096 points, 3 samples | 42 | MODEL_SFDR | | | | dB | `model` sim |
-| INL p95 (stretch) | 0.8 | MODEL_INL | | | | LSB | `model` sim |
-| SNDR at 150 MS/s (stretch, tt) | 33 | MODEL_150 | | | | dB | `model` sim |
+| DNL p95 over 200 draws, 3 samples | 1.3 | 0.67 to 1.00 | 1.27 to 1.71 | 1.02 to 1.19 | 1.00 to 1.68 | LSB | `model` sim (unmet at slow_cold and fast_hot) |
+| SFDR median near Nyquist, 4096 points, 3 samples | 42 | 48.5 to 49.9 | 40.7 to 45.0 | 47.7 to 48.3 | 45.5 to 48.0 | dB | `model` sim (unmet at slow_cold) |
+| INL p95 (stretch) | 0.8 | 0.71 to 1.08 | 1.07 to 1.41 | 1.06 to 1.28 | 1.11 to 1.86 | LSB | `model` sim |
+| SNDR at 150 MS/s (stretch, tt) | 33 | 34.8 to 35.7 | | | | dB | `model` sim |
 | Output register: testbench failures, unknowns after reset | 0 | 0, 0 | | | | | `logic` sim, RTL |
 | Output register flow: route violations, setup / hold slack slow, fast | 0, 0 | 0; 1.281 / 0.374, 1.358 / 0.183 | | | | ns | `flow` sim, OpenROAD, 5 % derate |
 | CIC array area | | 1.062e5 | | | | um2 | `signoff run signoff/cic_array.toml`, drawn |
 | DAC_P / DAC_N imbalance, MSB step balance | 0.25, 1 | | | 0.052, 0.060 | | % | `array_balance`, `array_step` sim on the array alone at slow_hot, extracted; the other corners in CI |
 
 The spectrum at tt is in `doc/plots/sndr_tt.png` (`scripts/plot_spectrum.py` on the `sndr` run's
-capture), SNDR and full scale against corner in `doc/plots/corners.png`, the model's DNL and INL
+register codes), SNDR and full scale against corner in `doc/plots/corners.png`, the model's DNL and INL
 in `doc/plots/model_linearity.png` (both `scripts/plot_datasheet.py`), and the array's layout in
 `doc/plots/cic_array_layout.png` (`make layout-png`). The blocks at the specification's
 crossings are in `doc/crossings.rst`.
@@ -77,7 +77,9 @@ items are in `signoff/pending`.
 - The comparator's offset sigma is 3.87 mV at fast_hot with the DAC at VDD - 0.2 V, and the
   model's DNL at fast_hot reaches 1.68 LSB in one of three samples.
 - The model is 1.95 dB from the transistors at slow_hot on the 64-point record.
-- The planted fault on the model's DNL cannot be judged while that row fails at fast_hot.
+- The planted circuit fault for a model figure (on `dnl`) cannot be judged while `dnl` fails
+  at slow_cold and fast_hot and `sfdr` at slow_cold; the model reads these misses from the
+  slow bit loop and the comparator's offset at fast_hot.
 - `unselected` reads 2.36 % at slow_cold on the extracted array.
 
 ## Using it
@@ -131,7 +133,7 @@ the CIC array extracted.
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 4 | SNDR_TIME |
+| `sndr` | 4 | 4037 to 4994 s of analysis with the register in d_cosim (67 to 83 CPU-minutes; 2715 to 2833 s without it), and about 4 CPU-minutes of block characterisation in its post script |
 | `timing` | 12 (4 corners, 3 duties) | 196 s of analysis at tt |
 | `startup` | 4 | 344 to 408 s of analysis |
 | `cic_step` | 85 (20 samples at 4 corners, 4 nominal, the headroom crossing) | about 60 s |
