@@ -215,3 +215,66 @@ at other clock rates and crossings). Each finding now has a test or run.
        and ``make solver-table`` compares them against a 10 ps reference run.
      - ``make solver-table``, whose table goes in the README: not run on the present
        circuit (listed as ``cpu-budget``). ``.ci/run`` prints its own wall time.
+
+Review of the corners work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4.1
+     - The comparator is a double-tail whose second stage is a cross-coupled latch on one
+       PMOS tail, not a StrongARM; its offset is 3.87 mV at fast_hot, cm_drop 0.
+     - serious
+     - Not yet: a StrongARM latch as the pre-amplifier's load, sized by the shares script.
+     - ``comp_offset`` at every corner and point, now with slow_hot (1.67 to 2.05 mV there).
+       The StrongARM itself: not yet (its own step of work).
+   * - R4.2
+     - The converter's rows simulated the CIC array's schematic, while ``sndr_corners`` is
+       specified on the extracted array.
+     - serious
+     - The array's layout key is in the converter's configuration, so every converter bench
+       simulates the extraction; what fails is listed with its figure. The ``unselected``
+       bench's reset window and the slow ``qp`` clear: not yet.
+     - Every converter row at every corner on the extracted array, in ``make test``; the
+       misses (``unselected_charge`` and ``comparator_starts`` at slow_cold among them) are in
+       ``signoff/pending``.
+   * - R4.3
+     - ss 1.08 V 85 C was outside CI, and every conversion there is ended by the timeout.
+     - serious
+     - slow_hot is a locked corner, in the converter's and the array's configurations.
+     - Every row at slow_hot in ``make test``; the misses (``conversion_time``,
+       ``no_timeout``, ``undecided_bits``, ``capture_integrity``, ``startup``,
+       ``model_agreement``) are in ``signoff/pending``.
+   * - R4.4
+     - One bit takes 1.435 ns at slow_cold and 1.448 ns at slow_hot, and the timeout delay
+       follows temperature.
+     - serious
+     - Not yet (compact array).
+     - ``timing`` at every corner on the extracted array: 1.47 and 1.46 ns a bit.
+   * - R4.5
+     - The drawn array is 0.107 mm2, its lines heavy, and power at tt 2.25 mW.
+     - serious
+     - Not yet (compact array).
+     - ``sndr`` prints VDD and VCIC power apart (2.44 and 0.13 mW at tt on the extraction);
+       the breakdown by block: not yet.
+   * - R4.6
+     - ``cic_step``'s spread mixes the pulse generator's mismatch, common to a group, with the
+       cells'.
+     - moderate
+     - The model draws a group part and a cell part apart (``group_sigma_rel``,
+       ``cell_sigma_rel``). The model bench measures only the combined spread, which it gives
+       to the cells, and sets the group part to zero: not yet measured apart.
+     - The model's tests check each part alone. The benches that measure them apart: not yet.
+   * - R4.7
+     - An extracted ``sndr`` run takes 2668 to 3011 s, and CI nears an hour.
+     - moderate
+     - Not yet. With the output register in d_cosim one extracted run takes 4037 to 4994 s.
+     - ``make solver-table`` on the present circuit: not yet (listed as ``cpu-budget``). CI's
+       wall time is in the README.
