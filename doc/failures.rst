@@ -745,3 +745,14 @@ Since the model's timing came from the drawn array and the stage's ``valid``, ``
 slow_cold too (40.7 dB in one sample), so neither row can judge a fault now. The fault stays on
 the ``dnl`` row, listed as open, until the comparator's offset at fast_hot and the slow bit loop
 are mended.
+
+The output register's co-simulation doubles the sndr run time (open)
+--------------------------------------------------------------------
+With ``sar_out`` in d_cosim, one ``sndr`` run on the extracted array took 4037 to 4994 s of
+analysis at the four corners, against 2715 to 2833 s without it. A shortened copy of the tt
+deck (the full-scale transient and 9 conversions, raw ngspice, one thread) took 898 s with the
+register's bridges and d_cosim instance and 476 s without them, so the co-simulation itself
+costs the time, not the model's characterisation in the post script. The bridges have no
+hysteresis (both thresholds at VDD/2) and 1 ps delays, and every event of the fourteen inputs
+sets a breakpoint for the analog solver; which of these costs the most was not measured. The
+``sndr`` bench's limit is 120 minutes, and the cost is listed under ``cpu-budget``.
