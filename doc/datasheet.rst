@@ -401,7 +401,7 @@ These are listed with their figures in ``signoff/pending``, which the test comma
   model's ``dnl`` reaches 1.68 LSB in one fast_hot sample.
 * ``unselected_charge`` reads 2.36 % at slow_cold on the extracted array.
 * ``model_agreement`` is 1.95 dB at slow_hot.
-* The planted circuit fault for a model figure cannot be judged while ``dnl`` and ``sfdr`` fail
+* The planted circuit fault for a model figure is not entered, because ``dnl`` and ``sfdr`` fail
   without it.
 * The VDD power is not split by block, the crossings were not rerun with the extracted array,
   and the solver table was not rerun on the present circuit.

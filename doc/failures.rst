@@ -742,8 +742,11 @@ comparator offsets act as an input offset in a loop-unrolled converter:
 #. the sampling switch at L = 0.5 um instead of 0.13 um: 48.3 to 49.9 dB at tt.
 
 Since the model's timing came from the drawn array and the stage's ``valid``, ``sfdr`` fails at
-slow_cold too (40.7 dB in one sample), so neither row can judge a fault now. The fault stays on
-the ``dnl`` row, listed as open, until the comparator's offset at fast_hot and the slow bit loop
+slow_cold too (40.7 dB in one sample), so neither row can judge a fault now. Entered as a
+``[[fault]]`` on ``dnl``, the patch made signoff rerun that row at every corner, twelve model
+runs, after every other check, and the clean-clone CI run passed 116 minutes of the 120 that CI
+allows. The patch stays in ``tests/faults/``, it is not entered as a fault, and it is listed as
+open (``fault-circuit-model``) until the comparator's offset at fast_hot and the slow bit loop
 are mended.
 
 The output register's co-simulation doubles the sndr run time (open)

@@ -77,8 +77,9 @@ items are in `signoff/pending`.
 - The comparator's offset sigma is 3.87 mV at fast_hot with the DAC at VDD - 0.2 V, and the
   model's DNL at fast_hot reaches 1.68 LSB in one of three samples.
 - The model is 1.95 dB from the transistors at slow_hot on the 64-point record.
-- The planted circuit fault for a model figure (on `dnl`) cannot be judged while `dnl` fails
-  at slow_cold and fast_hot and `sfdr` at slow_cold; the model reads these misses from the
+- The planted circuit fault for a model figure (`tests/faults/narrow_input_pair.patch`) is not
+  entered, because `dnl` fails at slow_cold and fast_hot and `sfdr` at slow_cold without it, and
+  its rerun of `dnl` took CI past 116 of its 120 minutes; the model reads these misses from the
   slow bit loop and the comparator's offset at fast_hot.
 - `unselected` reads 2.36 % at slow_cold on the extracted array.
 
@@ -151,4 +152,7 @@ its step limit, tolerances and linear solver as parameters (`tstep`, `solver_rel
 reference. It was not run on the present circuit, so the deck keeps the 20 ps step and Sparse
 1.3. A 60 ns stretch of the first circuit's `sndr` deck took 100.6 s with KLU against 130.3 s
 with Sparse 1.3 (raw ngspice, one thread each, same step), which is why KLU is in the table.
-`.ci/run` prints its own wall time as its last line but one (`ci wall time`): CI_TIME
+`.ci/run` prints its own wall time as its last line but one (`ci wall time`). A clean-clone run
+of this circuit with the circuit fault on `dnl` entered passed 116 minutes, most of it the four
+`sndr` runs (3785 to 4852 s of analysis each) and, after them, that fault's twelve model runs;
+the fault is not entered now (see Open items).
