@@ -153,6 +153,6 @@ reference. It was not run on the present circuit, so the deck keeps the 20 ps st
 1.3. A 60 ns stretch of the first circuit's `sndr` deck took 100.6 s with KLU against 130.3 s
 with Sparse 1.3 (raw ngspice, one thread each, same step), which is why KLU is in the table.
 `.ci/run` prints its own wall time as its last line but one (`ci wall time`). A clean-clone run
-of this circuit with the circuit fault on `dnl` entered passed 116 minutes, most of it the four
-`sndr` runs (3785 to 4852 s of analysis each) and, after them, that fault's twelve model runs;
-the fault is not entered now (see Open items).
+of this circuit with the circuit fault on `dnl` entered took 7007 s on 8 cores, most of it the
+four `sndr` runs (3785 to 4852 s of analysis each) and, after them, that fault's twelve model
+runs (1552 s); the fault is not entered now (see Open items), which leaves about 5600 s.
