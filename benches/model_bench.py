@@ -54,6 +54,7 @@ def main():
         "noise_cost_db": figures["noise_cost_db"],
         "cell_step_mv": params["cell_step_mv"],
         "cell_sigma_pct": 100 * params["cell_sigma_rel"],
+        "group_sigma_pct": 100 * params["group_sigma_rel"],
         "msb_weight_ratio": params["msb_weight_ratio"],
         "comparator_offset_sigma_max_mv": max(params["comparator_offset_sigma_mv"]),
         "comparator_offset_mean_max_mv": max(abs(value) for value in params["comparator_offset_mean_mv"]),

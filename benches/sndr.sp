@@ -19,8 +19,15 @@ MOUFLON-SAR SNDR at 31/64 of the clock, -1 dBFS
 .csparam solver_chgtol={solver_chgtol}
 .csparam solver_klu={solver_klu}
 
-* supplies, VCIC through 10 ohm
+* supplies, VCIC through 10 ohm; each block's VDD from its own source, for power by block
+* (vdd itself feeds only the level references of the deck)
 Vdd vdd 0 {vdd}
+Vdd_sample vdd_sample 0 {vdd}
+Vdd_comp vdd_comp 0 {vdd}
+Vdd_stage vdd_stage 0 {vdd}
+Vdd_pulse vdd_pulse 0 {vdd}
+Vdd_clock vdd_clock 0 {vdd}
+Vdd_array vdd_array 0 {vdd}
 Vcic vcic_source 0 {vcic}
 Rcic vcic_source vcic 10
 
@@ -34,7 +41,8 @@ Vinn inn_source 0 sin({cm-diff_dc/2} {-amp/2} {fin})
 Rinp inp_source vinp 50
 Rinn inn_source vinn 50
 
-Xadc vinp vinn clk vcic d5 d4 d3 d2 d1 d0 dec5 dec4 dec3 dec2 dec1 dec0 vdd 0 mouflon_adc
+Xadc vinp vinn clk vcic d5 d4 d3 d2 d1 d0 dec5 dec4 dec3 dec2 dec1 dec0
++ vdd_sample vdd_comp vdd_stage vdd_pulse vdd_clock vdd_array 0 mouflon_core
 
 * output register inputs, estimated
 Cd5 d5 0 3f
@@ -79,7 +87,7 @@ save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dec5) v(dec4) v(dec3) v(dec2) v(dec1)
 save v(xadc.qp5) v(xadc.qp4) v(xadc.qp3) v(xadc.qp2) v(xadc.qp1) v(xadc.qp0)
 save v(xadc.valid5) v(xadc.valid4) v(xadc.valid3) v(xadc.valid2) v(xadc.valid1) v(xadc.valid0)
 save v(xadc.clk5) v(xadc.clk4) v(xadc.clk3) v(xadc.clk2) v(xadc.clk1) v(xadc.clk0)
-save i(vdd) i(vcic) v(vcic_source)
+save i(vdd_sample) i(vdd_comp) i(vdd_stage) i(vdd_pulse) i(vdd_clock) i(vdd_array) i(vcic) v(vcic_source)
 save v(rst_n) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(meta)
 
 * measure the full scale from the MSB event of the third conversion, up to comparator 4's start
@@ -202,12 +210,29 @@ while k < 68
   let k = k + 1
 end
 
-* power over the 64 conversions, VDD and VCIC together
-meas tran i_vdd avg i(vdd) from=41n to=681n
+* power over the 64 conversions: each block's VDD, their sum, VCIC, and the total
+meas tran i_sample avg i(vdd_sample) from=41n to=681n
+meas tran i_comp avg i(vdd_comp) from=41n to=681n
+meas tran i_stage avg i(vdd_stage) from=41n to=681n
+meas tran i_pulse avg i(vdd_pulse) from=41n to=681n
+meas tran i_clock avg i(vdd_clock) from=41n to=681n
+meas tran i_array avg i(vdd_array) from=41n to=681n
 meas tran i_vcic avg i(vcic) from=41n to=681n
-let p_vdd_value = -1e3*i_vdd*v(vdd)[0]
+let p_sample_value = -1e3*i_sample*v(vdd)[0]
+let p_comp_value = -1e3*i_comp*v(vdd)[0]
+let p_stage_value = -1e3*i_stage*v(vdd)[0]
+let p_pulse_value = -1e3*i_pulse*v(vdd)[0]
+let p_clock_value = -1e3*i_clock*v(vdd)[0]
+let p_array_value = -1e3*i_array*v(vdd)[0]
+let p_vdd_value = p_sample_value + p_comp_value + p_stage_value + p_pulse_value + p_clock_value + p_array_value
 let p_vcic_value = -1e3*i_vcic*v(vcic_source)[0]
 let p_mw_value = p_vdd_value + p_vcic_value
+echo "power_sampler_mw = $&p_sample_value"
+echo "power_comparators_mw = $&p_comp_value"
+echo "power_stage_controls_mw = $&p_stage_value"
+echo "power_pulse_generators_mw = $&p_pulse_value"
+echo "power_clock_gen_mw = $&p_clock_value"
+echo "power_array_mw = $&p_array_value"
 echo "power_vdd_mw = $&p_vdd_value"
 echo "power_vcic_mw = $&p_vcic_value"
 echo "power_mw = $&p_mw_value"

@@ -45,8 +45,21 @@ def block_netlist(run_dir):
     return netlist
 
 
-def model_sndr(run_dir, vdd, sample_delay_s):
-    """The model's SNDR on this record, blocks characterised at this corner, noise off."""
+def bench_full_scale(run_dir):
+    """The full scale that the deck measured and set its input from, read from its log."""
+    for line in (run_dir / "run.log").read_text().splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == "full_scale_vpp":
+            return float(value.split()[0])
+    raise SystemExit(f"{run_dir / 'run.log'} has no full_scale_vpp line")
+
+
+def model_sndr(run_dir, vdd, sample_delay_s, full_scale):
+    """The model's SNDR on this record, blocks characterised at this corner, noise off.
+
+    The model converts the same input as the transistors: -1 dBFS of the deck's measured
+    full scale, sampled when TRACK fell.
+    """
     corner = os.environ["SIGNOFF_CORNER"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     print(f"characterising the blocks at {corner} for the model, nominal devices")
@@ -54,7 +67,7 @@ def model_sndr(run_dir, vdd, sample_delay_s):
         deck_header(run_dir), block_netlist(run_dir), run_dir / "model", corner, vdd, temp
     )
     params = model.load_parameters(run_dir / "model" / "model_parameters.json")
-    return model.sndr_nominal(params, start_s=sample_delay_s), sum(cpu.values())
+    return model.sndr_nominal(params, start_s=sample_delay_s, full_scale=full_scale), sum(cpu.values())
 
 
 def main():
@@ -96,9 +109,9 @@ def main():
         raise SystemExit("no comparator started in any conversion")
     drop_mv = np.where(started, 1e3 * ((vdd - 0.2) - starts), -np.inf)
 
-    # the model on the same record, sampled when TRACK fell in the first scored conversion
+    # the model on the same input, sampled when TRACK fell in the first scored conversion
     sample_delay = capture.read_rows(run_dir / "sample.txt", columns=1)[0, 0]
-    model_db, model_cpu = model_sndr(run_dir, vdd, sample_delay)
+    model_db, model_cpu = model_sndr(run_dir, vdd, sample_delay, bench_full_scale(run_dir))
 
     print(f"codes: {' '.join(str(code) for code in codes)}")
     for index in range(COMPARATORS):

@@ -22,7 +22,9 @@ Vinn inn_source 0 {cm-diff_dc/2}
 Rinp inp_source vinp 50
 Rinn inn_source vinn 50
 
-Xadc vinp vinn clk vcic d5 d4 d3 d2 d1 d0 dec5 dec4 dec3 dec2 dec1 dec0 vdd 0 mouflon_adc
+* the core with every block on the one VDD, as mouflon_adc ties them
+Xadc vinp vinn clk vcic d5 d4 d3 d2 d1 d0 dec5 dec4 dec3 dec2 dec1 dec0
++ vdd vdd vdd vdd vdd vdd 0 mouflon_core
 
 * output register inputs, estimated
 Cd5 d5 0 3f

@@ -134,14 +134,14 @@ Typ is tt.
    * - SNDR, 31/64 of the clock, -1 dBFS, 64 points, tt (``sndr_typical``)
      - 33 min
      - 
-     - 36.55
+     - 36.54
      - 
      - dB
      - extracted, ``sndr``, register codes
    * - SNDR on the same bench at every corner (``sndr_corners``)
      - 30 min
      - 32.14 (slow_cold)
-     - 36.55
+     - 36.54
      - 37.94 (slow_hot)
      - dB
      - extracted, ``sndr``
@@ -161,16 +161,16 @@ Typ is tt.
      - schematic, ``comp_offset``; tt, slow_cold and fast_hot from the CI run of the previous circuit with the same comparator, slow_hot 1.67 to 2.05 from sim
    * - DNL, 95th percentile over 200 draws, 3 samples (``dnl``)
      - 1.3 max
-     - 0.67 (tt)
-     - 0.67 to 1.00
-     - 1.71 (slow_cold), unmet; 1.68 at fast_hot
+     - 0.70 (tt)
+     - 0.70 to 1.00
+     - 1.70 (slow_cold), unmet; 1.69 at fast_hot
      - LSB
      - model, ``model``
    * - SFDR near Nyquist, 4096 points, median over 200 draws, 3 samples (``sfdr``)
      - 42 min
-     - 40.73 (slow_cold), unmet
-     - 48.5 to 49.9
-     - 49.9 (tt)
+     - 40.94 (slow_cold), unmet
+     - 47.9 to 50.0
+     - 50.0 (tt)
      - dB
      - model, ``model``
    * - Power at 100 MS/s, VDD and VCIC (``power``)
@@ -182,25 +182,25 @@ Typ is tt.
      - extracted, ``sndr``
    * - INL, 95th percentile (``inl``, stretch)
      - 0.8 max
-     - 0.71 (tt)
-     - 0.71 to 1.08
-     - 1.86 (fast_hot)
+     - 0.72 (tt)
+     - 0.72 to 1.08
+     - 1.87 (fast_hot)
      - LSB
      - model, ``model``
    * - SNDR at 150 MS/s, tt (``sndr_150msps``, stretch)
      - 33 min
      - 
-     - 34.76 to 35.69
+     - 34.73 to 35.65
      - 
      - dB
      - model, ``model``
    * - Model against transistors, 64-point record (``model_agreement``)
      - 1.5 max
-     - 0.05 (slow_cold)
-     - 0.88
-     - 1.95 (slow_hot), unmet
+     - 0.45 (slow_cold)
+     - 0.48
+     - 1.45 (slow_hot)
      - dB
-     - model against extracted, ``sndr`` post script
+     - model against extracted: the ``sndr`` post script's model, converting the deck's input
    * - Start-up, cycles to a correct code (``startup``)
      - 4 max
      - 2
@@ -255,14 +255,14 @@ moves with the corner.
      - 0.637 Vpp
      - extracted, ``sndr``
    * - SNDR / SFDR
-     - 36.55 / 46.0 dB
+     - 36.54 / 44.8 dB
      - 32.14 / 39.6 dB
      - 37.94 / 46.2 dB
      - 36.00 / 44.3 dB
      - extracted, ``sndr``
    * - Undecided bits / capture mismatches, 64 conversions
      - 0 / 0
-     - 64 / 17
+     - 64 / 18
      - 3 / 93
      - 0 / 0
      - extracted, ``sndr``
@@ -312,35 +312,69 @@ moves with the corner.
 Power
 -----
 
-Power at 100 MS/s is measured by the ``sndr`` bench over its 64 conversions, from VDD and from
-the VCIC rail apart (extracted, ``sndr``, nominal devices).
+Power at 100 MS/s is measured by the ``sndr`` bench over its 64 conversions, each block from
+its own VDD source (the deck instantiates ``mouflon_core``, whose blocks have their own VDD
+pins; ``mouflon_adc`` ties them) and the VCIC rail apart (extracted, ``signoff sim
+signoff/mouflon.toml sndr`` at each corner, nominal devices), in mW.
 
 .. list-table::
    :header-rows: 1
 
-   * - Supply
+   * - Block
      - tt
      - slow_cold
      - slow_hot
      - fast_hot
-   * - VDD
-     - 2.44 mW
-     - 1.87 mW
-     - 1.90 mW
-     - 3.20 mW
-   * - VCIC
-     - 0.13 mW
-     - 0.12 mW
-     - 0.13 mW
-     - 0.17 mW
+   * - Pulse generators (5)
+     - 0.903
+     - 0.708
+     - 0.708
+     - 1.154
+   * - CIC array, VDD (cell logic and gate-drive inputs)
+     - 0.809
+     - 0.629
+     - 0.640
+     - 1.046
+   * - Comparators (6)
+     - 0.416
+     - 0.297
+     - 0.313
+     - 0.584
+   * - Stage controls (6)
+     - 0.204
+     - 0.157
+     - 0.158
+     - 0.269
+   * - Clock generator
+     - 0.074
+     - 0.058
+     - 0.058
+     - 0.098
+   * - Samplers (2)
+     - 0.034
+     - 0.025
+     - 0.026
+     - 0.045
+   * - VDD, sum
+     - 2.439
+     - 1.874
+     - 1.902
+     - 3.196
+   * - VCIC (injector gates)
+     - 0.132
+     - 0.125
+     - 0.132
+     - 0.166
    * - Total
-     - 2.57 mW
-     - 2.00 mW
-     - 2.03 mW
-     - 3.36 mW
+     - 2.571
+     - 1.999
+     - 2.034
+     - 3.361
 
-The bench does not split VDD by block yet. At tt the figure of merit is
-2.57 mW / (2^5.78 x 100 MS/s), about 470 fJ a conversion step.
+The pulse generators and the array take two thirds of the power: every event switches a
+48 um / 20 um fire driver into the drawn fire line and sixteen cell gate drivers, real or
+dummy. At tt the figure of merit is 2.57 mW / (2^5.78 x 100 MS/s), about 470 fJ a conversion
+step.
 
 Area
 ----
@@ -398,10 +432,11 @@ These are listed with their figures in ``signoff/pending``, which the test comma
   ``comparator_starts`` are unmet there, and the model's ``dnl`` and ``sfdr`` miss at slow_cold.
   The SNDR rows hold.
 * The comparator's offset sigma is 3.87 mV at fast_hot with the DAC at VDD - 0.2 V, and the
-  model's ``dnl`` reaches 1.68 LSB in one fast_hot sample.
+  model's ``dnl`` reaches 1.69 LSB in one fast_hot sample.
 * ``unselected_charge`` reads 2.36 % at slow_cold on the extracted array.
-* ``model_agreement`` is 1.95 dB at slow_hot.
+* ``model_agreement`` is met with 0.05 dB to spare at slow_hot (1.45 dB); the model has no
+  term yet for the DAC capacitance that a clocked comparator adds (about 195 fF a node at tt).
 * The planted circuit fault for a model figure is not entered, because ``dnl`` and ``sfdr`` fail
   without it.
-* The VDD power is not split by block, the crossings were not rerun with the extracted array,
-  and the solver table was not rerun on the present circuit.
+* The crossings were not rerun with the extracted array, and the solver table was not rerun
+  on the present circuit.

@@ -543,6 +543,15 @@ mismatch sample that it is given, with the short decks in ``benches/model/``, wr
      - ``cell_spread.sp``
      - sixteen cells, each on its own tracked node, fired by one pulse generator, so that one
        mismatch sample gives sixteen steps from their own devices
+   * - Group step error
+     - ``pulse_spread.sp``
+     - eight pulse generators fired together, each into a fire line loaded as group 4's (174 fF
+       and eight cell fire inputs), give the width spread of one mismatch sample; one cell fired
+       twice from a buffered pulse, at the generators' mean width and 20 % wider, gives the
+       packet's slope against the width. The group part is the slope times the width spread
+       (0.24 to 0.54 % over three samples a corner, against a cell part of 0.58 to 1.34 %;
+       ``signoff sim signoff/mouflon.toml model``), and the model bench prints both as
+       ``group_sigma_pct`` and ``cell_sigma_pct``
    * - Comparator offsets and regeneration
      - ``comparators.sp``
      - six comparators with their samplers and DAC node load on one slow ramp at cm_drop 0,
@@ -562,4 +571,5 @@ ngspice has no periodic noise analysis, so the comparator noise is an estimate f
 and is printed as one. The transistor ``sndr`` bench is noiseless, so its post script runs the
 same characterisation at its corner on nominal devices and the model with its noise terms off on
 the same 64-point record, sampled at the instant TRACK falls, and prints the difference as
-``sndr_delta_db``.
+``sndr_delta_db``. The model converts the deck's own input: -1 dBFS of the full scale that the
+deck measured from the MSB event, not of the model's, which is 7 % larger at tt.

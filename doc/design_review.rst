@@ -262,16 +262,20 @@ Review of the corners work
      - The drawn array is 0.107 mm2, its lines heavy, and power at tt 2.25 mW.
      - serious
      - Not yet (compact array).
-     - ``sndr`` prints VDD and VCIC power apart (2.44 and 0.13 mW at tt on the extraction);
-       the breakdown by block: not yet.
+     - ``sndr`` prints each block's VDD power and VCIC apart (at tt on the extraction: pulse
+       generators 0.90, array 0.81, comparators 0.42, stage controls 0.20, clock generator
+       0.07, samplers 0.03, VCIC 0.13 mW); the lighter array: not yet.
    * - R4.6
      - ``cic_step``'s spread mixes the pulse generator's mismatch, common to a group, with the
        cells'.
      - moderate
      - The model draws a group part and a cell part apart (``group_sigma_rel``,
-       ``cell_sigma_rel``). The model bench measures only the combined spread, which it gives
-       to the cells, and sets the group part to zero: not yet measured apart.
-     - The model's tests check each part alone. The benches that measure them apart: not yet.
+       ``cell_sigma_rel``). The cell part comes from sixteen cells fired by one pulse generator
+       (``cell_spread.sp``), the group part from eight generators' width spread times the
+       packet's slope against the width (``pulse_spread.sp``); the model bench prints both.
+     - The model's tests check each part alone, and ``group_sigma`` against a hand-worked
+       answer; the ``model`` bench at every corner, three samples, with both parts (``dnl``,
+       ``sfdr``).
    * - R4.7
      - An extracted ``sndr`` run takes 2668 to 3011 s, and CI nears an hour.
      - moderate

@@ -724,6 +724,50 @@ SNDR at slow_hot moves between 34.9 and 37.3 dB when any one term changes by a t
 (flat steps, an MSB weight ratio of 1, no mean comparator offset, or the sampling instant
 0.2 ns later). The agreement row stays open at slow_hot (see ``signoff/pending``).
 
+Model and transistors on different inputs, and the step the next comparator sees
+---------------------------------------------------------------------------------
+After the capture window went into the deadline (above), ``model_agreement`` read 1.95 dB at
+slow_hot (0.88, 0.05 and 0.67 dB at the other corners; clean-clone CI run of the extracted
+array). The figures below were worked by the ``sndr`` post script's own model functions on
+the registered codes and model parameters that run left at each corner; no transistor run was
+repeated for them.
+
+#. The model converted -1 dBFS of its own full scale, while the deck sets its input from its
+   measured full scale, 7 % smaller at tt (0.614 against 0.658 Vpp) and 10 % at fast_hot, so
+   the two sides converted different inputs. The post script now reads the deck's
+   ``full_scale_vpp`` and the model converts that input. Kept. Worked on the old records:
+   tt 0.49, slow_cold 0.45, slow_hot 1.72, fast_hot 1.04 dB. The ``sndr`` runs made after the
+   change (``signoff sim`` at each corner, extracted array, the post script characterising
+   afresh) read 0.48, 0.45, 1.45 and 1.04 dB, so the row is met, at slow_hot by 0.05 dB;
+   which of the fresh characterisation's figures moved slow_hot by 0.27 dB was not traced.
+#. A variant of the model bench's ``timing`` deck read the MSB event's differential step at
+   comparator 4's clock: 93.3, 96.4, 96.1 and 91.1 % of the ``array`` deck's settled step at
+   tt, slow_cold, slow_hot and fast_hot. With every step scaled by that share, the model's
+   full scale lies within 1.1 % of the transistors' at every corner, but the differences read
+   tt 0.88, slow_cold 1.63, slow_hot 0.72 and fast_hot 0.11 dB: one comparator's view of one
+   event, put on every event and every comparator, is not the circuit. Not kept.
+#. Cause found for the in-situ step: the same ``array`` deck with all six comparators clocked
+   reads 2207 fF on each DAC node against 1040 fF with them in reset (tt), so a clocked
+   comparator's input pair adds about 195 fF. The stage control clocks a comparator from its
+   start to its ``valid`` and then resets it, so each event lands while one comparator's
+   input capacitance is changing, and the model has no term for it. That term (steps measured
+   with the comparators in the state each event meets) is the lever if the agreement is lost
+   again.
+
+Offset sigma of the model bench's comparators at fast_hot (open)
+---------------------------------------------------------------
+``dnl`` misses at fast_hot (1.00, 1.68 and 1.46 LSB over three samples, CI run above), where
+the model bench's six comparators give an offset sigma of 4.1 to 6.3 mV at cm_drop 0. A sigma
+from six comparators is known only to about 30 %, so the comparators deck was run with twenty
+units (clock and track buffers widened in proportion) at fast_hot, three samples (``signoff sim
+model --corner fast_hot``, extracted array): sigma 4.9 to 5.5 mV at cm_drop 0, ``dnl`` 1.50 to
+1.60 LSB, ``inl`` 1.61 to 1.78 LSB, at 430 CPU-s a run instead of 230. The offset is the
+comparator's own (the ``comparator_offset`` row reads 3.87 mV there over its 20 samples, and
+the two benches clock the comparator with different periods and resets: 2.5 ns and 1.2 ns
+against 3.3 ns and 1.7 ns), so more units only narrow the
+spread of the figure. Not kept, for the CPU time; the comparator's offset at fast_hot is the
+cause, and it goes with the comparator's redesign.
+
 Planted fault for a model figure (open)
 ---------------------------------------
 The circuit fault ``narrow_input_pair`` (the comparator's input pair drawn with the finger
@@ -747,7 +791,9 @@ slow_cold too (40.7 dB in one sample), so neither row can judge a fault now. Ent
 runs, after every other check, and the clean-clone CI run passed 116 minutes of the 120 that CI
 allows. The patch stays in ``tests/faults/``, it is not entered as a fault, and it is listed as
 open (``fault-circuit-model``) until the comparator's offset at fast_hot and the slow bit loop
-are mended.
+are mended. The stretch row ``sndr_150msps`` cannot stand in: in a patched copy it reads 33.26
+to 34.65 dB at tt (three samples, ``signoff sim model --corner tt``), above its 33 dB, while
+``dnl`` there reads 1.19 to 1.61 LSB.
 
 The output register's co-simulation doubles the sndr run time (open)
 --------------------------------------------------------------------

@@ -26,6 +26,7 @@ CM_DROPS = (0.0, 0.15, 0.30)
 STEP_DROPS = (0.0, 0.15, 0.25, 0.35)
 COMPARATORS = 6
 CELLS = 16
+GENERATORS = 8
 RESOLVE_REF = 20e-3
 RESOLVE_FIT = (0.5e-3, 8e-3)
 NOISE_BAND = (1e6, 100e9)
@@ -216,6 +217,26 @@ def comparator_figures(folder, comparators=COMPARATORS, segments=len(CM_DROPS)):
     }
 
 
+def group_sigma(widths_ps, step_ref, step_wide, line_ref_ps, line_wide_ps):
+    """Relative step error that a pulse generator gives every cell it fires.
+
+        g = (ds / s) / (dw / w) * sigma(w) / mean(w)
+
+    The first factor is the packet's slope against the fire pulse's width, from one cell fired
+    at two widths; the second the generators' width spread. Returns g and the slope.
+    """
+    widths = np.asarray(widths_ps, dtype=float)
+    if widths.size < 2 or np.min(widths) <= 0:
+        raise CharacterisationError(f"pulse_spread: widths must be two or more and positive ({widths})")
+    if min(step_ref, step_wide) <= 0 or not line_wide_ps > line_ref_ps > 0:
+        raise CharacterisationError(
+            f"pulse_spread: steps {step_ref}, {step_wide} mV at widths {line_ref_ps}, {line_wide_ps} ps"
+        )
+    slope = (step_wide / step_ref - 1) / (line_wide_ps / line_ref_ps - 1)
+    spread = np.std(widths, ddof=1) / np.mean(widths)
+    return float(abs(slope) * spread), float(slope)
+
+
 def preamp_netlist(netlist, devices=("XMtail", "XMinp", "XMinn")):
     """The comparator's tail and input pair as a subcircuit of their own, from the netlist."""
     try:
@@ -315,6 +336,13 @@ def characterise(header, netlist, folder, corner, vdd, temp, seed=None, decks=No
     if np.min(steps) <= 0:
         raise CharacterisationError(f"cell_spread: a cell step is not positive ({steps})")
 
+    # pulse generators' width spread and the packet's slope against the width
+    pulses, _ = runner.run("pulse_spread")
+    widths = require(pulses, [f"pulse_width_ps_{unit}" for unit in range(GENERATORS)], "pulse_spread")
+    group_rel, packet_slope = group_sigma(
+        widths, *require(pulses, ["step_ref_mv", "step_wide_mv", "line_ref_ps", "line_wide_ps"], "pulse_spread")
+    )
+
     # comparator offsets at three common modes, and regeneration
     _, comparator_folder = runner.run("comparators")
     comparators = comparator_figures(comparator_folder)
@@ -349,7 +377,7 @@ def characterise(header, netlist, folder, corner, vdd, temp, seed=None, decks=No
         "input_cm_v": input_cm,
         "cell_step_mv": bit[0],
         "cell_sigma_rel": float(np.std(steps, ddof=1) / np.mean(steps)),
-        "group_sigma_rel": 0.0,
+        "group_sigma_rel": group_rel,
         "msb_weight_ratio": msb[0] / bit[0],
         "step_drop_v": [input_cm - value for value in held],
         "step_level_mv": bit,
@@ -373,6 +401,8 @@ def characterise(header, netlist, folder, corner, vdd, temp, seed=None, decks=No
     }
     details = {
         "cell_steps_mv": steps.tolist(),
+        "pulse_widths_ps": widths,
+        "packet_width_slope": packet_slope,
         "comparator_trips_mv": trips.tolist(),
         "msb_cell_mv": msb,
         "integration_ps": integration_ps,

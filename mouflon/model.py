@@ -521,14 +521,20 @@ def figures(params, draws=200, seed=0, noise=True):
     }
 
 
-def sndr_nominal(params, signal_bin=31, points=64, dbfs=-1.0, fclk_hz=100e6, start_s=0.0):
+def sndr_nominal(params, signal_bin=31, points=64, dbfs=-1.0, fclk_hz=100e6, start_s=0.0, full_scale=None):
     """SNDR of nominal devices with the noise terms off, on the sndr bench's record.
 
     Nominal devices have no cell or pulse-generator error and every comparator's offset at
-    its mean. Sample n is taken at start_s + n / fclk and the codes' mean is removed.
+    its mean. Sample n is taken at start_s + n / fclk and the codes' mean is removed. The
+    tone is dbfs of full_scale (volts peak to peak), which is the transistor bench's measured
+    full scale when the model converts that bench's input, and the model's own by default.
     """
     check_parameters(params)
     tone = tone_v(params, signal_bin, points, dbfs, fclk_hz, start_s)
+    if full_scale is not None:
+        if not full_scale > 0:
+            raise ValueError(f"full scale {full_scale} V is not positive")
+        tone = tone * full_scale / full_scale_v(params)
     codes, _ = convert(params, nominal_converters(params), tone, None, fclk_hz=fclk_hz, noise=False)
     record = codes[0]
     return measure.spectrum(record - record.mean(), signal_bin=signal_bin).sndr_db

@@ -78,3 +78,20 @@ def test_preamp_without_input_pair_raises(tmp_path):
 def test_missing_header_raises(tmp_path):
     with pytest.raises(characterise.CharacterisationError, match="missing input file"):
         characterise.characterise(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 1.2, 27)
+
+
+def test_group_sigma_is_slope_times_width_spread():
+    # widths 190, 200, 210 ps: sigma 10 ps over 200, 5 %; 20 % wider gives 10 % more: slope 0.5
+    group, slope = characterise.group_sigma([190, 200, 210], 10.0, 11.0, 200.0, 240.0)
+    assert slope == pytest.approx(0.5)
+    assert group == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize(
+    "widths, steps",
+    [([200], (10.0, 11.0, 200.0, 240.0)), ([200, -5], (10.0, 11.0, 200.0, 240.0)),
+     ([190, 210], (0.0, 11.0, 200.0, 240.0)), ([190, 210], (10.0, 11.0, 240.0, 200.0))],
+)
+def test_garbled_pulse_spread_raises(widths, steps):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.group_sigma(widths, *steps)

@@ -183,6 +183,18 @@ def test_ideal_converter_matches_a_reference_quantiser():
     assert sndr == pytest.approx(expected, abs=1e-9)
 
 
+def test_bench_full_scale_sets_the_input():
+    # the transistor bench's full scale at 0.9 of the model's: the tone is 0.9 times as large
+    params = ideal()
+    full = model.full_scale_v(params)
+    reference = reference_codes(0.9 * model.tone_v(params, 31, 64, -1.0, 100e6))
+    expected = measure.spectrum(reference - reference.mean(), signal_bin=31).sndr_db
+    assert model.sndr_nominal(params, full_scale=0.9 * full) == pytest.approx(expected, abs=1e-9)
+    assert model.sndr_nominal(params, full_scale=full) == pytest.approx(model.sndr_nominal(params), abs=1e-12)
+    with pytest.raises(ValueError):
+        model.sndr_nominal(params, full_scale=0.0)
+
+
 def test_group_step_error_gives_its_dnl():
     # pulse generator 2 fires 2.2 unit steps: codes 3 and 4 widen to 1.2 LSB, 7 and 8 narrow to 0.8
     params = ideal()

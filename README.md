@@ -35,12 +35,12 @@ typical and maximum.
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_hot | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR, 31/64 fs, -1 dBFS, 64 points | 33 at tt, 30 | 36.55 | 32.14 | 37.94 | 36.00 | dB | `sndr` sim, extracted, register codes |
-| SFDR, same record | | 46.0 | 39.6 | 46.2 | 44.3 | dB | `sndr` sim, extracted |
+| SNDR, 31/64 fs, -1 dBFS, 64 points | 33 at tt, 30 | 36.54 | 32.14 | 37.94 | 36.00 | dB | `sndr` sim, extracted, register codes |
+| SFDR, same record | | 44.8 | 39.6 | 46.2 | 44.3 | dB | `sndr` sim, extracted |
 | Full scale, differential, from the MSB event | 0.57 to 0.63 at tt | 0.614 | 0.541 | 0.595 | 0.637 | Vpp | `sndr` sim, extracted |
-| Power, VDD and VCIC | 3 at tt | 2.57 | 2.00 | 2.03 | 3.36 | mW | `sndr` sim, extracted |
-| Undecided bits / capture mismatches in 64 conversions | 0 | 0 / 0 | 64 / 17 | 3 / 93 | 0 / 0 | | `sndr` sim, extracted (unmet at the slow corners) |
-| Model SNDR on the same record, and its distance | 1.5 | 37.43, 0.88 | 32.09, 0.05 | 35.99, 1.95 | 36.66, 0.67 | dB | `sndr` post script, model on nominal devices (unmet at slow_hot) |
+| Power, VDD and VCIC | 3 at tt | 2.57 | 2.00 | 2.03 | 3.36 | mW | `sndr` sim, extracted; by block below |
+| Undecided bits / capture mismatches in 64 conversions | 0 | 0 / 0 | 64 / 18 | 3 / 93 | 0 / 0 | | `sndr` sim, extracted (unmet at the slow corners) |
+| Model SNDR on the same input, and its distance | 1.5 | 36.06, 0.48 | 31.69, 0.45 | 36.49, 1.45 | 37.04, 1.04 | dB | `sndr` sim, post script's model on nominal devices |
 | DAC common-mode drop at a comparator's start | 300 | 206 | 170 | 187 | 238 | mV | `sndr` sim, extracted |
 | One bit / conversion, clock edge to TRACK | 7.0 | 0.96 / 5.67 | 1.47 / 7.42 | 1.46 / 7.86 | 0.73 / 4.40 | ns | `timing` sim, extracted; the slow corners end by the timeout (unmet) |
 | Transfer pulse | 150 to 300 | 204 to 206 | 289 to 293 | 284 to 286 | 156 to 159 | ps | `timing` sim, extracted, every fire line |
@@ -49,10 +49,10 @@ typical and maximum.
 | MSB-event weight over bit-event weight, per cell | 0.99 to 1.01 | 0.993 | 1.007 | 0.998 | 0.991 | | `event_weight` sim, extracted |
 | Charge from the unselected node | 0.5 | 0.28 | 2.36 | 0.26 | 0.16 | % of packet | `unselected` sim, extracted (unmet at slow_cold) |
 | Start-up | 4 | 2 | no settled code | last read undecided | 2 | cycles | `startup` sim, extracted (unmet at the slow corners) |
-| DNL p95 over 200 draws, 3 samples | 1.3 | 0.67 to 1.00 | 1.27 to 1.71 | 1.02 to 1.19 | 1.00 to 1.68 | LSB | `model` sim (unmet at slow_cold and fast_hot) |
-| SFDR median near Nyquist, 4096 points, 3 samples | 42 | 48.5 to 49.9 | 40.7 to 45.0 | 47.7 to 48.3 | 45.5 to 48.0 | dB | `model` sim (unmet at slow_cold) |
-| INL p95 (stretch) | 0.8 | 0.71 to 1.08 | 1.07 to 1.41 | 1.06 to 1.28 | 1.11 to 1.86 | LSB | `model` sim |
-| SNDR at 150 MS/s (stretch, tt) | 33 | 34.8 to 35.7 | | | | dB | `model` sim |
+| DNL p95 over 200 draws, 3 samples | 1.3 | 0.70 to 1.00 | 1.28 to 1.70 | 1.00 to 1.17 | 1.02 to 1.69 | LSB | `model` sim, cell and group step errors apart (unmet at slow_cold and fast_hot) |
+| SFDR median near Nyquist, 4096 points, 3 samples | 42 | 47.9 to 50.0 | 40.9 to 45.0 | 47.0 to 48.4 | 45.4 to 47.7 | dB | `model` sim (unmet at slow_cold) |
+| INL p95 (stretch) | 0.8 | 0.72 to 1.08 | 1.07 to 1.42 | 1.04 to 1.30 | 1.08 to 1.87 | LSB | `model` sim |
+| SNDR at 150 MS/s (stretch, tt) | 33 | 34.7 to 35.7 | | | | dB | `model` sim |
 | Output register: testbench failures, unknowns after reset | 0 | 0, 0 | | | | | `logic` sim, RTL |
 | Output register flow: route violations, setup / hold slack slow, fast | 0, 0 | 0; 1.281 / 0.374, 1.358 / 0.183 | | | | ns | `flow` sim, OpenROAD, 5 % derate |
 | CIC array area | | 1.062e5 | | | | um2 | `signoff run signoff/cic_array.toml`, drawn |
@@ -67,6 +67,25 @@ crossings are in `doc/crossings.rst`.
 The full list of what is met, unmet and not built yet is printed by the test command; the open
 items are in `signoff/pending`.
 
+### Power by block
+
+Power by block at 100 MS/s, from each block's own VDD source in the `sndr` deck over its 64
+conversions (`signoff sim signoff/mouflon.toml sndr`, extracted array, nominal devices), in mW:
+
+| Block | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Pulse generators (5) | 0.903 | 0.708 | 0.708 | 1.154 |
+| CIC array, VDD (16 cells' logic and gate-drive inputs) | 0.809 | 0.629 | 0.640 | 1.046 |
+| Comparators (6) | 0.416 | 0.297 | 0.313 | 0.584 |
+| Stage controls (6) | 0.204 | 0.157 | 0.158 | 0.269 |
+| Clock generator | 0.074 | 0.058 | 0.058 | 0.098 |
+| Samplers (2) | 0.034 | 0.025 | 0.026 | 0.045 |
+| VCIC (injector gates) | 0.132 | 0.125 | 0.132 | 0.166 |
+| Total | 2.571 | 1.999 | 2.034 | 3.361 |
+
+The pulse generators and the array's gate drivers take two thirds: every event switches a
+48 um / 20 um fire driver into the drawn fire line and sixteen cell gate drivers, real or dummy.
+
 ### Open items
 
 - The bit loop is too slow at both slow corners: one bit takes 1.46 to 1.47 ns, so every
@@ -75,8 +94,7 @@ items are in `signoff/pending`.
   conversions; at slow_hot the last decisions land while the capture latches are open. SNDR
   still holds at 32.1 and 37.9 dB.
 - The comparator's offset sigma is 3.87 mV at fast_hot with the DAC at VDD - 0.2 V, and the
-  model's DNL at fast_hot reaches 1.68 LSB in one of three samples.
-- The model is 1.95 dB from the transistors at slow_hot on the 64-point record.
+  model's DNL at fast_hot reaches 1.69 LSB in one of three samples.
 - The planted circuit fault for a model figure (`tests/faults/narrow_input_pair.patch`) is not
   entered, because `dnl` fails at slow_cold and fast_hot and `sfdr` at slow_cold without it, and
   its rerun of `dnl` took CI past 116 of its 120 minutes; the model reads these misses from the
@@ -112,7 +130,7 @@ Run the tests (the pytest suite, the layout, the output register's co-simulation
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file: `bootstrap_switch`, `comparator`, `stage_ctrl`, `pulse_gen`, `cic_cell`, `clock_gen` (the leaf cells), `cic_array` and `mouflon_adc` (the levels above) |
+| `cells/` | one block a file: `bootstrap_switch`, `comparator`, `stage_ctrl`, `pulse_gen`, `cic_cell`, `clock_gen` (the leaf cells), `cic_array` and `mouflon_adc` (the levels above; `mouflon_adc` ties the per-block VDD pins of `mouflon_core`, which the benches instantiate so that `sndr` can measure each block's supply) |
 | `layout/cic_array.py` | the gdstk script that draws the CIC array (`make layout`, into `build/gds/`) |
 | `design/parameters.spice` | VCIC, one value for every corner |
 | `benches/` | ngspice decks and their post scripts; `benches/model/` holds the model bench's block decks |
