@@ -157,7 +157,7 @@ the CIC array extracted.
 | `startup` | 4 | 344 to 408 s of analysis |
 | `cic_step` | 85 (20 samples at 4 corners, 4 nominal, the headroom crossing) | about 60 s |
 | `comp_offset` | 240 (20 samples, 3 points, 4 corners) | about 14 s |
-| `model` | 12 (3 samples at 4 corners) | 218 to 240 s of CPU, most of it the array (95 to 118 s) and the comparators (62 to 66 s) |
+| `model` | 12 (3 samples at 4 corners) | 254 to 299 s of CPU, most of it the array and the comparators; the pulse generators' width spread about 24 s |
 | `event_weight`, `unselected`, `exclusive`, `timeout`, `clock_timeout` | 4, 4, 1, 1, 12 | under two minutes each |
 | `logic`, `sar_out_cosim` | 1, 1 | about a second |
 | `flow` | 1 | 74 to 81 s wall |
