@@ -152,7 +152,7 @@ the CIC array extracted.
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 4 | 4037 to 4994 s of analysis with the register in d_cosim (67 to 83 CPU-minutes; 2715 to 2833 s without it), and about 4 CPU-minutes of block characterisation in its post script |
+| `sndr` | 4 | 3652 to 4601 s of analysis with the register in d_cosim, four runs alone (4668 to 5808 s in the CI run; 2715 to 2833 s without the register), and about 4 CPU-minutes of block characterisation in its post script |
 | `timing` | 12 (4 corners, 3 duties) | 196 s of analysis at tt |
 | `startup` | 4 | 344 to 408 s of analysis |
 | `cic_step` | 85 (20 samples at 4 corners, 4 nominal, the headroom crossing) | about 60 s |
@@ -170,7 +170,4 @@ its step limit, tolerances and linear solver as parameters (`tstep`, `solver_rel
 reference. It was not run on the present circuit, so the deck keeps the 20 ps step and Sparse
 1.3. A 60 ns stretch of the first circuit's `sndr` deck took 100.6 s with KLU against 130.3 s
 with Sparse 1.3 (raw ngspice, one thread each, same step), which is why KLU is in the table.
-`.ci/run` prints its own wall time as its last line but one (`ci wall time`). A clean-clone run
-of this circuit with the circuit fault on `dnl` entered took 7007 s on 8 cores, most of it the
-four `sndr` runs (3785 to 4852 s of analysis each) and, after them, that fault's twelve model
-runs (1552 s); the fault is not entered now (see Open items), which leaves about 5600 s.
+`.ci/run` prints its own wall time as its last line but one (`ci wall time`). A clean-clone run of this circuit (commit 44e026f, empty HOME) took 6529 s on 8 cores, most of it the four `sndr` runs, which took 4668 to 5808 s of analysis each while the other benches shared the machine (3652 to 4601 s with four runs alone).
