@@ -45,15 +45,6 @@ def block_netlist(run_dir):
     return netlist
 
 
-def bench_full_scale(run_dir):
-    """The full scale that the deck measured and set its input from, read from its log."""
-    for line in (run_dir / "run.log").read_text().splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() == "full_scale_vpp":
-            return float(value.split()[0])
-    raise SystemExit(f"{run_dir / 'run.log'} has no full_scale_vpp line")
-
-
 def model_sndr(run_dir, vdd, sample_delay_s, full_scale):
     """The model's SNDR on this record, blocks characterised at this corner, noise off.
 
@@ -111,7 +102,11 @@ def main():
 
     # the model on the same input, sampled when TRACK fell in the first scored conversion
     sample_delay = capture.read_rows(run_dir / "sample.txt", columns=1)[0, 0]
-    model_db, model_cpu = model_sndr(run_dir, vdd, sample_delay, bench_full_scale(run_dir))
+    try:
+        full_scale = capture.printed_figure(run_dir / "run.log", "full_scale_vpp")
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
+    model_db, model_cpu = model_sndr(run_dir, vdd, sample_delay, full_scale)
 
     print(f"codes: {' '.join(str(code) for code in codes)}")
     for index in range(COMPARATORS):

@@ -1,5 +1,6 @@
-"""Captured ADC outputs"""
+"""Captured ADC outputs, and figures that a deck prints"""
 
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -103,3 +104,15 @@ def read_register(path, vdd):
     weights = 2 ** np.arange(BITS - 1, -1, -1)
     return Register(codes=levels[:, :BITS] @ weights, valid=levels[:, BITS].astype(bool),
                     meta=levels[:, BITS + 1].astype(bool))
+
+
+def printed_figure(path, name):
+    """The first value that a deck's log prints as 'name = value'; a missing or garbled one fails."""
+    text = Path(path).read_text()
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"{path}: no {name} line")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise ValueError(f"{path}: {name} is not a number ({match.group(1)})") from None

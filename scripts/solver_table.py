@@ -54,12 +54,14 @@ def figures(out):
     if len(captures) != 1 or len(logs) != 1:
         raise SystemExit(f"{out}: expected one capture file and one log")
     codes = capture.read_bits(captures[0], VDD).codes
-    text = logs[0].read_text()
-    full_scale = re.findall(r"^full_scale_vpp = (\S+)", text, re.MULTILINE)
-    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
-    if not full_scale or not seconds:
-        raise SystemExit(f"{logs[0]}: no full scale or no analysis time")
-    return codes, float(full_scale[0]), max(float(value) for value in seconds)
+    try:
+        full_scale = capture.printed_figure(logs[0], "full_scale_vpp")
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
+    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", logs[0].read_text())
+    if not seconds:
+        raise SystemExit(f"{logs[0]}: no analysis time")
+    return codes, full_scale, max(float(value) for value in seconds)
 
 
 def main():

@@ -155,3 +155,18 @@ def test_register_refuses_a_mid_level_and_a_short_row(tmp_path):
     path.write_text("1e-8 1.2 0 0 0 0 0 1.2\n")
     with pytest.raises(ValueError, match="columns"):
         capture.read_register(path, VDD)
+
+
+def test_printed_figure_is_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: sndr\nfull_scale_vpp = 0.613735\npower_mw = 2.5\nfull_scale_vpp = 9\n")
+    assert capture.printed_figure(log, "full_scale_vpp") == pytest.approx(0.613735)
+    assert capture.printed_figure(log, "power_mw") == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("text", ["power_mw = 2.5\n", "full_scale_vpp = nan-ish\n", "xfull_scale_vpp = 1\n"])
+def test_missing_or_garbled_printed_figure_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        capture.printed_figure(log, "full_scale_vpp")
