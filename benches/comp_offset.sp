@@ -13,9 +13,9 @@ comparator offset by slow ramp through the sampler
 .param clock_delay=0.3n
 .param clock_high=1.6n
 .param lead_cycles=3
-.param cycles=40
+.param cycles=20
 .param ramp_centre=0
-.param ramp_step=1m
+.param ramp_step=2m
 .param cm={vdd-0.2-cm_drop}
 .param cm_correction=0
 .param ramp_low={ramp_centre-ramp_step*cycles/2}
@@ -86,7 +86,7 @@ set wr_singlescale
 set wr_vecnames
 save clk outp outn dac_p dac_n vdd ramp_p ramp_n
 
-* Find the trip point to within 1 mV on a coarse ramp of +-20 mV
+* Find the trip point to within 2 mV on a coarse ramp of +-20 mV
 * The first two cycles start from the operating point and are skipped.
 tran 10p $&stop 0 20p
 let half = v(vdd)[0]/2
@@ -104,7 +104,7 @@ end
 let sampled = cycle*period + sample_delay
 meas tran coarse_input find v(ramp_p) at=$&sampled
 meas tran coarse_input_n find v(ramp_n) at=$&sampled
-let centre = coarse_input - coarse_input_n - 0.5m
+let centre = coarse_input - coarse_input_n - 1m
 
 * Raise the ramp by the hold pedestal, so that the held common mode is the DAC common mode
 meas tran third_clock when v(clk)=$&half rise=3
@@ -113,10 +113,11 @@ meas tran held_p find v(dac_p) at=$&held
 meas tran held_n find v(dac_n) at=$&held
 let correction = cm - (held_p + held_n)/2
 
-* Resolve the trip point on a fine ramp of +-2 mV around the coarse estimate
+* Resolve the trip point to 0.2 mV on a fine ramp of +-2 mV around the coarse estimate
+* A 0.2 mV step adds 0.06 mV rms of rounding, against the 3 mV limit on the sigma.
 alterparam cm_correction=$&correction
 alterparam ramp_centre=$&centre
-alterparam ramp_step=0.1m
+alterparam ramp_step=0.2m
 reset
 tran 10p $&stop 0 20p
 

@@ -30,11 +30,15 @@ Cload_d d 0 3f
 Cload_dec dec 0 3f
 
 * bench controls, 50 ohm and 50 ps edges, one conversion every 4 ns
+* Between conversions TRACK is high for 1.5 ns, the shortest track time allowed, and rst
+* rises 0.8 ns after TRACK and falls 0.2 ns after it, as the clock generator's capture pulse
+* and clear do at slow_cold. That leaves the stage 0.9 ns of reset, less than the 2.2 ns that
+* the converter gives at 50 % duty.
 * The decision alternates: outp in conversions 1 and 3, outn in 2 and 4. Conversion 5 has
 * no decision and gives the leakage droop of both nodes, which is taken off the others.
-Vtrack track_source 0 pwl(0 0 20p 0 70p {vdd} 1000p {vdd} 1050p 0 4000p 0 4050p {vdd} 5000p {vdd} 5050p 0 8000p 0 8050p {vdd} 9000p {vdd} 9050p 0 12000p 0 12050p {vdd} 13000p {vdd} 13050p 0 16000p 0 16050p {vdd} 17000p {vdd} 17050p 0)
-Vrst rst_source 0 pwl(0 {vdd} 1100p {vdd} 1150p 0 4100p 0 4150p {vdd} 5100p {vdd} 5150p 0 8100p 0 8150p {vdd} 9100p {vdd} 9150p 0 12100p 0 12150p {vdd} 13100p {vdd} 13150p 0 16100p 0 16150p {vdd} 17100p {vdd} 17150p 0)
-Vsel sel_source 0 pwl(0 0 1200p 0 1250p {vdd} 4050p {vdd} 4100p 0 5200p 0 5250p {vdd} 8050p {vdd} 8100p 0 9200p 0 9250p {vdd} 12050p {vdd} 12100p 0 13200p 0 13250p {vdd} 16050p {vdd} 16100p 0 17200p 0 17250p {vdd})
+Vtrack track_source 0 pwl(0 0 20p 0 70p {vdd} 1000p {vdd} 1050p 0 3500p 0 3550p {vdd} 5000p {vdd} 5050p 0 7500p 0 7550p {vdd} 9000p {vdd} 9050p 0 11500p 0 11550p {vdd} 13000p {vdd} 13050p 0 15500p 0 15550p {vdd} 17000p {vdd} 17050p 0)
+Vrst rst_source 0 pwl(0 {vdd} 1100p {vdd} 1150p 0 4300p 0 4350p {vdd} 5200p {vdd} 5250p 0 8300p 0 8350p {vdd} 9200p {vdd} 9250p 0 12300p 0 12350p {vdd} 13200p {vdd} 13250p 0 16300p 0 16350p {vdd} 17200p {vdd} 17250p 0)
+Vsel sel_source 0 pwl(0 0 1200p 0 1250p {vdd} 3550p {vdd} 3600p 0 5300p 0 5350p {vdd} 7550p {vdd} 7600p 0 9300p 0 9350p {vdd} 11550p {vdd} 11600p 0 13300p 0 13350p {vdd} 15550p {vdd} 15600p 0 17300p 0 17350p {vdd})
 Vcapture capture_source 0 0
 Voutp outp_source 0 pwl(0 0 1400p 0 1450p {vdd} 1600p {vdd} 1650p 0 9400p 0 9450p {vdd} 9600p {vdd} 9650p 0)
 Voutn outn_source 0 pwl(0 0 5400p 0 5450p {vdd} 5600p {vdd} 5650p 0 13400p 0 13450p {vdd} 13600p {vdd} 13650p 0)
@@ -57,9 +61,9 @@ tran 20p 20n
 
 * leakage droop of both nodes in a conversion without a decision
 meas tran droop_p_before find v(dac_p) at=17.3n
-meas tran droop_p_after find v(dac_p) at=19.9n
+meas tran droop_p_after find v(dac_p) at=19.4n
 meas tran droop_n_before find v(dac_n) at=17.3n
-meas tran droop_n_after find v(dac_n) at=19.9n
+meas tran droop_n_after find v(dac_n) at=19.4n
 let droop_p = droop_p_before - droop_p_after
 let droop_n = droop_n_before - droop_n_after
 echo "leakage droop: dac_p $&droop_p V, dac_n $&droop_n V"
@@ -69,7 +73,7 @@ let worst = 0
 let k = 0
 while k < 4
   let t_before = 1.3n + k*4n
-  let t_after = 3.9n + k*4n
+  let t_after = 3.4n + k*4n
   let p_before = -1
   let p_after = -1
   meas tran p_before find v(dac_p) at=$&t_before

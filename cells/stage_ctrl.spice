@@ -4,13 +4,13 @@
 
 * local inverse of rst
 XMP0 rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN0 rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMN0 rst_b rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u       ; the clear edge: two 8 um feet and the two pull-ups
 
 * decision latch, P side: qp_bar = NOT(rst_b AND (outp AND qn_bar OR qp))
 * The set path runs through qn_bar, so the two sides block each other and regenerate to one
 * winner when a comparator near threshold raises both outputs. rst_b at the foot keeps a
 * late comparator edge during track from setting the latch.
-XMP1 qp_bar rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMP1 qp_bar rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; clears qp through its 8 um inverter 0.3 ns after rst at slow_cold, where 1 um took 0.8 ns
 XMP2 set_p1 outp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP3 set_p1 qn_bar vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP4 qp_bar qp set_p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -20,7 +20,7 @@ XMN3 foot_p rst_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.
 XMN4 qp_bar qp foot_p vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * decision latch, N side
-XMP5 qn_bar rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMP5 qn_bar rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMP6 set_p2 outn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP7 set_p2 qp_bar vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP8 qn_bar qn set_p2 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

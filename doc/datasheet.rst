@@ -116,8 +116,10 @@ Every figure below names its source: *extracted* is a transistor-level run with 
 C-only extraction and the other blocks as schematics, *schematic* a run with every block as a
 schematic, *model* the model bench, *RTL* and *flow* the output register's benches. Unless a
 sample count is given the devices are nominal. The runs are ``signoff sim
-signoff/mouflon.toml BENCH`` at the four corners on the present circuit, one run a corner, which
-run the same decks and post scripts as ``make test``. Min and Max are over the four corners;
+signoff/mouflon.toml BENCH`` at the four corners on the present circuit, one run a corner, or,
+where a row says *run*, that bench in one ``signoff run -j 5 signoff/mouflon.toml`` of the present
+circuit, stopped once the benches named here had run. Both run the same decks and post scripts
+as ``make test``. Min and Max are over the four corners;
 Typ is tt.
 
 .. list-table::
@@ -134,80 +136,80 @@ Typ is tt.
    * - SNDR, 31/64 of the clock, -1 dBFS, 64 points, tt (``sndr_typical``)
      - 33 min
      - 
-     - 36.54
+     - 36.55
      - 
      - dB
-     - extracted, ``sndr``, register codes
+     - extracted, ``sndr`` run, register codes
    * - SNDR on the same bench at every corner (``sndr_corners``)
      - 30 min
      - 32.14 (slow_cold)
-     - 36.54
-     - 37.94 (slow_hot)
+     - 36.55
+     - 37.70 (slow_hot)
      - dB
-     - extracted, ``sndr``
+     - extracted, ``sndr`` run
    * - Unit CIC step sigma/mean, 20 samples (``cic_step_spread``)
      - 5 % max
      - 0.97 (fast_hot)
      - 1.06
      - 2.62 (slow_cold)
      - %
-     - extracted, ``cic_step``
+     - extracted, ``cic_step`` run
    * - Comparator offset sigma, 20 samples, cm_drop 0, 0.15, 0.30 V (``comparator_offset``)
      - 3 max
-     - 1.46
-     - 2.88 or less
-     - 3.87 (fast_hot, cm_drop 0), unmet
+     - 1.48 (slow_cold, cm_drop 0.30)
+     - 1.71 to 2.22
+     - 3.86 (fast_hot, cm_drop 0), unmet
      - mV
-     - schematic, ``comp_offset``; tt, slow_cold and fast_hot from the CI run of the previous circuit with the same comparator, slow_hot 1.67 to 2.05 from sim
+     - schematic, ``comp_offset`` run
    * - DNL, 95th percentile over 200 draws, 3 samples (``dnl``)
      - 1.3 max
      - 0.70 (tt)
      - 0.70 to 1.00
-     - 1.70 (slow_cold), unmet; 1.69 at fast_hot
+     - 1.84 (slow_cold), unmet; 1.69 at fast_hot
      - LSB
-     - model, ``model``
+     - model, ``model`` sim (slow_hot: run)
    * - SFDR near Nyquist, 4096 points, median over 200 draws, 3 samples (``sfdr``)
      - 42 min
-     - 40.94 (slow_cold), unmet
+     - 40.60 (slow_cold), unmet
      - 47.9 to 50.0
      - 50.0 (tt)
      - dB
-     - model, ``model``
+     - model, ``model`` sim (slow_hot: run)
    * - Power at 100 MS/s, VDD and VCIC (``power``)
      - 3 max at tt
-     - 2.00 (slow_cold)
-     - 2.57
-     - 3.36 (fast_hot)
+     - 2.01 (slow_cold)
+     - 2.59
+     - 3.38 (fast_hot)
      - mW
-     - extracted, ``sndr``
+     - extracted, ``sndr`` run
    * - INL, 95th percentile (``inl``, stretch)
      - 0.8 max
      - 0.72 (tt)
      - 0.72 to 1.08
      - 1.87 (fast_hot)
      - LSB
-     - model, ``model``
+     - model, ``model`` sim (slow_hot: run)
    * - SNDR at 150 MS/s, tt (``sndr_150msps``, stretch)
      - 33 min
      - 
-     - 34.73 to 35.65
+     - 34.67 to 35.56
      - 
      - dB
-     - model, ``model``
+     - model, ``model`` sim
    * - Model against transistors, 64-point record (``model_agreement``)
      - 1.5 max
-     - 0.45 (slow_cold)
-     - 0.48
-     - 1.45 (slow_hot)
+     - 0.37 (slow_cold)
+     - 1.11
+     - 1.11 (tt)
      - dB
-     - model against extracted: the ``sndr`` post script's model, converting the deck's input
+     - model against extracted: the ``sndr`` run's post script model, converting the deck's input
    * - Start-up, cycles to a correct code (``startup``)
      - 4 max
      - 2
      - 2
-     - no settled code at slow_cold and slow_hot, unmet
+     - no settled code at slow_cold, unmet; 3 at slow_hot
      - cycles
-     - extracted, ``startup``
+     - extracted, ``startup`` run
    * - Output register testbench failures and unknown outputs after reset (``logic_bench``, ``logic_reset``)
      - 0
      - 
@@ -249,51 +251,51 @@ moves with the corner.
      - fast_hot
      - Source and run
    * - Full scale, differential
-     - 0.614 Vpp
+     - 0.613 Vpp
      - 0.541 Vpp
-     - 0.595 Vpp
-     - 0.637 Vpp
-     - extracted, ``sndr``
+     - 0.594 Vpp
+     - 0.636 Vpp
+     - extracted, ``sndr`` run
    * - SNDR / SFDR
-     - 36.54 / 44.8 dB
+     - 36.55 / 46.0 dB
      - 32.14 / 39.6 dB
-     - 37.94 / 46.2 dB
-     - 36.00 / 44.3 dB
-     - extracted, ``sndr``
+     - 37.70 / 46.6 dB
+     - 36.00 / 44.4 dB
+     - extracted, ``sndr`` run
    * - Undecided bits / capture mismatches, 64 conversions
      - 0 / 0
-     - 64 / 18
-     - 3 / 93
+     - 64 / 7
+     - 4 / 92
      - 0 / 0
-     - extracted, ``sndr``
+     - extracted, ``sndr`` run
    * - DAC common-mode drop, worst comparator start
      - 206 mV
      - 170 mV
      - 187 mV
      - 238 mV
-     - extracted, ``sndr``
+     - extracted, ``sndr`` run
    * - One bit
      - 0.96 ns
+     - 1.44 ns
      - 1.47 ns
-     - 1.46 ns
-     - 0.73 ns
+     - 0.74 ns
      - extracted, ``timing``
    * - Clock edge to TRACK rising, DC input
-     - 5.67 ns
+     - 5.69 ns
      - 7.42 ns, timeout
      - 7.86 ns, timeout
      - 4.40 ns
      - extracted, ``timing``
    * - Track time at 50 % duty
-     - 4.33 ns
+     - 4.31 ns
      - 2.58 ns
      - 2.14 ns
-     - 5.61 ns
+     - 5.60 ns
      - extracted, ``timing``
    * - Transfer pulse
-     - 204 to 206 ps
-     - 289 to 293 ps
-     - 284 to 286 ps
+     - 203 to 207 ps
+     - 288 to 292 ps
+     - 283 to 286 ps
      - 156 to 159 ps
      - extracted, ``timing``
    * - MSB-event over bit-event weight per cell
@@ -303,8 +305,8 @@ moves with the corner.
      - 0.991
      - extracted, ``event_weight``
    * - Charge from the unselected node
-     - 0.28 %
-     - 2.36 %, unmet
+     - 0.27 %
+     - 0.24 %
      - 0.26 %
      - 0.16 %
      - extracted, ``unselected``
@@ -314,8 +316,8 @@ Power
 
 Power at 100 MS/s is measured by the ``sndr`` bench over its 64 conversions, each block from
 its own VDD source (the deck instantiates ``mouflon_core``, whose blocks have their own VDD
-pins; ``mouflon_adc`` ties them) and the VCIC rail apart (extracted, ``signoff sim
-signoff/mouflon.toml sndr`` at each corner, nominal devices), in mW.
+pins; ``mouflon_adc`` ties them) and the VCIC rail apart (extracted, the ``sndr`` run at each
+corner, nominal devices), in mW.
 
 .. list-table::
    :header-rows: 1
@@ -326,10 +328,10 @@ signoff/mouflon.toml sndr`` at each corner, nominal devices), in mW.
      - slow_hot
      - fast_hot
    * - Pulse generators (5)
-     - 0.903
+     - 0.902
      - 0.708
      - 0.708
-     - 1.154
+     - 1.153
    * - CIC array, VDD (cell logic and gate-drive inputs)
      - 0.809
      - 0.629
@@ -339,41 +341,41 @@ signoff/mouflon.toml sndr`` at each corner, nominal devices), in mW.
      - 0.416
      - 0.297
      - 0.313
-     - 0.584
+     - 0.585
    * - Stage controls (6)
-     - 0.204
-     - 0.157
-     - 0.158
-     - 0.269
+     - 0.215
+     - 0.167
+     - 0.168
+     - 0.280
    * - Clock generator
-     - 0.074
-     - 0.058
-     - 0.058
-     - 0.098
+     - 0.079
+     - 0.060
+     - 0.060
+     - 0.101
    * - Samplers (2)
      - 0.034
      - 0.025
      - 0.026
      - 0.045
    * - VDD, sum
-     - 2.439
-     - 1.874
-     - 1.902
-     - 3.196
+     - 2.455
+     - 1.886
+     - 1.914
+     - 3.211
    * - VCIC (injector gates)
      - 0.132
      - 0.125
      - 0.132
      - 0.166
    * - Total
-     - 2.571
-     - 1.999
-     - 2.034
-     - 3.361
+     - 2.587
+     - 2.011
+     - 2.047
+     - 3.376
 
 The pulse generators and the array take two thirds of the power: every event switches a
 48 um / 20 um fire driver into the drawn fire line and sixteen cell gate drivers, real or
-dummy. At tt the figure of merit is 2.57 mW / (2^5.78 x 100 MS/s), about 470 fJ a conversion
+dummy. At tt the figure of merit is 2.59 mW / (2^5.78 x 100 MS/s), about 470 fJ a conversion
 step.
 
 Area
@@ -393,8 +395,8 @@ Noise
 ngspice's transient has no device noise, and it has no periodic noise analysis, so the
 comparator's noise is an estimate: the model bench runs ``.noise`` on the comparator's tail and
 input pair at the start of evaluation and integrates it over the integration time measured in
-its own comparator deck. At tt it gives 129 to 131 uV rms per decision, 111 to 113 uV at slow_cold, 149 to 152 uV at
-slow_hot and 148 to 149 uV at fast_hot, about 0.015 LSB, against a budget of 0.06 LSB. Its
+its own comparator deck. At tt it gives 129 to 130 uV rms per decision, 111 to 113 uV at slow_cold, 149 to 152 uV at
+slow_hot and 148 to 149 uV at fast_hot (``model`` sim, slow_hot from the run), about 0.015 LSB, against a budget of 0.06 LSB. Its
 cost in the model, the median SNDR without noise less that with it over 200 draws, is within
 0.013 dB of zero at every corner, below what the median resolves. The latch's noise is not in the estimate. kT/C of one DAC node, 991 to 1088 fF with
 the comparators and the switch on it (model bench, extracted array), is 62 to 65 uV rms per
@@ -426,16 +428,19 @@ Open items
 
 These are listed with their figures in ``signoff/pending``, which the test command prints.
 
-* The bit loop is too slow at slow_cold and slow_hot (1.46 to 1.47 ns a bit), so every
+* The bit loop is too slow at slow_cold and slow_hot (1.44 to 1.47 ns a bit), so every
   conversion there is ended by the timeout: ``conversion_time``, ``no_timeout``,
-  ``undecided_bits``, ``capture_integrity``, ``startup`` and, at slow_cold,
-  ``comparator_starts`` are unmet there, and the model's ``dnl`` and ``sfdr`` miss at slow_cold.
+  ``undecided_bits`` and ``capture_integrity`` are unmet there, ``startup`` and
+  ``comparator_starts`` at slow_cold, and the model's ``dnl`` and ``sfdr`` miss at slow_cold.
   The SNDR rows hold.
-* The comparator's offset sigma is 3.87 mV at fast_hot with the DAC at VDD - 0.2 V, and the
+* The comparator's offset sigma is 3.86 mV at fast_hot with the DAC at VDD - 0.2 V, and the
   model's ``dnl`` reaches 1.69 LSB in one fast_hot sample.
-* ``unselected_charge`` reads 2.36 % at slow_cold on the extracted array.
-* ``model_agreement`` is met with 0.05 dB to spare at slow_hot (1.45 dB); the model has no
-  term yet for the DAC capacitance that a clocked comparator adds (about 195 fF a node at tt).
+* The comparators are double-tail comparators, not the specification's StrongARM. A first cut
+  with a StrongARM latch behind the pre-amplifier meets ``comparator_offset`` at every point
+  but decides 7 mV in 752 ps at slow_cold and lowers the full scale at tt to 0.549 Vpp
+  (``timing``), so it is not in the converter.
+* The model has no term yet for the DAC capacitance that a clocked comparator adds (about
+  195 fF a node at tt); ``model_agreement`` reads 1.11 dB at tt against 1.5.
 * The planted circuit fault for a model figure is not entered, because ``dnl`` and ``sfdr`` fail
   without it.
 * The crossings were not rerun with the extracted array, and the solver table was not rerun

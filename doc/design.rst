@@ -233,6 +233,12 @@ clock generator holds the start off until rst has been high for four gate delays
 ended by the timeout therefore leaves no stage selected, and the next conversion starts from a
 clear chain (the ``timeout`` bench runs the converter with a 20 % duty clock).
 
+rst reaches a stage's decision latch through a local inverter with a 2 um NMOS and two 4 um reset
+pull-ups, because ``qp_bar`` carries about 20 um of gates. ``qp`` then clears 0.30 ns after rst
+at slow_cold, and the pulse generator's delay node is back at ground before the next conversion
+can start. With a 1 um pull-up the clear took 0.81 ns, and a short reset left the next fire
+pulse a third narrower.
+
 The decision latch of a stage sets one side only through the other side's inverse, so two
 outputs that rise together near the threshold regenerate to one winner (the ``exclusive``
 bench, ff 1.32 V at -20 C, inputs from 1 mV down to 1 uV).

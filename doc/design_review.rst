@@ -232,16 +232,23 @@ Review of the corners work
      - The comparator is a double-tail whose second stage is a cross-coupled latch on one
        PMOS tail, not a StrongARM; its offset is 3.87 mV at fast_hot, cm_drop 0.
      - serious
-     - Not yet: a StrongARM latch as the pre-amplifier's load, sized by the shares script.
-     - ``comp_offset`` at every corner and point, now with slow_hot (1.67 to 2.05 mV there).
-       The StrongARM itself: not yet (its own step of work).
+     - Not yet in the converter. A first cut with a PMOS-input StrongARM latch as the
+       pre-amplifier's load, sized by the shares script, meets the offset at every point but
+       decides in 752 ps at slow_cold and lowers the full scale at tt (record of design
+       failures: StrongARM latch behind the pre-amplifier).
+     - ``comp_offset`` at every corner and point with the double-tail (1.67 to 2.05 mV at
+       slow_hot, 3.86 mV at fast_hot, cm_drop 0). The first cut: ``comp_offset`` at all 12
+       points (0.92 to 2.66 mV), ``comparator_delay`` and ``timing`` at four and three
+       corners, by ``signoff sim`` outside ``make test``.
    * - R4.2
      - The converter's rows simulated the CIC array's schematic, while ``sndr_corners`` is
        specified on the extracted array.
      - serious
      - The array's layout key is in the converter's configuration, so every converter bench
        simulates the extraction; what fails is listed with its figure. The ``unselected``
-       bench's reset window and the slow ``qp`` clear: not yet.
+       bench resets the stage for 0.9 ns, as the clock generator does at slow_cold at the
+       shortest allowed track time, and the stage control clears ``qp`` 0.30 ns after rst
+       (2 um rst inverter, 4 um reset pull-ups) instead of 0.81 ns.
      - Every converter row at every corner on the extracted array, in ``make test``; the
        misses (``unselected_charge`` and ``comparator_starts`` at slow_cold among them) are in
        ``signoff/pending``.
@@ -279,6 +286,10 @@ Review of the corners work
    * - R4.7
      - An extracted ``sndr`` run takes 2668 to 3011 s, and CI nears an hour.
      - moderate
-     - Not yet. With the output register in d_cosim one extracted run takes 4037 to 4994 s.
+     - The offset bench's two ramps are 20 cycles each (2 mV then 0.2 mV a cycle) instead of
+       40 (1 mV then 0.1 mV); at fast_hot, cm_drop 0 its sigma reads 3.86 mV against 3.87 mV
+       over the same 20 samples, at about 10 CPU-s a run against about 14 s with the long
+       ramps. The solver table: not yet.
+       With the output register in d_cosim one extracted run takes 4037 to 4994 s.
      - ``make solver-table`` on the present circuit: not yet (listed as ``cpu-budget``). CI's
        wall time is in the README.

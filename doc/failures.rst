@@ -805,3 +805,80 @@ costs the time, not the model's characterisation in the post script. The bridges
 hysteresis (both thresholds at VDD/2) and 1 ps delays, and every event of the fourteen inputs
 sets a breakpoint for the analog solver; which of these costs the most was not measured. The
 ``sndr`` bench's limit is 120 minutes, and the cost is listed under ``cpu-budget``.
+
+Slow decision-latch clear shortened the next fire pulse
+-------------------------------------------------------
+On the extracted array the ``unselected`` bench read 2.36 % of a packet at slow_cold. A probed
+copy of that run showed why: ``qp`` cleared 0.81 ns after rst rose, because rst's local
+inverter (a 0.5 um NMOS) and the latch's 1 um reset pull-up drove about 20 um of gates on
+``qp_bar``. The pulse generator's delay node therefore was still at 1.09 V when rst fell 1 ns
+later, the next fire pulses were 182 to 202 ps wide instead of 289 ps, and the packets came out
+a seventh of their size, so a small unselected drop became a large share.
+
+The stage control's rst inverter now has a 2 um NMOS and the two reset pull-ups are 4 um. In the
+same probed run ``qp`` clears 0.30 ns after rst, the delay node is at 0.02 V when rst falls, every
+pulse is 287 ps wide and the share is 0.24 %. The bench now resets the stage as the clock
+generator does at slow_cold at the shortest allowed track time (0.9 ns of rst), and reads
+0.242 % there (``signoff sim``, extracted array, nominal devices).
+
+StrongARM latch behind the pre-amplifier too slow for the bit loop (open)
+-------------------------------------------------------------------------
+The specification's comparator is a StrongARM. A first cut kept the dynamic pre-amplifier
+(2.5 um tail, 40 um / 0.5 um input pair, 2 um fall-node resets) and gave it a PMOS-input
+StrongARM latch as its load: a 24 um PMOS tail on the inverted clock, a PMOS pair gated by the
+fall nodes, cross-coupled inverters on the pair's drains, and four 1 um NMOS clears on the
+inverted clock for the latch nodes and the pair's drains. The sense inverters and drivers stayed.
+
+.. list-table:: Final sizing of the first cut
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Role
+   * - ``XMlatch_tail``
+     - 24 / 0.13, 6 fingers
+     - Latch tail on the inverted clock
+   * - ``XMpair_p``, ``XMpair_n``
+     - 48 / 0.18, 12 fingers
+     - PMOS pair, gate ``fall_n`` on the ``latch_p`` side
+   * - ``XMlatch_pp``, ``XMlatch_pn``
+     - 8 / 0.13, 2 fingers
+     - PMOS of the cross-coupled inverters, sources on the pair's drains
+   * - ``XMlatch_np``, ``XMlatch_nn``
+     - 8 / 0.13, 2 fingers
+     - NMOS of the cross-coupled inverters
+   * - ``XMclear_*``
+     - 1 / 0.13
+     - Hold the latch nodes and the pair's drains at ground while ``clk`` is low
+
+Twenty-five sizings were screened with ``comparator_delay`` at slow_cold (7 mV, nominal) and,
+for seven of them, ``comp_offset`` at fast_hot, cm_drop 0 (20 samples). The PMOS pair's length
+mismatch sets the offset: the share script gives 1.8 mV of input per nm of L for a 16 um /
+0.13 um pair, 1.3 mV at 48 um and 0.9 mV at 48 um / 0.18 um. Its share at fast_hot is 2.56 mV,
+with 1.55 mV for the input pair, 1.41 mV for the PMOS latch and 0.67 mV for the NMOS latch
+(3.37 mV summed, against 4.51 mV for the double-tail's pairs without its NMOS latch; 2.38 mV
+summed at tt). With the sizing above, ``comp_offset`` (20 samples, all 12 points) reads 1.65,
+1.31 and 1.19 mV at tt, 0.97, 0.92 and 0.92 mV at slow_cold, 1.28, 1.09 and 1.01 mV at
+slow_hot, and 2.66, 2.09 and 1.84 mV at fast_hot (cm_drop 0, 0.15, 0.30), so the offset row is
+met everywhere.
+
+The decision is slow. The 7 mV decision takes 752 ps at slow_cold, 735 at slow_hot, 457 at tt
+and 332 at fast_hot, against 464, 518, 347 and 303 ps for the double-tail, and the target is
+400 ps at the slow corners. The pair conducts only once the fall nodes are a PMOS threshold
+below the tail, near 0.4 V at slow_cold and about 300 ps after the clock, when most of the
+pre-amplifier's split is spent. The clears' release kicks the pair's drains to about -0.28 V
+through the pair's gate-drain capacitance, and the latch nodes then meet near 0.45 V, where both
+latch devices are barely on. Every sizing faster than this one missed 3 mV (a 4 um pre-amplifier
+tail: 702 ps and 3.81 mV), and every longer or wider pair gave no decision within the bench's
+0.8 ns clock phase at slow_cold.
+
+In the converter (``timing``, 50 % duty, extracted array, nominal devices, ``signoff sim``) one
+bit takes 1.071 ns at tt, 1.638 at slow_cold and 1.627 at slow_hot, against 0.960, 1.444 and
+1.465 ns with the double-tail in the same runs' circuit, and the tt conversion ends 6.39 ns
+after the edge instead of 5.69 ns. The 48 um pair also loads the fall nodes and raises the comparator's input
+capacitance (112 fF at slow_cold against 62.5 fF), so the full scale that ``timing`` reads at
+tt falls to 0.549 Vpp from the double-tail's 0.602 Vpp, below the 0.57 Vpp that
+``full_scale_typical`` allows. The first cut is
+therefore not in the converter: it would miss a met row at tt and lengthen the slow bit loop
+that already misses. It comes back with the bit loop's new levers, where the DAC's packet can be
+sized for the heavier comparator.

@@ -30,29 +30,31 @@ and noise from block benches at the same corner. The datasheet is `doc/datasheet
 Each figure names the run that made it. "Extracted" means the CIC array's extraction with the
 other blocks as schematics; all are nominal devices unless a sample count is given. "sim" is
 `signoff sim signoff/mouflon.toml BENCH` at the four corners on the present circuit, one run a
-corner; the same benches run in `make test`. The datasheet has the full table with minimum,
+corner, and "run" is the same bench in one `signoff run -j 5 signoff/mouflon.toml` of the
+present circuit (stopped once the benches named here had run); the same benches run in
+`make test`. The datasheet has the full table with minimum,
 typical and maximum.
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_hot | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR, 31/64 fs, -1 dBFS, 64 points | 33 at tt, 30 | 36.54 | 32.14 | 37.94 | 36.00 | dB | `sndr` sim, extracted, register codes |
-| SFDR, same record | | 44.8 | 39.6 | 46.2 | 44.3 | dB | `sndr` sim, extracted |
-| Full scale, differential, from the MSB event | 0.57 to 0.63 at tt | 0.614 | 0.541 | 0.595 | 0.637 | Vpp | `sndr` sim, extracted |
-| Power, VDD and VCIC | 3 at tt | 2.57 | 2.00 | 2.03 | 3.36 | mW | `sndr` sim, extracted; by block below |
-| Undecided bits / capture mismatches in 64 conversions | 0 | 0 / 0 | 64 / 18 | 3 / 93 | 0 / 0 | | `sndr` sim, extracted (unmet at the slow corners) |
-| Model SNDR on the same input, and its distance | 1.5 | 36.06, 0.48 | 31.69, 0.45 | 36.49, 1.45 | 37.04, 1.04 | dB | `sndr` sim, post script's model on nominal devices |
-| DAC common-mode drop at a comparator's start | 300 | 206 | 170 | 187 | 238 | mV | `sndr` sim, extracted |
-| One bit / conversion, clock edge to TRACK | 7.0 | 0.96 / 5.67 | 1.47 / 7.42 | 1.46 / 7.86 | 0.73 / 4.40 | ns | `timing` sim, extracted; the slow corners end by the timeout (unmet) |
-| Transfer pulse | 150 to 300 | 204 to 206 | 289 to 293 | 284 to 286 | 156 to 159 | ps | `timing` sim, extracted, every fire line |
-| Unit CIC step sigma/mean, 20 samples | 5 | 1.06 | 2.62 | 2.39 | 0.97 | % | `cic_step` sim, extracted |
-| Comparator offset sigma, 20 samples, worst point | 3 | 2.88 or less | 2.88 or less | 2.05 | 3.87 at cm_drop 0 | mV | `comp_offset`, schematic; CI of the previous circuit for three corners, sim for slow_hot (unmet at fast_hot) |
+| SNDR, 31/64 fs, -1 dBFS, 64 points | 33 at tt, 30 | 36.55 | 32.14 | 37.70 | 36.00 | dB | `sndr` run, extracted, register codes |
+| SFDR, same record | | 46.0 | 39.6 | 46.6 | 44.4 | dB | `sndr` run, extracted |
+| Full scale, differential, from the MSB event | 0.57 to 0.63 at tt | 0.613 | 0.541 | 0.594 | 0.636 | Vpp | `sndr` run, extracted |
+| Power, VDD and VCIC | 3 at tt | 2.59 | 2.01 | 2.05 | 3.38 | mW | `sndr` run, extracted; by block below |
+| Undecided bits / capture mismatches in 64 conversions | 0 | 0 / 0 | 64 / 7 | 4 / 92 | 0 / 0 | | `sndr` run, extracted (unmet at the slow corners) |
+| Model SNDR on the same input, and its distance | 1.5 | 35.44, 1.11 | 31.77, 0.37 | 36.82, 0.87 | 36.39, 0.39 | dB | `sndr` run, post script's model on nominal devices |
+| DAC common-mode drop at a comparator's start | 300 | 206 | 170 | 187 | 238 | mV | `sndr` run, extracted |
+| One bit / conversion, clock edge to TRACK | 7.0 | 0.96 / 5.69 | 1.44 / 7.42 | 1.47 / 7.86 | 0.74 / 4.40 | ns | `timing` sim, extracted; the slow corners end by the timeout (unmet) |
+| Transfer pulse | 150 to 300 | 203 to 207 | 288 to 292 | 283 to 286 | 156 to 159 | ps | `timing` sim, extracted, every fire line |
+| Unit CIC step sigma/mean, 20 samples | 5 | 1.06 | 2.62 | 2.39 | 0.97 | % | `cic_step` run, extracted |
+| Comparator offset sigma, 20 samples, worst point | 3 | 2.22 | 1.65 | 2.05 | 3.86 at cm_drop 0 | mV | `comp_offset` run, schematic (unmet at fast_hot) |
 | MSB-event weight over bit-event weight, per cell | 0.99 to 1.01 | 0.993 | 1.007 | 0.998 | 0.991 | | `event_weight` sim, extracted |
-| Charge from the unselected node | 0.5 | 0.28 | 2.36 | 0.26 | 0.16 | % of packet | `unselected` sim, extracted (unmet at slow_cold) |
-| Start-up | 4 | 2 | no settled code | last read undecided | 2 | cycles | `startup` sim, extracted (unmet at the slow corners) |
-| DNL p95 over 200 draws, 3 samples | 1.3 | 0.70 to 1.00 | 1.28 to 1.70 | 1.00 to 1.17 | 1.02 to 1.69 | LSB | `model` sim, cell and group step errors apart (unmet at slow_cold and fast_hot) |
-| SFDR median near Nyquist, 4096 points, 3 samples | 42 | 47.9 to 50.0 | 40.9 to 45.0 | 47.0 to 48.4 | 45.4 to 47.7 | dB | `model` sim (unmet at slow_cold) |
-| INL p95 (stretch) | 0.8 | 0.72 to 1.08 | 1.07 to 1.42 | 1.04 to 1.30 | 1.08 to 1.87 | LSB | `model` sim |
-| SNDR at 150 MS/s (stretch, tt) | 33 | 34.7 to 35.7 | | | | dB | `model` sim |
+| Charge from the unselected node | 0.5 | 0.27 | 0.24 | 0.26 | 0.16 | % of packet | `unselected` sim, extracted |
+| Start-up | 4 | 2 | no settled code | 3 | 2 | cycles | `startup` run, extracted (unmet at slow_cold) |
+| DNL p95 over 200 draws, 3 samples | 1.3 | 0.70 to 1.00 | 1.37 to 1.84 | 1.00 to 1.18 | 1.02 to 1.69 | LSB | `model` sim (slow_hot: run), cell and group step errors apart (unmet at slow_cold and fast_hot) |
+| SFDR median near Nyquist, 4096 points, 3 samples | 42 | 47.9 to 50.0 | 40.6 to 44.0 | 46.9 to 48.4 | 45.4 to 47.7 | dB | `model` sim (slow_hot: run) (unmet at slow_cold) |
+| INL p95 (stretch) | 0.8 | 0.72 to 1.08 | 1.20 to 1.57 | 1.05 to 1.31 | 1.08 to 1.87 | LSB | `model` sim (slow_hot: run) |
+| SNDR at 150 MS/s (stretch, tt) | 33 | 34.7 to 35.6 | | | | dB | `model` sim |
 | Output register: testbench failures, unknowns after reset | 0 | 0, 0 | | | | | `logic` sim, RTL |
 | Output register flow: route violations, setup / hold slack slow, fast | 0, 0 | 0; 1.281 / 0.374, 1.358 / 0.183 | | | | ns | `flow` sim, OpenROAD, 5 % derate |
 | CIC array area | | 1.062e5 | | | | um2 | `signoff run signoff/cic_array.toml`, drawn |
@@ -70,36 +72,39 @@ items are in `signoff/pending`.
 ### Power by block
 
 Power by block at 100 MS/s, from each block's own VDD source in the `sndr` deck over its 64
-conversions (`signoff sim signoff/mouflon.toml sndr`, extracted array, nominal devices), in mW:
+conversions (the `sndr` bench in the `signoff run` above, extracted array, nominal devices), in mW:
 
 | Block | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Pulse generators (5) | 0.903 | 0.708 | 0.708 | 1.154 |
+| Pulse generators (5) | 0.902 | 0.708 | 0.708 | 1.153 |
 | CIC array, VDD (16 cells' logic and gate-drive inputs) | 0.809 | 0.629 | 0.640 | 1.046 |
-| Comparators (6) | 0.416 | 0.297 | 0.313 | 0.584 |
-| Stage controls (6) | 0.204 | 0.157 | 0.158 | 0.269 |
-| Clock generator | 0.074 | 0.058 | 0.058 | 0.098 |
+| Comparators (6) | 0.416 | 0.297 | 0.313 | 0.585 |
+| Stage controls (6) | 0.215 | 0.167 | 0.168 | 0.280 |
+| Clock generator | 0.079 | 0.060 | 0.060 | 0.101 |
 | Samplers (2) | 0.034 | 0.025 | 0.026 | 0.045 |
 | VCIC (injector gates) | 0.132 | 0.125 | 0.132 | 0.166 |
-| Total | 2.571 | 1.999 | 2.034 | 3.361 |
+| Total | 2.587 | 2.011 | 2.047 | 3.376 |
 
 The pulse generators and the array's gate drivers take two thirds: every event switches a
 48 um / 20 um fire driver into the drawn fire line and sixteen cell gate drivers, real or dummy.
 
 ### Open items
 
-- The bit loop is too slow at both slow corners: one bit takes 1.46 to 1.47 ns, so every
+- The bit loop is too slow at both slow corners: one bit takes 1.44 to 1.47 ns, so every
   conversion there is ended by the timeout. At slow_cold every conversion loses its last bit
   (the output register replaces it and flags META), and comparator 0 is not clocked in 4
   conversions; at slow_hot the last decisions land while the capture latches are open. SNDR
-  still holds at 32.1 and 37.9 dB.
-- The comparator's offset sigma is 3.87 mV at fast_hot with the DAC at VDD - 0.2 V, and the
+  still holds at 32.1 and 37.7 dB.
+- The comparator's offset sigma is 3.86 mV at fast_hot with the DAC at VDD - 0.2 V, and the
   model's DNL at fast_hot reaches 1.69 LSB in one of three samples.
+- The comparators are double-tail comparators. A first cut with a StrongARM latch behind the
+  pre-amplifier meets the offset at every point (2.66 mV at most) but decides in 752 ps at
+  slow_cold and lowers the full scale at tt, so it is not in the converter (see the record of
+  design failures).
 - The planted circuit fault for a model figure (`tests/faults/narrow_input_pair.patch`) is not
   entered, because `dnl` fails at slow_cold and fast_hot and `sfdr` at slow_cold without it, and
   its rerun of `dnl` took CI past 116 of its 120 minutes; the model reads these misses from the
   slow bit loop and the comparator's offset at fast_hot.
-- `unselected` reads 2.36 % at slow_cold on the extracted array.
 
 ## Using it
 
@@ -152,12 +157,12 @@ the CIC array extracted.
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 4 | 3652 to 4601 s of analysis with the register in d_cosim, four runs alone (4668 to 5808 s in the CI run; 2715 to 2833 s without the register), and about 4 CPU-minutes of block characterisation in its post script |
+| `sndr` | 4 | 3652 to 4601 s of analysis with the register in d_cosim, four runs alone (4668 to 5808 s in the CI run, 4783 to 5814 s in a `signoff run -j 5` beside three other runs; 2715 to 2833 s without the register), and about 5 CPU-minutes of block characterisation in its post script |
 | `timing` | 12 (4 corners, 3 duties) | 196 s of analysis at tt |
 | `startup` | 4 | 344 to 408 s of analysis |
 | `cic_step` | 85 (20 samples at 4 corners, 4 nominal, the headroom crossing) | about 60 s |
-| `comp_offset` | 240 (20 samples, 3 points, 4 corners) | about 14 s |
-| `model` | 12 (3 samples at 4 corners) | 254 to 299 s of CPU, most of it the array and the comparators; the pulse generators' width spread about 24 s |
+| `comp_offset` | 240 (20 samples, 3 points, 4 corners) | about 10 s (20 samples at fast_hot: 202 s) |
+| `model` | 12 (3 samples at 4 corners) | 298 to 364 s of CPU, most of it the array and the comparators; the pulse generators' width spread about 24 to 36 s |
 | `event_weight`, `unselected`, `exclusive`, `timeout`, `clock_timeout` | 4, 4, 1, 1, 12 | under two minutes each |
 | `logic`, `sar_out_cosim` | 1, 1 | about a second |
 | `flow` | 1 | 74 to 81 s wall |
