@@ -250,8 +250,9 @@ Review of the corners work
        shortest allowed track time, and the stage control clears ``qp`` 0.30 ns after rst
        (2 um rst inverter, 4 um reset pull-ups) instead of 0.81 ns.
      - Every converter row at every corner on the extracted array, in ``make test``; the
-       misses (``unselected_charge`` and ``comparator_starts`` at slow_cold among them) are in
-       ``signoff/pending``.
+       misses (``comparator_starts`` at slow_cold among them) are in ``signoff/pending``.
+       ``unselected`` reads 0.27, 0.24, 0.26 and 0.16 % of a packet (tt, slow_cold, slow_hot,
+       fast_hot), where slow_cold read 2.36 % before.
    * - R4.3
      - ss 1.08 V 85 C was outside CI, and every conversion there is ended by the timeout.
      - serious

@@ -157,7 +157,7 @@ the CIC array extracted.
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 4 | 3652 to 4601 s of analysis with the register in d_cosim, four runs alone (4668 to 5808 s in the CI run, 4783 to 5814 s in a `signoff run -j 5` beside three other runs; 2715 to 2833 s without the register), and about 5 CPU-minutes of block characterisation in its post script |
+| `sndr` | 4 | 3652 to 4601 s of analysis with the register in d_cosim, four runs alone in an earlier record (4120 to 4904 s in the clean-clone CI run of ca2e0ab, 4783 to 5814 s in a `signoff run -j 5` beside three other runs; 2715 to 2833 s without the register), and about 5 CPU-minutes of block characterisation in its post script |
 | `timing` | 12 (4 corners, 3 duties) | 196 s of analysis at tt |
 | `startup` | 4 | 344 to 408 s of analysis |
 | `cic_step` | 85 (20 samples at 4 corners, 4 nominal, the headroom crossing) | about 60 s |
@@ -175,4 +175,4 @@ its step limit, tolerances and linear solver as parameters (`tstep`, `solver_rel
 reference. It was not run on the present circuit, so the deck keeps the 20 ps step and Sparse
 1.3. A 60 ns stretch of the first circuit's `sndr` deck took 100.6 s with KLU against 130.3 s
 with Sparse 1.3 (raw ngspice, one thread each, same step), which is why KLU is in the table.
-`.ci/run` prints its own wall time as its last line but one (`ci wall time`). A clean-clone run of this circuit (commit 44e026f, empty HOME) took 6529 s on 8 cores, most of it the four `sndr` runs, which took 4668 to 5808 s of analysis each while the other benches shared the machine (3652 to 4601 s with four runs alone).
+`.ci/run` prints its own wall time as its last line but one (`ci wall time`). A clean-clone run of this circuit (commit ca2e0ab, empty HOME) took 5597 s on 8 cores, most of it the four `sndr` runs, which took 4120 to 4904 s of analysis each while the other benches shared the machine (3652 to 4601 s with four runs alone, in an earlier record). That is above the 60 minutes that the review of the corners work asks for (listed as `cpu-budget`).
