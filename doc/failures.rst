@@ -854,7 +854,7 @@ inverted clock for the latch nodes and the pair's drains. The sense inverters an
 Twenty-five sizings were screened with ``comparator_delay`` at slow_cold (7 mV, nominal) and,
 for seven of them, ``comp_offset`` at fast_hot, cm_drop 0 (20 samples). The PMOS pair's length
 mismatch sets the offset: the share script gives 1.8 mV of input per nm of L for a 16 um /
-0.13 um pair, 1.3 mV at 48 um and 0.9 mV at 48 um / 0.18 um. Its share at fast_hot is 2.56 mV,
+0.13 um pair, 1.3 mV for a 48 um / 0.13 um pair and 0.9 mV at 48 um / 0.18 um. Its share at fast_hot is 2.56 mV,
 with 1.55 mV for the input pair, 1.41 mV for the PMOS latch and 0.67 mV for the NMOS latch
 (3.37 mV summed, against 4.51 mV for the double-tail's pairs without its NMOS latch; 2.38 mV
 summed at tt). With the sizing above, ``comp_offset`` (20 samples, all 12 points) reads 1.65,
@@ -863,22 +863,23 @@ slow_hot, and 2.66, 2.09 and 1.84 mV at fast_hot (cm_drop 0, 0.15, 0.30), so the
 met everywhere.
 
 The decision is slow. The 7 mV decision takes 752 ps at slow_cold, 735 at slow_hot, 457 at tt
-and 332 at fast_hot, against 464, 518, 347 and 303 ps for the double-tail, and the target is
-400 ps at the slow corners. The pair conducts only once the fall nodes are a PMOS threshold
+and 332 at fast_hot, against 464, 518, 347 and 303 ps for the double-tail (slow_cold from
+``signoff sim``, the other three from copies of the same deck run by ngspice), and the target
+is 400 ps at the slow corners. The pair conducts only once the fall nodes are a PMOS threshold
 below the tail, near 0.4 V at slow_cold and about 300 ps after the clock, when most of the
 pre-amplifier's split is spent. The clears' release kicks the pair's drains to about -0.28 V
 through the pair's gate-drain capacitance, and the latch nodes then meet near 0.45 V, where both
-latch devices are barely on. Every sizing faster than this one missed 3 mV (a 4 um pre-amplifier
-tail: 702 ps and 3.81 mV), and every longer or wider pair gave no decision within the bench's
+latch devices are barely on. Every faster sizing whose offset was run missed 3 mV (a 4 um
+pre-amplifier tail: 702 ps and 3.81 mV); the fastest, 651 ps, had no offset run. Every longer
+pair (0.26 um and more at 8 to 24 um, 0.18 um at 64 um) gave no decision within the bench's
 0.8 ns clock phase at slow_cold.
 
 In the converter (``timing``, 50 % duty, extracted array, nominal devices, ``signoff sim``) one
 bit takes 1.071 ns at tt, 1.638 at slow_cold and 1.627 at slow_hot, against 0.960, 1.444 and
-1.465 ns with the double-tail in the same runs' circuit, and the tt conversion ends 6.39 ns
-after the edge instead of 5.69 ns. The 48 um pair also loads the fall nodes and raises the comparator's input
-capacitance (112 fF at slow_cold against 62.5 fF), so the full scale that ``timing`` reads at
-tt falls to 0.549 Vpp from the double-tail's 0.602 Vpp, below the 0.57 Vpp that
-``full_scale_typical`` allows. The first cut is
-therefore not in the converter: it would miss a met row at tt and lengthen the slow bit loop
-that already misses. It comes back with the bit loop's new levers, where the DAC's packet can be
+1.465 ns with the double-tail and the same stage control, and the tt conversion ends 6.39 ns
+after the edge instead of 5.69 ns. The 48 um pair also loads the fall nodes and raises the
+comparator's input capacitance (``comparator_delay``: 112 fF at slow_cold against 62.5 fF), so
+the full scale that ``timing`` reads at tt falls to 0.549 Vpp from the double-tail's 0.602 Vpp,
+below the 0.57 Vpp that ``full_scale_typical`` allows. The first cut is therefore not in the
+converter: it would miss a met row at tt and lengthen the slow bit loop that already misses. It comes back with the bit loop's new levers, where the DAC's packet can be
 sized for the heavier comparator.
