@@ -15,7 +15,7 @@ Xarray dac_p dac_n fire_p5 fire_n5 0 0 0 0 0 0 0 0 0 0 0 0 vcic vdd 0 cic_array
 * edges and the stage control's buffers. P fires at 0.5 and 6.5 ns, N at 2.5 and 4.5 ns, so each
 * node takes one packet at the common mode and one a step lower, in mirrored order.
 .include $ROOT/cells/pulse_gen.spice
-Xpulse qp qn rst fire_p5 fire_n5 next_b next select vcic vdd 0 pulse_gen
+Xpulse qp qn 0 0 rst fire_p5 fire_n5 next_b next select vcic vdd 0 pulse_gen
 Cload_next_b next_b 0 5f
 Cload_next next 0 5f
 Cload_select select 0 20f

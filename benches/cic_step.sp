@@ -36,7 +36,7 @@ Cload_n5 outn5 0 5f
 
 * array, cell 14 fired at its bit event (group 1) by a real pulse generator
 Xarray dac_p dac_n 0 0 0 0 0 0 0 0 fire_p1 fire_n1 0 0 0 sel1 vcic vdd 0 cic_array
-Xpulse valid 0 valid_mid fire_p1 fire_n1 next_b next select vcic vdd 0 pulse_gen
+Xpulse valid 0 0 0 valid_mid fire_p1 fire_n1 next_b next select vcic vdd 0 pulse_gen
 Cload_next next 0 5f
 
 * start at the common mode; each track phase then sets the level
@@ -44,7 +44,9 @@ Cload_next next 0 5f
 
 * control sources, 50 ohm and 50 ps edges into buffers, one firing every 2 ns
 * The decision is return-to-zero and rises with valid, as the stage control gives it, so one
-* buffer drives both, and the pulse generator is cleared between firings by its inverse.
+* buffer drives both, and the pulse generator is cleared between firings by its inverse. The
+* buffer drives the generator's comparator-output input, which starts the pulse in the
+* converter, and holds it longer than the pulse, so the decision input stays low.
 Vtrack track_source 0 pwl(0 0 20p 0 70p {vdd} 370p {vdd} 420p 0 2020p 0 2070p {vdd} 2370p {vdd} 2420p 0 4020p 0 4070p {vdd} 4370p {vdd} 4420p 0 6020p 0 6070p {vdd} 6370p {vdd} 6420p 0)
 Vsel sel_source 0 {vdd}
 Vvalid valid_source 0 pwl(0 0 650p 0 700p {vdd} 1500p {vdd} 1550p 0 2650p 0 2700p {vdd} 3500p {vdd} 3550p 0 4650p 0 4700p {vdd} 5500p {vdd} 5550p 0 6650p 0 6700p {vdd} 7500p {vdd} 7550p 0)

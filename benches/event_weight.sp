@@ -23,12 +23,14 @@ Xcomp5 dac_p dac_n 0 outp5 outn5 vdd 0 comparator
 
 * array with the pulse generators of stages 5 and 4, as in the converter
 Xarray dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 0 0 0 0 0 0 sel_cells4 0 0 0 vcic vdd 0 cic_array
-Xpulse5 qp5 qn5 rst fire_p5 fire_n5 next_b4 sel4 sel_cells4 vcic vdd 0 pulse_gen
-Xpulse4 qp4 0 rst fire_p4 fire_n4 next_b3 sel3 sel_cells3 vcic vdd 0 pulse_gen
+Xpulse5 qp5 qn5 0 0 rst fire_p5 fire_n5 next_b4 sel4 sel_cells4 vcic vdd 0 pulse_gen
+Xpulse4 qp4 0 0 0 rst fire_p4 fire_n4 next_b3 sel3 sel_cells3 vcic vdd 0 pulse_gen
 Cnext_b4 next_b4 0 15f
 Cnext_b3 next_b3 0 15f
 
 * bench controls, 50 ohm and 50 ps edges into two-inverter buffers
+* The buffered decisions drive the pulse generators' comparator-output inputs, which start
+* the pulse in the converter, and hold them for longer than the pulse.
 * Conversion A (0 to 4 ns) fires the MSB event on dac_p. Conversion B (4 to 8 ns) fires the
 * MSB event on dac_n, which selects group 4, and then group 4's bit event on dac_p.
 Vtrack track_source 0 pwl(0 0 20p 0 70p {vdd} 1000p {vdd} 1050p 0 4000p 0 4050p {vdd} 5000p {vdd} 5050p 0)

@@ -16,7 +16,7 @@ Rinn inn_source inn 50
 * comparator, stage control and pulse generator as in one converter stage
 Xcomp inp inn clk_comp outp outn vdd 0 comparator
 Xstage outp outn start_b rst capture qp qn valid clk_comp d dec vdd 0 stage_ctrl
-Xpulse qp qn rst fire_p fire_n next_b next select vcic vdd 0 pulse_gen
+Xpulse outp outn qp qn rst fire_p fire_n next_b next select vcic vdd 0 pulse_gen
 
 * loads, estimated: 16 cells and the replica on each fire line, the next stage's clock NOR,
 * eight cell selects, the output register

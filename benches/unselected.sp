@@ -21,7 +21,7 @@ Ccomp_n dac_n 0 150f
 
 * stage 5 and its pulse generator fire the MSB event into all 16 cells
 Xstage outp outn start_b5 rst capture qp qn valid clk_comp d dec vdd 0 stage_ctrl
-Xpulse qp qn rst fire_p fire_n next_b next sel4 vcic vdd 0 pulse_gen
+Xpulse outp outn qp qn rst fire_p fire_n next_b next sel4 vcic vdd 0 pulse_gen
 Cload_next_b next_b 0 15f
 Cload_next next 0 3f
 Xarray dac_p dac_n fire_p fire_n 0 0 0 0 0 0 0 0 sel4 0 0 0 vcic vdd 0 cic_array

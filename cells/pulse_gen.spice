@@ -1,19 +1,23 @@
 * Transfer pulse generator
 
-.subckt pulse_gen qp qn rst fire_p fire_n next_b next select vcic vdd vss
+.subckt pulse_gen outp outn qp qn rst fire_p fire_n next_b next select vcic vdd vss
 
 * local inverse of rst
 XMP0 rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMN0 rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* delay line from the decision, qp OR qn
-* The qp edge that starts the pulse also starts the line, and the gates that end it match
-* the gates that start it, so the width is the line's delay. An rppd and cap_cmim set part
+* delay line from the decision, outp OR outn OR qp OR qn
+* The comparator output that starts the pulse also starts the line, and the gates that end it
+* match the gates that start it, so the width is the line's delay. An rppd and cap_cmim set part
 * of that delay, because an RC spreads less over corners than inverters do. The inverter
 * that reads the RC is balanced, so it switches near half of VDD at every corner: an
 * NMOS-strong one switches at a far lower share of the ramp at ff 1.32 V than at ss 1.08 V.
 * The NOR's pull-up is two mirrored stacks, so a qp and a qn event each find one inner node
 * charged: with one stack, the qn event also discharged the node under qp and started later.
+* The pull-up has no comparator-output devices: for the 0.1 ns until qp follows outp it fights
+* the 12 um pull-down, which holds any_b near ground, and the reset edge stays two high.
+XMN6 any_b outp vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u    ; 12u against the fire NAND's 12u keeps the width of the qp-started line
+XMN7 any_b outn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u
 XMP1 any_b qp any_p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; reset edge only: 1u a device
 XMP2 any_p1 qn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP1m any_b qn any_p2 vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -30,20 +34,27 @@ XMN4 line delayed vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u p
 XMP5 over line vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMN5 over line vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* fire_p = qp AND line, same gate and load on both sides
+* fire_p = (outp OR qp) AND line, same gate and load on both sides
+* The comparator output starts the pulse, and qp holds it after the comparator is reset. The
+* hold devices only keep a level, so they are small, and each PMOS pair has the comparator
+* output at fire_p_b so that the decision edge finds no charged inner node.
 * The two NANDs share one line device at the foot: qp and qn are exclusive, so one side at a
 * time draws through it, and line carries one foot instead of two.
 XMN11 fire_foot line vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u
-XMP10 fire_p_b qp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMP10 fire_p_b outp hold_p vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMP13 hold_p qp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP11 fire_p_b line vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u   ; end edge: a slow one widens the slow_cold pulse twice as much as the fast_hot one
-XMN10 fire_p_b qp fire_foot vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u      ; decision edge at the output of the stack, a sixth of the 68 um driver
+XMN10 fire_p_b outp fire_foot vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u      ; decision edge at the output of the stack, a sixth of the 68 um driver
+XMN13 fire_p_b qp fire_foot vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMP12 fire_p fire_p_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.32p ad=11.52p ps=63.44u pd=75.84u   ; 17 mux inputs on the drawn MSB line (174 fF of wire), and 257 to 280 fF on group 4's
 XMN12 fire_p fire_p_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=5.8p ps=31.92u pd=42.32u
 
-* fire_n = qn AND line
-XMP20 fire_n_b qn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* fire_n = (outn OR qn) AND line
+XMP20 fire_n_b outn hold_n vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMP23 hold_n qn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP21 fire_n_b line vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u
-XMN20 fire_n_b qn fire_foot vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u
+XMN20 fire_n_b outn fire_foot vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u
+XMN23 fire_n_b qn fire_foot vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMP22 fire_n fire_n_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.32p ad=11.52p ps=63.44u pd=75.84u
 XMN22 fire_n fire_n_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=5.8p ps=31.92u pd=42.32u
 
@@ -74,8 +85,8 @@ XMP31 next_b over vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u p
 XMP32 next_b rep_drive_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP33 next_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMN31 next_b rep_drive_b done_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; three in series, the replica edge on top
-XMN32 done_n1 over done_n2 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMN33 done_n2 rst_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMN32 done_n1 over done_n2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u      ; the lower two wide and the top one 4u, so the replica's drive node carries no more gate
+XMN33 done_n2 rst_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 
 * next, and the select of the next cell group behind two more inverters, off the clock path
 XMP34 next next_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -36,18 +36,24 @@ XMP10 qn qn_bar vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd
 XMN10 qn qn_bar vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 
 * valid = qp OR qn
-XMP11 valid qp_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u    ; the comparator clock's 12 um gate
-XMP12 valid qn_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMP11 valid qp_bar vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; the comparator clock's 12 um gate, wide so that the clock's fight with qp ends sooner
+XMP12 valid qn_bar vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMN11 valid qp_bar valid_n1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN12 valid_n1 qn_bar vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * comparator clock = NOT start_b AND NOT valid, one gate from the previous stage's end
 * rst clears start_b at its source, so it needs no input here. start_b is the late input, so
 * its PMOS sits at the output and valid's at the rail keeps the inner node charged.
+* qp and qn pull the clock down a gate ahead of valid, against the pull-up until valid rises,
+* so the comparator's reset starts sooner. The reset gives back the charge that the evaluation
+* drew from the DAC nodes, partly differential, and it must be over before the next stage's
+* comparator starts.
 XMP13 clk_p1 valid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u    ; comparator clock gates and wire, about 35 fF
 XMP14 clk_comp start_b clk_p1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u
 XMN13 clk_comp start_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN14 clk_comp valid vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMN15 clk_comp qp vss vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+XMN16 clk_comp qn vss vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 
 * capture clock, local inverse
 XMP19 capture_b capture vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

@@ -41,8 +41,8 @@ Cout_n5 outn5 0 5f
 
 * array with the pulse generators of stages 5 and 4, as in the converter
 Xarray dac_p dac_n fire_p5 fire_n5 fire_p4 fire_n4 0 0 0 0 0 0 sel_cells4 0 0 0 vcic vdd 0 cic_array
-Xpulse5 0 qn5 rst fire_p5 fire_n5 next_b4 sel4 sel_cells4 vcic vdd 0 pulse_gen
-Xpulse4 qp4 0 rst fire_p4 fire_n4 next_b3 sel3 sel_cells3 vcic vdd 0 pulse_gen
+Xpulse5 0 qn5 0 0 rst fire_p5 fire_n5 next_b4 sel4 sel_cells4 vcic vdd 0 pulse_gen
+Xpulse4 qp4 0 0 0 rst fire_p4 fire_n4 next_b3 sel3 sel_cells3 vcic vdd 0 pulse_gen
 Cnext_b4 next_b4 0 15f
 Cnext_b3 next_b3 0 15f
 

@@ -70,7 +70,7 @@ Xcell15 dac_p15 dac_n 0 0 fire_p fire_n sel vcic vdd 0 cic_cell
 .ic v(dac_p0)={cm} v(dac_p1)={cm} v(dac_p2)={cm} v(dac_p3)={cm} v(dac_p4)={cm} v(dac_p5)={cm} v(dac_p6)={cm} v(dac_p7)={cm} v(dac_p8)={cm} v(dac_p9)={cm} v(dac_p10)={cm} v(dac_p11)={cm} v(dac_p12)={cm} v(dac_p13)={cm} v(dac_p14)={cm} v(dac_p15)={cm}
 Cfire_wire fire_p 0 174f
 Cfire_wire_n fire_n 0 174f
-Xpulse qp 0 rst fire_p fire_n next_b next select vcic vdd 0 pulse_gen
+Xpulse qp 0 0 0 rst fire_p fire_n next_b next select vcic vdd 0 pulse_gen
 Cnext_b next_b 0 15f
 Cselect select 0 50f
 

@@ -19,7 +19,7 @@ Rcic vcic_source vcic 10
 
 * eight generators on a shared decision and reset, each with its own loaded fire line
 .subckt width_unit qp rst fire_p vcic vdd
-Xpulse qp 0 rst fire_p fire_n next_b next select vcic vdd 0 pulse_gen
+Xpulse qp 0 0 0 rst fire_p fire_n next_b next select vcic vdd 0 pulse_gen
 Cfire_wire fire_p 0 174f
 Cfire_wire_n fire_n 0 174f
 XMload_p0 load0 fire_p vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
@@ -104,7 +104,7 @@ XMrst1_p rst_mid rst_in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2
 XMrst1_n rst_mid rst_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMrst2_p rst rst_mid vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMrst2_n rst rst_mid 0 0 sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* the decision line drives eight fire NANDs' 12 um inputs and their 4 um PMOS
+* the decision line drives eight generators' comparator-output inputs, which start the pulse
 XMqp1_p qp_mid qp_in vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMqp1_n qp_mid qp_in 0 0 sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMqp2_p qp qp_mid vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6.96p ad=5.8p ps=50.3u pd=42.3u

@@ -38,8 +38,8 @@ Xcomp3 dac_p dac_n clk3 outp3 outn3 vdd 0 comparator
 Xstage3 outp3 outn3 start_b3 rst capture qp3 qn3 valid3 clk3 d3 dec3 vdd 0 stage_ctrl
 Cd3 d3 0 3f
 Cdec3 dec3 0 3f
-Xpulse5 qp5 qn5 rst fire_p5 fire_n5 start_b4 sel4 cell_sel4 vcic vdd 0 pulse_gen
-Xpulse4 qp4 qn4 rst fire_p4 fire_n4 start_b3 sel3 cell_sel3 vcic vdd 0 pulse_gen
+Xpulse5 outp5 outn5 qp5 qn5 rst fire_p5 fire_n5 start_b4 sel4 cell_sel4 vcic vdd 0 pulse_gen
+Xpulse4 outp4 outn4 qp4 qn4 rst fire_p4 fire_n4 start_b3 sel3 cell_sel3 vcic vdd 0 pulse_gen
 * the other three comparators in reset on the DAC nodes
 Xcomp2 dac_p dac_n 0 outp2 outn2 vdd 0 comparator
 Xcomp1 dac_p dac_n 0 outp1 outn1 vdd 0 comparator
