@@ -16,13 +16,6 @@ CELLS_INCLUDE = ".include cells.spice"
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def best_estimate(codes, decided):
-    """Codes as sar_out gives them, from the captured codes and decided flags (dec5 first)."""
-    bits = np.array([(codes >> k) & 1 for k in range(capture.BITS)], dtype=bool)
-    flags = decided[:, ::-1].T
-    return model.output_codes(bits, flags)
-
-
 def deck_header(run_dir):
     """The run's own models, corner and options: its deck up to the cells' include."""
     lines = (run_dir / "run.sp").read_text().splitlines()
@@ -85,7 +78,7 @@ def main():
     undecided = int(np.count_nonzero(~outputs.decided))
 
     # the register against its rule applied to the captured bits
-    expected = best_estimate(outputs.codes, outputs.decided)
+    expected = capture.register_codes(outputs.codes, outputs.decided)
     register_mismatches = int(np.count_nonzero(codes != expected))
     register_mismatches += int(np.count_nonzero(meta != np.any(~outputs.decided, axis=1)))
 

@@ -41,7 +41,7 @@ XMN11 ready ready3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.
 * -20 C. The RC is charged straight from the clock pin, for a sharp start, and reset at once
 * by the NMOS when the clock rises.
 XMP12 delay_p1 clk vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; 0.7 kohm at ss 1.08 V, under a tenth of the rppd: its spread is a gate's
-XRdelay delay_p1 delayed vss rppd w=0.5u l=17u    ; 8.8 kohm, 9.6 kohm at wcs: t_d 2.89 to 2.92 ns at the slow corners
+XRdelay delay_p1 delayed vss rppd w=0.5u l=17.4u    ; 9.0 kohm, 9.9 kohm at wcs: t_d near 2.95 ns at the slow corners
 XCdelay delayed vss cap_cmim w=11.5u l=11.5u      ; 200 fF
 XMN12 delayed clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 

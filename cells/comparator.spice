@@ -33,14 +33,14 @@ XMhold_p latch_p fall_n vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p 
 XMhold_n latch_n fall_p vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
 
 * Outputs
-* The sense inverters are skewed to a high threshold (3 um PMOS over 1 um NMOS), because both
+* The sense inverters are skewed to a high threshold (4.5 um PMOS over 1.5 um NMOS), because both
 * latch nodes rise together to about VDD/2 before they split (630 mV at slow_cold for 1 uV of
 * input). There the sense output still stays above 0.76 V, so the losing output stays low.
 * A 0.5 um NMOS tripped only at 0.8 VDD and cost 55 ps at slow_cold.
-XMsense_pp sense_p latch_p vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsense_pn sense_p latch_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsense_np sense_n latch_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsense_nn sense_n latch_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMsense_pp sense_p latch_p vdd vdd sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u    ; the 8 um driver: 80 ps sooner at slow_hot than 3 um, and 6 um raised the offset at fast_hot
+XMsense_pn sense_p latch_p vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+XMsense_np sense_n latch_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
+XMsense_nn sense_n latch_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XMdrive_pp outp sense_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u    ; the pulse generator's fire NAND and one-shot on each output, about 35 um of gate
 XMdrive_pn outp sense_p vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XMdrive_np outn sense_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u

@@ -72,10 +72,14 @@ XMrep_gn rep_gate rep_drive_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16
 XMrep_load vss rep_gate vss vss sg13_lv_nmos w=5u l=0.5u as=1.45p ad=1.45p ps=10.58u pd=10.58u    ; injector and idle gates
 XMrep_reset vss rep_drive_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* wiring of the drawn cell's drive node and injector gate, from its extraction
-* The replica must not end before the cells, whose drawn nodes carry this wiring.
-Cwire_rep_drive rep_drive_b vss 22f
-Cwire_rep_gate rep_gate vss 18f
+* wiring of the drive node and injector gate
+* The drawn cell carries 9.5 fF on its drive node and 8.4 fF on its injector gate. The replica
+* is stronger and its end is read through the next_b stack, so lighter wiring here still starts
+* the next comparator after the cells' injector gates are below 50 mV: 26 ps after at fast_hot,
+* 76 ps at slow_hot (probes of the timing bench). The 22 fF and 18 fF of an older drawing held
+* the next comparator about 50 ps longer at the slow corners.
+Cwire_rep_drive rep_drive_b vss 8f
+Cwire_rep_gate rep_gate vss 8f
 
 * next_b = NOT(over AND replica idle AND NOT rst), so rst clears it at once
 * The three-high stack is slow on purpose: the replica's drive node rises as the injector gates
@@ -84,8 +88,8 @@ Cwire_rep_gate rep_gate vss 18f
 XMP31 next_b over vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP32 next_b rep_drive_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP33 next_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN31 next_b rep_drive_b done_n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; three in series, the replica edge on top
-XMN32 done_n1 over done_n2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u      ; the lower two wide and the top one 4u, so the replica's drive node carries no more gate
+XMN31 next_b rep_drive_b done_n1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u      ; three in series, the replica edge on top
+XMN32 done_n1 over done_n2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 XMN33 done_n2 rst_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.32p ps=8.76u pd=17.16u
 
 * next, and the select of the next cell group behind two more inverters, off the clock path

@@ -48,8 +48,8 @@ XMN12 valid_n1 qn_bar vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.5
 * so the comparator's reset starts sooner. The reset gives back the charge that the evaluation
 * drew from the DAC nodes, partly differential, and it must be over before the next stage's
 * comparator starts.
-XMP13 clk_p1 valid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u    ; comparator clock gates and wire, about 35 fF
-XMP14 clk_comp start_b clk_p1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=2.28p ad=3.48p ps=12.76u pd=25.16u
+XMP13 clk_p1 valid vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u    ; comparator clock gates and wire, about 35 fF, and the qp and qn pull-downs' drains
+XMP14 clk_comp start_b clk_p1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=4.64p ps=16.76u pd=33.16u
 XMN13 clk_comp start_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN14 clk_comp valid vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN15 clk_comp qp vss vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u

@@ -474,9 +474,11 @@ RST_N is asynchronous and clears every output. VALID rises with the first regist
 after reset.
 
 A bit whose comparator had not decided when the timeout raised TRACK is undecided, and so is
-every bit below it. The residue then sat close to that comparator's threshold, so the register
-gives the code just above that transition: the highest undecided bit reads 1, the bits below it
-read 0, and META is set. The error is at most half an LSB about the transition.
+every bit below it. The register gives the code just above the transition of the highest
+undecided bit: that bit reads 1, the bits below it read 0, and META is set. The half-LSB bound
+holds only for a comparator that was still resolving a small residue. Where the timeout cuts a
+slow bit loop, the undecided comparator may not have started, and the replaced code is not
+bounded by half an LSB.
 
 .. list-table::
    :header-rows: 1

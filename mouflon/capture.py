@@ -6,6 +6,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from mouflon import model
+
 BITS = 6
 COLUMNS = 1 + 2 * BITS
 REGISTER_COLUMNS = 1 + BITS + 2
@@ -69,10 +71,20 @@ def read_bits(path, vdd, mid_level_undecided=False):
     of vdd is an error, unless mid_level_undecided is set: then that bit reads
     as undecided, its value is taken against vdd/2, and mid_levels counts it.
     """
+    table = read_rows(path)
+    return bits_from_levels(table[:, 0], table[:, 1:], vdd, mid_level_undecided)
+
+
+def bits_from_levels(time, levels, vdd, mid_level_undecided=False):
+    """Codes and decided flags from levels d5 .. d0, dec5 .. dec0 in volts, one row a conversion,
+    read as read_bits reads a capture file."""
     if not vdd > 0:
         raise ValueError("vdd must be positive")
-    table = read_rows(path)
-    levels = table[:, 1:]
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 2 or levels.shape[1] != 2 * BITS or levels.shape[0] == 0:
+        raise ValueError(f"expected rows of {2 * BITS} levels, got an array of shape {levels.shape}")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("a level is not finite")
 
     mid = between_levels(levels, vdd)
     if mid_level_undecided:
@@ -82,8 +94,19 @@ def read_bits(path, vdd, mid_level_undecided=False):
         bits = logic_levels(levels[:, :BITS], vdd)
         decided = logic_levels(levels[:, BITS:], vdd).astype(bool)
     weights = 2 ** np.arange(BITS - 1, -1, -1)
-    return Capture(time=table[:, 0], codes=bits @ weights, decided=decided,
+    return Capture(time=np.asarray(time, dtype=float), codes=bits @ weights, decided=decided,
                    mid_levels=int(np.count_nonzero(mid)) if mid_level_undecided else 0)
+
+
+def register_codes(codes, decided):
+    """Codes as the output register sar_out gives them, from captured codes (d5 the MSB) and
+    decided flags (dec5 first)."""
+    codes = np.asarray(codes)
+    decided = np.asarray(decided, dtype=bool)
+    if decided.ndim != 2 or decided.shape != (codes.size, BITS):
+        raise ValueError(f"expected {BITS} decided flags for each of {codes.size} codes, got {decided.shape}")
+    bits = np.array([(codes >> k) & 1 for k in range(BITS)], dtype=bool)
+    return model.output_codes(bits, decided[:, ::-1].T)
 
 
 class Register(NamedTuple):

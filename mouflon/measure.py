@@ -19,6 +19,14 @@ class Spectrum:
 
 
 @dataclass(frozen=True)
+class SineFit:
+    amplitude: float
+    phase: float
+    offset: float
+    residual_rms: float
+
+
+@dataclass(frozen=True)
 class Linearity:
     dnl_lsb: np.ndarray
     inl_lsb: np.ndarray
@@ -96,6 +104,34 @@ def spectrum(samples, signal_bin=None):
         harmonic_bins=harmonic_bins,
         harmonic_dbc=harmonic_dbc,
     )
+
+
+def sine_fit(samples, cycles_per_sample):
+    """Least-squares fit of A sin(2 pi f n + phase) + offset at a known frequency f (cycles a sample)."""
+    record = _finite_record(samples, 4, "sine_fit")
+    if not 0 < cycles_per_sample < 0.5:
+        raise ValueError("the fit frequency must lie between 0 and half the sample rate")
+    angle = 2 * np.pi * cycles_per_sample * np.arange(record.size)
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(record.size)])
+    (sine_part, cosine_part, offset), *_ = np.linalg.lstsq(basis, record, rcond=None)
+    amplitude = float(np.hypot(sine_part, cosine_part))
+    if not amplitude > 1e-9 * max(1.0, float(np.max(np.abs(record)))):
+        raise ValueError("the record holds no tone at the fit frequency")
+    residual = record - basis @ np.array([sine_part, cosine_part, offset])
+    return SineFit(
+        amplitude=amplitude,
+        phase=float(np.arctan2(cosine_part, sine_part)),
+        offset=float(offset),
+        residual_rms=float(np.sqrt(np.mean(residual**2))),
+    )
+
+
+def code_full_scale(input_amplitude, code_amplitude, n_bits):
+    """Full scale, peak to peak in the input's unit, of a converter whose codes show code_amplitude
+    (in LSB) for a sine of input_amplitude (peak): 2**n_bits LSB."""
+    if not input_amplitude > 0 or not code_amplitude > 0:
+        raise ValueError("both amplitudes must be positive")
+    return 2**n_bits * input_amplitude / code_amplitude
 
 
 def _decibels(ratio):

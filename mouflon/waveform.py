@@ -21,6 +21,13 @@ class Waveforms:
     def __getitem__(self, name):
         return self.traces[name]
 
+    def at(self, name, times):
+        """A trace's values at the given times, linearly interpolated; a time outside the run fails."""
+        times = np.atleast_1d(np.asarray(times, dtype=float))
+        if times.size and (times.min() < self.time[0] or times.max() > self.time[-1]):
+            raise ValueError(f"{name} is asked for outside {self.time[0]:.4g} to {self.time[-1]:.4g} s")
+        return np.interp(times, self.time, self.traces[name])
+
     def crossings(self, name, level, edge, start=0.0, stop=np.inf):
         """Interpolated times where a trace crosses level on a 'rise' or 'fall' edge."""
         values = self.traces[name] - level

@@ -2,8 +2,9 @@
 `timescale 1ns / 1ps
 
 // The highest undecided bit k (dec[k] low) sets the code: bit k is 1, the bits below it are 0 and
-// those above it are kept. That is the code just above the transition on which the residue sat,
-// so the error is at most half an LSB. meta is set whenever a bit is undecided.
+// those above it are kept. The error is at most half an LSB only where comparator k was still
+// resolving a small residue; where the timeout cuts a slow bit loop, comparator k may not have
+// started, and the error is not bounded. meta is set whenever a bit is undecided.
 module sar_out (
     input  logic       clk,
     input  logic       rst_n,

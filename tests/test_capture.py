@@ -170,3 +170,39 @@ def test_missing_or_garbled_printed_figure_fails(tmp_path, text):
     log.write_text(text)
     with pytest.raises(ValueError):
         capture.printed_figure(log, "full_scale_vpp")
+
+
+# register rule and levels read from waveforms
+
+
+def test_register_codes_replace_from_the_highest_undecided_bit():
+    codes = np.array([0b101010, 0b101010, 0b101010, 0b000000])
+    decided = np.ones((4, 6), dtype=bool)
+    decided[1, 5] = False      # dec0 low: the LSB reads 1
+    decided[2, 2] = False      # dec3 low with dec0 also low: bit 3 reads 1, bits 2 to 0 read 0
+    decided[2, 5] = False
+    decided[3, 0] = False      # the MSB undecided: 100000
+    result = capture.register_codes(codes, decided)
+    assert result.tolist() == [0b101010, 0b101011, 0b101000, 0b100000]
+
+
+def test_register_codes_reject_wrong_shape():
+    with pytest.raises(ValueError):
+        capture.register_codes(np.array([1, 2]), np.ones((2, 5), dtype=bool))
+
+
+def test_bits_from_levels_match_the_file_reader():
+    from_file = capture.read_bits(EIGHT_CODES, VDD)
+    table = capture.read_rows(EIGHT_CODES)
+    direct = capture.bits_from_levels(table[:, 0], table[:, 1:], VDD)
+    assert direct.codes.tolist() == from_file.codes.tolist()
+    assert (direct.decided == from_file.decided).all()
+
+
+def test_bits_from_levels_reject_garbled_input():
+    with pytest.raises(ValueError):
+        capture.bits_from_levels([0.0], np.zeros((1, 11)), VDD)
+    with pytest.raises(ValueError):
+        capture.bits_from_levels([0.0], np.full((1, 12), np.nan), VDD)
+    with pytest.raises(ValueError):
+        capture.bits_from_levels([0.0], np.full((1, 12), 0.6), VDD)

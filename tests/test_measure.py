@@ -235,3 +235,45 @@ def test_worst_rejects_bad_input():
         measure.worst([])
     with pytest.raises(ValueError):
         measure.worst([0.1, np.nan])
+
+
+# sine fit and full scale from codes
+
+
+@pytest.mark.parametrize("cycles", [31 / 64, 7 / 16, 0.1])
+def test_sine_fit_recovers_amplitude_phase_and_offset(cycles):
+    angle = 2 * np.pi * cycles * np.arange(32)
+    record = 12.5 * np.sin(angle + 0.7) + 31.5
+    fit = measure.sine_fit(record, cycles)
+    assert fit.amplitude == pytest.approx(12.5, rel=1e-9)
+    assert fit.phase == pytest.approx(0.7, abs=1e-9)
+    assert fit.offset == pytest.approx(31.5, rel=1e-9)
+    assert fit.residual_rms == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sine_fit_of_quantised_sine_within_a_tenth_of_an_lsb():
+    angle = 2 * np.pi * 31 / 64 * np.arange(32)
+    record = np.round(27.3 * np.sin(angle + 1.1) + 31.6)
+    assert measure.sine_fit(record, 31 / 64).amplitude == pytest.approx(27.3, abs=0.1)
+
+
+def test_sine_fit_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.sine_fit([1.0, 2.0], 0.25)
+    with pytest.raises(ValueError):
+        measure.sine_fit(np.r_[np.ones(10), np.nan], 0.25)
+    with pytest.raises(ValueError):
+        measure.sine_fit(np.ones(16), 0.6)
+    with pytest.raises(ValueError):
+        measure.sine_fit(np.full(16, 3.0), 31 / 64)
+
+
+def test_code_full_scale_is_64_lsb():
+    # 0.25 V peak shown as 25 LSB peak: 10 mV a code, 0.64 V for 64 codes
+    assert measure.code_full_scale(0.25, 25.0, 6) == pytest.approx(0.64)
+    # a converter with twice the gain shows twice the codes and half the full scale
+    assert measure.code_full_scale(0.25, 50.0, 6) == pytest.approx(0.32)
+    with pytest.raises(ValueError):
+        measure.code_full_scale(0.25, 0.0, 6)
+    with pytest.raises(ValueError):
+        measure.code_full_scale(-0.25, 25.0, 6)

@@ -58,3 +58,12 @@ def test_named_table_missing_column_fails(tmp_path):
 def test_named_table_missing_file_fails(tmp_path):
     with pytest.raises(ValueError, match="can't read"):
         waveform.read_named_table(tmp_path / "absent.txt")
+
+
+def test_values_at_times_are_interpolated(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_traces(tmp_path / "w.txt", time, [time * 1e9])
+    waves = Waveforms(tmp_path / "w.txt", ["ramp"])
+    assert waves.at("ramp", [0.25e-9, 0.8e-9]).tolist() == pytest.approx([0.25, 0.8])
+    with pytest.raises(ValueError):
+        waves.at("ramp", [1.5e-9])
