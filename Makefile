@@ -1,6 +1,7 @@
 # MOUFLON-SAR
 
 CONFIG := signoff/mouflon.toml
+DUTY_CONFIG := signoff/mouflon_duty.toml
 CROSSINGS := signoff/crossings/mouflon_crossings.toml
 CROSSING_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_high,ff_passives_slow,ss_passives_fast
 CROSSING_BENCHES := comparator_delay comp_offset exclusive cic_step event_weight unselected clock_timeout timing sampler
@@ -16,13 +17,19 @@ test: pytest layout rtl signoff
 pytest:
 	python3 -m pytest -q
 
+# The duty configuration runs beside the others on two more cores: its two runs take about an
+# hour each, and in mouflon.toml they would start only after every locked row's runs.
 signoff:
-	@status=0; \
+	@status=0; mkdir -p build; \
+	echo "signoff run $(DUTY_CONFIG) (beside the others, log in build/signoff_duty.log)"; \
+	signoff run -j 2 $(DUTY_CONFIG) > build/signoff_duty.log 2>&1 & duty=$$!; \
 	for config in signoff/*.toml; do \
-	  case "$$config" in *.limits.toml) continue ;; esac; \
+	  case "$$config" in *.limits.toml|$(DUTY_CONFIG)) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) "$$config" || status=1; \
 	done; \
+	wait $$duty || status=1; \
+	echo "signoff run $(DUTY_CONFIG)"; cat build/signoff_duty.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

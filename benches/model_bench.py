@@ -12,22 +12,15 @@ DRAWS = 200
 DRAW_SEED = 2039
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise characterise.CharacterisationError(f"{name} is not set")
-    return value
-
-
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    corner = environment("SIGNOFF_CORNER")
-    vdd = float(environment("SIGNOFF_VDD"))
-    temp = float(environment("SIGNOFF_TEMP"))
+    folder = Path(characterise.environment("SIGNOFF_DIR"))
+    corner = characterise.environment("SIGNOFF_CORNER")
+    vdd = float(characterise.environment("SIGNOFF_VDD"))
+    temp = float(characterise.environment("SIGNOFF_TEMP"))
     seed_text = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_text) if seed_text else None
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+    header = characterise.environment("SIGNOFF_HEADER")
+    netlist = characterise.environment("SIGNOFF_NETLIST")
     devices = "nominal devices" if seed is None else f"mismatch seed {seed}"
     print(f"model: characterising {corner} ({vdd} V, {temp} C, {devices}) in {folder}", file=sys.stderr)
 
@@ -64,13 +57,8 @@ def main():
         "resolve_tau_ps": 1e3 * params["timing"]["resolve_tau_ns"],
         "cpu_s": sum(cpu.values()),
     }
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    return printed
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (characterise.CharacterisationError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    characterise.run_bench(main, "model")

@@ -10,10 +10,12 @@ MOUFLON-SAR SNDR at 31/64 of the clock, -1 dBFS
 .param amp=0
 
 * step limit and tolerances, varied by the solver comparison (make solver-table)
+* KLU gives the same full scale as Sparse 1.3 to six digits over the first 31 ns at tt, in about
+* 0.84 of the time.
 .param tstep=20p
 .param solver_reltol=1e-3
 .param solver_chgtol=1e-14
-.param solver_klu=0
+.param solver_klu=1
 .csparam tstep={tstep}
 .csparam solver_reltol={solver_reltol}
 .csparam solver_chgtol={solver_chgtol}
@@ -58,22 +60,8 @@ Cdec2 dec2 0 3f
 Cdec1 dec1 0 3f
 Cdec0 dec0 0 3f
 
-* output register sar_out in d_cosim, out of reset 3 ns after the first clock edge
-* Bridge values are the kit's typical Liberty for sg13g2_dfrbpq_1, as in the sar_out_cosim deck.
-.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=172p t_fall=131p
-.model output_register d_cosim simulation="$ROOT/build/rtl/sar_out_cosim.so"
-+ delay=253p
-Vrst rst_n_source 0 pwl(0 0 4n 0 4.1n {vdd})
-Rrst rst_n_source rst_n 1k
-Crst rst_n 0 5.09f
-Ain [rst_n clk dec5 dec4 dec3 dec2 dec1 dec0 d5 d4 d3 d2 d1 d0]
-+ [rst_n_bit clk_bit dec5_bit dec4_bit dec3_bit dec2_bit dec1_bit dec0_bit d5_bit d4_bit d3_bit d2_bit d1_bit d0_bit]
-+ to_digital
-Aregister [rst_n_bit clk_bit dec5_bit dec4_bit dec3_bit dec2_bit dec1_bit dec0_bit d5_bit d4_bit d3_bit d2_bit d1_bit d0_bit]
-+ [meta_bit valid_bit code5_bit code4_bit code3_bit code2_bit code1_bit code0_bit] output_register
-Aout [meta_bit valid_bit code5_bit code4_bit code3_bit code2_bit code1_bit code0_bit]
-+ [meta valid code5 code4 code3 code2 code1 code0] to_analog
+* The output register runs after this deck, in the post script, on the waveforms recorded at
+* its pins (benches/sndr_register.sp).
 
 .control
 set num_threads=1
@@ -88,7 +76,6 @@ save v(xadc.qp5) v(xadc.qp4) v(xadc.qp3) v(xadc.qp2) v(xadc.qp1) v(xadc.qp0)
 save v(xadc.valid5) v(xadc.valid4) v(xadc.valid3) v(xadc.valid2) v(xadc.valid1) v(xadc.valid0)
 save v(xadc.clk5) v(xadc.clk4) v(xadc.clk3) v(xadc.clk2) v(xadc.clk1) v(xadc.clk0)
 save i(vdd_sample) i(vdd_comp) i(vdd_stage) i(vdd_pulse) i(vdd_clock) i(vdd_array) i(vcic) v(vcic_source)
-save v(rst_n) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(meta)
 
 * measure the full scale from the MSB event of the third conversion, up to comparator 4's start
 tran $&tstep 31n
@@ -113,18 +100,23 @@ alterparam amp = $&amp_value
 alterparam diff_dc = $&dc_value
 reset
 
-* reset drops the options, so set them again
+* reset drops the options and the saved vectors, so set them again
 option reltol=$&solver_reltol chgtol=$&solver_chgtol
 if solver_klu > 0
   option klu
 end
+save v(vdd) v(clk) v(xadc.dac_p) v(xadc.dac_n) v(xadc.track) v(xadc.sel5) v(xadc.sel4)
+save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dec5) v(dec4) v(dec3) v(dec2) v(dec1) v(dec0)
+save v(xadc.qp5) v(xadc.qp4) v(xadc.qp3) v(xadc.qp2) v(xadc.qp1) v(xadc.qp0)
+save v(xadc.valid5) v(xadc.valid4) v(xadc.valid3) v(xadc.valid2) v(xadc.valid1) v(xadc.valid0)
+save v(xadc.clk5) v(xadc.clk4) v(xadc.clk3) v(xadc.clk2) v(xadc.clk1) v(xadc.clk0)
+save i(vdd_sample) i(vdd_comp) i(vdd_stage) i(vdd_pulse) i(vdd_clock) i(vdd_array) i(vcic) v(vcic_source)
 
 * 4 lead-in and 64 coherent conversions
 tran $&tstep 691n
 let half = v(vdd)[0]/2
 let period = 10n
-shell rm -f capture.txt decision.txt cm.txt code.txt sample.txt
-echo "# time code5 code4 code3 code2 code1 code0 valid meta" > code.txt
+shell rm -f capture.txt decision.txt cm.txt sample.txt register_inputs.txt
 echo "# time d5 d4 d3 d2 d1 d0 dec5 dec4 dec3 dec2 dec1 dec0" > capture.txt
 echo "# time qp5 qp4 qp3 qp2 qp1 qp0 valid5 valid4 valid3 valid2 valid1 valid0" > decision.txt
 echo "# conversion cm5 cm4 cm3 cm2 cm1 cm0" > cm.txt
@@ -158,18 +150,6 @@ while k < 68
   meas tran e1 find v(dec1) at=$&t_read
   meas tran e0 find v(dec0) at=$&t_read
   echo "$&t_read $&o5 $&o4 $&o3 $&o2 $&o1 $&o0 $&e5 $&e4 $&e3 $&e2 $&e1 $&e0" >> capture.txt
-
-  * registered outputs of conversion k, read just before the edge after next
-  let t_code = t_read + period
-  meas tran r5 find v(code5) at=$&t_code
-  meas tran r4 find v(code4) at=$&t_code
-  meas tran r3 find v(code3) at=$&t_code
-  meas tran r2 find v(code2) at=$&t_code
-  meas tran r1 find v(code1) at=$&t_code
-  meas tran r0 find v(code0) at=$&t_code
-  meas tran r_valid find v(valid) at=$&t_code
-  meas tran r_meta find v(meta) at=$&t_code
-  echo "$&t_code $&r5 $&r4 $&r3 $&r2 $&r1 $&r0 $&r_valid $&r_meta" >> code.txt
 
   * decisions held in the stages when track rises, within this conversion's period
   let t_next = t_clk + period
@@ -209,6 +189,10 @@ while k < 68
   echo "$&k $&m5 $&m4 $&m3 $&m2 $&m1 $&m0" >> cm.txt
   let k = k + 1
 end
+
+* the output register's inputs for its replay
+set wr_singlescale
+wrdata register_inputs.txt v(clk) v(dec5) v(dec4) v(dec3) v(dec2) v(dec1) v(dec0) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 
 * power over the 64 conversions: each block's VDD, their sum, VCIC, and the total
 meas tran i_sample avg i(vdd_sample) from=41n to=681n

@@ -27,13 +27,6 @@ LEVEL_DBFS = -1.0
 READ_BEFORE_EDGE = 0.3e-9
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise characterise.CharacterisationError(f"{name} is not set")
-    return value
-
-
 def convert(runner, folder, amplitude, duty, lead, points):
     """Run the deck on a sine of the given peak differential amplitude; codes as the register
     gives them, the decided flags and the end of each conversion after the clock edge."""
@@ -66,11 +59,11 @@ def convert(runner, folder, amplitude, duty, lead, points):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    corner = environment("SIGNOFF_CORNER")
+    folder = Path(characterise.environment("SIGNOFF_DIR"))
+    corner = characterise.environment("SIGNOFF_CORNER")
     duty = float(os.environ.get("SIGNOFF_DUTY") or 0.5)
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+    header = characterise.environment("SIGNOFF_HEADER")
+    netlist = characterise.environment("SIGNOFF_NETLIST")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     bits = capture.BITS
 
@@ -104,13 +97,8 @@ def main():
         "cpu_s": sum(fit_runner.cpu_s.values()) + sum(record_runner.cpu_s.values()),
     }
     print(f"codes: {' '.join(str(code) for code in codes)}", file=sys.stderr)
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    return printed
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (characterise.CharacterisationError, ValueError, OSError) as error:
-        print(f"sndr_codes: {error}", file=sys.stderr)
-        sys.exit(1)
+    characterise.run_bench(main, "sndr_codes")

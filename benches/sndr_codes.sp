@@ -42,6 +42,8 @@ Cdec0 dec0 0 3f
 
 .control
 set num_threads=1
+* KLU gives the same waveforms as Sparse 1.3 on this circuit in about 0.84 of the time
+option klu
 save v(vdd) v(clk) v(xadc.track) v(xadc.valid0)
 save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dec5) v(dec4) v(dec3) v(dec2) v(dec1) v(dec0)
 tran 20p $&tstop

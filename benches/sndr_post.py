@@ -7,13 +7,48 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from mouflon import capture, characterise, measure, model  # noqa: E402
+from mouflon import capture, characterise, measure, model, waveform  # noqa: E402
 
 SIGNAL_BIN = 31
 COMPARATORS = 6
 CONVERSIONS = 64
 CELLS_INCLUDE = ".include cells.spice"
 ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 10e-9
+RECORDED = ["clk", "dec5", "dec4", "dec3", "dec2", "dec1", "dec0", "d5", "d4", "d3", "d2", "d1", "d0"]
+REGISTER_OUTPUTS = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(valid)", "v(meta)"]
+
+
+def replay_register(run_dir, vdd, read_times):
+    """The output register in d_cosim on the recorded converter outputs: its codes, VALID and META
+    one clock edge after each conversion is read."""
+    recorded = (run_dir / "register_inputs.txt").resolve()
+    if not recorded.is_file():
+        raise SystemExit(f"{recorded} is missing: the sndr deck did not record the register's inputs")
+    stop = read_times[-1] + PERIOD + 1e-9
+    folder = run_dir / "register"
+    folder.mkdir(exist_ok=True)
+    include = folder / "register_models.spice"
+    zeros, ones = " ".join(["0"] * len(RECORDED)), " ".join(["1"] * len(RECORDED))
+    include.write_text(
+        f".param vdd={vdd} tstop={stop:.6g}\n.csparam tstop={{tstop}}\n"
+        f'.model recorded filesource (file="{recorded}" amploffset=[{zeros}] amplscale=[{ones}]\n'
+        "+ timeoffset=0 timescale=1 timerelative=false amplstep=false)\n"
+        f'.model output_register d_cosim simulation="{ROOT / "build" / "rtl" / "sar_out_cosim.so"}" delay=253p\n'
+    )
+    print("replaying the output register on the recorded converter outputs")
+    runner = characterise.Runner(ROOT / "benches", folder, [include], os.environ.get("PDK_ROOT", "/opt/pdk"))
+    try:
+        _, deck_folder = runner.run("sndr_register")
+        traces = waveform.read_named_table(deck_folder / "register_outputs.txt")
+    except (characterise.CharacterisationError, ValueError) as error:
+        raise SystemExit(f"register replay: {error}") from None
+    missing = [name for name in REGISTER_OUTPUTS if name not in traces]
+    if missing:
+        raise SystemExit(f"register replay: no {', '.join(missing)} in its output")
+    code_times = np.asarray(read_times) + PERIOD
+    levels = np.column_stack([np.interp(code_times, traces["time"], traces[name]) for name in REGISTER_OUTPUTS])
+    return capture.register_from_levels(levels, vdd)
 
 
 def deck_header(run_dir):
@@ -63,7 +98,7 @@ def main():
     # A captured output between the logic levels is a capture failure of the circuit, so it
     # counts as a mismatch and an undecided bit instead of stopping the measurement.
     outputs = capture.read_bits(run_dir / "capture.txt", vdd, mid_level_undecided=True)
-    codes, valid, meta = capture.read_register(run_dir / "code.txt", vdd)
+    codes, valid, meta = replay_register(run_dir, vdd, outputs.time)
     for name, record in (("captured", outputs.codes), ("registered", codes)):
         if record.size != CONVERSIONS:
             raise SystemExit(f"expected {CONVERSIONS} {name} codes, read {record.size}")

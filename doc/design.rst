@@ -42,18 +42,22 @@ Cell groups follow the bit weights.
 Fire lines
 ----------
 
-The pulse generator ANDs its one-shot with ``qp`` and with ``qn`` and drives two fire lines.
-The one-shot starts from the same ``qp`` or ``qn`` edge that starts the pulse, through a NOR,
-an rppd and cap_cmim delay and an inverter, so the width does not depend on the skew between
-the decision and ``valid``. The gates around the RC spread over the corners twice as much as
-the RC does, so the inverter that reads the RC is balanced (8 um against 3 um) and switches
-near VDD/2 at every corner, and the NOR has a strong pull-down for a sharp start and two
-mirrored pull-up stacks, so that qp and qn events start the line alike. The two fire NANDs
-share one 16 um ``line`` device at their foot, which is safe because ``qp`` and ``qn`` never
-rise together, and each has a 12 um decision device at its output, a sixth of the fire
-driver's width. ``qp`` then reaches the fire line in about 130 ps at slow_cold instead of
-240 ps. The pulse still spreads by about 1.9 from fast_hot to slow_cold, so it fills most of
-the 150 to 300 ps window. A cell selects between two return-to-zero pulses per side (MSB
+The pulse generator ANDs its one-shot with the comparator's outputs, and holds the result with
+``qp`` and ``qn``, and drives two fire lines. The comparator output reaches the fire line in
+140 to 150 ps at the slow corners, where the path through the decision latch took 265 ps. The
+decision latch sets ``qp`` about 140 ps after the comparator output, long before the comparator
+is reset, so ``qp`` holds the pulse to its end. The one-shot starts from the same comparator
+output that starts the pulse, through a NOR, an rppd and cap_cmim delay and an inverter, so
+the width does not depend on the latch's delay. The gates around the RC spread over the
+corners twice as much as the RC does, so the inverter that reads the RC is balanced (8 um
+against 3 um) and switches near VDD/2 at every corner, and the NOR has a strong pull-down for a
+sharp start and two mirrored pull-up stacks, so that P and N events start the line alike. The
+two fire NANDs share one 16 um ``line`` device at their foot, which is safe because the two
+sides never fire together, and each has a 12 um comparator-output device at its output, a
+sixth of the fire driver's width. Each comparator output therefore carries about 26 um of the
+pulse generator's gates and the decision latch's 6 um, and the comparator's output PMOS is
+8 um. The pulse still spreads by about 1.9 from fast_hot to slow_cold, so it fills most of the
+150 to 300 ps window. A cell selects between two return-to-zero pulses per side (MSB
 event or its own bit) with one mux gate per side. Each event has its own pull-up branch in that
 gate, with the fire device next to the output, so both events end with the same edge. Every
 fire line carries 16 cell inputs and one replica input. The cells that a group lacks are one
@@ -163,70 +167,95 @@ Bit loop
 The end of a transfer is sensed on a replica in each pulse generator: the mux pull-up, the
 VCIC gate driver and an injector gate load, driven by the same fire lines as the cells. Its
 drive node rises when the cells' injector gates turn off, and a NAND of that node, the
-expired one-shot and the inverse of rst gives ``next_b``. That NAND is three high on purpose:
-the replica's drive node rises as the injector gates start to fall, and their last 0.3 V
-still couples charge into the DAC nodes, which a faster two-high NAND let the next comparator
-miss. The next stage's comparator clock is one NOR of ``next_b`` and its own ``valid``, with
-``next_b``, the later input, at the output side of its PMOS stack.
+expired one-shot and the inverse of rst gives ``next_b``. The replica is stronger than a cell
+and its wiring (8 fF on the drive node and on the gate) is lighter than the drawn cell's
+(9.5 and 8.4 fF), because its end is read through that three-high NAND and the next stage's
+clock NOR: the next comparator is clocked 26 to 36 ps after the injector gates of the named
+cells 14 and 15 are below 50 mV at fast_hot, 59 to 67 ps after at tt and 76 to 85 ps after at
+slow_hot (probes of the ``timing`` run). Their last 0.3 V still couples charge into the DAC
+nodes, so the next comparator must not start before. The next stage's comparator clock is one
+NOR of ``next_b`` and its own ``valid``, with ``next_b``, the later input, at the output side of
+its PMOS stack, and ``qp`` and ``qn`` pull it down a gate ahead of ``valid`` so that the
+comparator's reset starts as soon as its decision is held.
 
 .. list-table::
    :header-rows: 1
 
-   * - Segment (``timing`` bench, schematic, nominal devices, double-tail comparator)
+   * - Segment (``timing`` bench, extracted array, nominal devices, 45 % duty at the slow corners)
      - tt
      - slow_cold
+     - slow_hot
      - fast_hot
    * - clock edge to TRACK falling
-     - 0.18 ns
-     - 0.26 ns
      - 0.13 ns
-   * - TRACK falling to comparator 5's clock
-     - 0.15 ns
-     - 0.24 ns
-     - 0.11 ns
-   * - comparator clock to ``valid``, worst
-     - 0.63 ns
-     - 0.70 ns
-     - 0.50 ns
-   * - ``valid`` to fire line
-     - 0.09 ns
-     - 0.14 ns
-     - 0.07 ns
-   * - fire line to injector gate (VCIC/2)
-     - 0.15 ns
-     - 0.24 ns
-     - 0.11 ns
-   * - injector gate width
      - 0.19 ns
-     - 0.27 ns
-     - 0.13 ns
-   * - injector gate off to the next comparator's clock
+     - 0.19 ns
+     - 0.10 ns
+   * - TRACK falling to comparator 5's clock
      - 0.12 ns
      - 0.19 ns
+     - 0.19 ns
+     - 0.09 ns
+   * - comparator clock to ``valid``, worst
+     - 0.49 ns
+     - 0.71 ns
+     - 0.74 ns
+     - 0.41 ns
+   * - fire line before ``valid``
+     - 0.02 ns
+     - 0.03 ns
+     - 0.03 ns
+     - 0.02 ns
+   * - fire line to injector gate (VCIC/2, replica)
+     - 0.11 ns
+     - 0.18 ns
+     - 0.18 ns
      - 0.08 ns
+   * - injector gate width (replica)
+     - 0.28 ns
+     - 0.41 ns
+     - 0.40 ns
+     - 0.20 ns
+   * - replica gate off to the next comparator's clock
+     - 0.04 ns
+     - 0.06 ns
+     - 0.06 ns
+     - 0.03 ns
    * - fire pulse width
-     - 0.21 ns
-     - 0.29 to 0.30 ns
-     - 0.15 to 0.16 ns
+     - 206 to 209 ps
+     - 294 to 296 ps
+     - 289 to 292 ps
+     - 157 to 161 ps
    * - one bit, worst
-     - 1.17 ns
-     - 1.53 ns
-     - 0.89 ns
+     - 0.86 ns
+     - 1.31 ns
+     - 1.31 ns
+     - 0.66 ns
    * - clock edge to TRACK rising
-     - 6.40 ns
-     - 7.42 ns, by the timeout
-     - 4.99 ns
+     - 4.96 ns
+     - 7.22 ns
+     - 7.38 ns
+     - 3.86 ns
+
+At 45 % duty the timeout comes 7.46 ns after the edge at slow_cold and 7.44 ns at slow_hot,
+and comparator 0 decides 0.47 and 0.21 ns before it there. With the DC input of the
+``timing`` bench the last comparators see small residues and take the longest, 0.73 ns
+from their clock to ``valid`` at slow_hot against 0.56 ns for comparator 4.
 
 Timeout and clear
 -----------------
 
-The timeout is the clock's falling edge plus t_d, eight inverters with L = 0.58 um. t_d is
-largest at ss 1.08 V 85 C (2.87 ns), where it must stay at or below 3.0 ns so that 1.5 ns of
-track fits the period at 55 % duty. At the other corners t_d is shorter (2.43 ns at
-slow_cold, 1.89 ns at tt, 1.65 ns at fast_hot), and at 45 % duty the timeout must still come
-after the end of conversion. It does at tt (6.4 ns against 5.7 ns) and at fast_hot (6.2 ns
-against 4.2 ns). At slow_cold the conversion needs more than the 6.9 ns that the timeout
-leaves, so slow_cold conversions are ended by the timeout and lose their last bits.
+The timeout is the clock's falling edge plus t_d, an rppd and cap_cmim RC (about 9 kohm and
+200 fF) charged from the clock pin while the clock is low and read by a PMOS-strong inverter.
+t_d must stay at or below 3.0 ns so that 1.5 ns of track fits the period at 55 % duty, and at
+45 % duty the timeout must come after the end of conversion. The RC spreads less over
+temperature than an inverter chain, whose delay was 0.45 ns longer at ss 1.08 V 85 C than at
+-20 C: t_d is 2.96 ns at slow_cold, 2.94 ns at slow_hot, 2.33 ns at tt and 2.02 ns at
+fast_hot (``clock_timeout``), the longest of them with 1.54 ns of track at 55 % duty. The
+reading inverter switches at a lower share of VDD cold than hot at ss, which makes up for
+the slower gates after it when cold. The end of conversion and the timeout pull the
+conversion latch down directly, two gates from TRACK, and share one ``start_b`` device at
+their foot, so a start wins over a stale end.
 
 rst clears every stage's ``next_b`` and ``sel`` through the pulse generator's NAND, and the
 clock generator holds the start off until rst has been high for four gate delays. A conversion
@@ -254,6 +283,10 @@ Known effects
   starts.
 - An evaluating comparator draws about 150 mV of common mode from the DAC nodes and returns it
   when it is reset.
+- A comparator that decides after the timeout has raised TRACK, and before rst has reset it,
+  still starts a fire pulse, because the fire NAND reads its output directly. The decision
+  latch refuses the late edge, so the stage stays undecided, and the packet is taken while the
+  sampler tracks, at least 1.5 ns before the next sampling edge.
 
 Comparator
 ----------
@@ -300,11 +333,12 @@ replaces.
      - 8 / 0.3
      - Hold the latch nodes low from the fall nodes
    * - ``XMsense_*``
-     - 3 / 0.13 over 1 / 0.13
+     - 4.5 / 0.13 over 1.5 / 0.13
      - Sense inverters, threshold near 0.65 VDD
    * - ``XMdrive_*``
-     - 3 / 0.13 over 1.5 / 0.13
-     - Output drivers for the stage control's set inputs
+     - 8 / 0.13 over 1.5 / 0.13
+     - Output drivers for the pulse generator's fire NAND and one-shot and the stage
+       control's set inputs
 
 Why not the StrongARM
 ~~~~~~~~~~~~~~~~~~~~~
@@ -468,8 +502,13 @@ Output register
 ---------------
 
 ``rtl/sar_out.sv`` registers D[5:0] and DEC[5:0] at the rising CLK edge after CAPTURE and gives
-CODE[5:0] (offset binary, D5 the MSB), VALID and META. D and DEC change only at CAPTURE, 3 to
-8.5 ns after the clock edge, so the register has at least 1.5 ns of setup and 3 ns of hold.
+CODE[5:0] (offset binary, D5 the MSB), VALID and META. D and DEC change only at CAPTURE, about
+0.5 ns after TRACK rises at the slow corners. A conversion that ends by itself changes them
+between 3 and 8 ns after the clock edge (TRACK rises 3.86 ns after the edge at fast_hot and 7.38
+ns at slow_hot), which leaves the register 2 ns of setup and 3 ns of hold. A conversion that the
+timeout ends changes them later: up to 9.0 ns after the edge at the slow corners with 55 % duty
+(5.5 ns, t_d of 2.96 ns and the capture), which leaves 1.0 ns of setup, and the flow's
+constraints take that arrival.
 RST_N is asynchronous and clears every output. VALID rises with the first registered conversion
 after reset.
 

@@ -26,7 +26,7 @@ Review of the plan
      - The ``capture_integrity`` row: the ``sndr`` run compares the captured D and DEC with
        every stage's held decision in every conversion, at every corner. The ``logic_bench`` and
        ``logic_reset`` rows (Icarus bench of ``sar_out``, with D and DEC changing only at
-       CAPTURE), and the flow's setup and hold rows with D and DEC arriving 3 to 8.5 ns after
+       CAPTURE), and the flow's setup and hold rows with D and DEC arriving 3 to 9.0 ns after
        the edge. In the ``sndr`` run the register's codes are compared with its rule applied to
        the captured bits (``register_mismatches``). The 45% and 55% duty runs of ``sndr`` at
        slow_cold: not yet (listed as ``duty-cycle``).
@@ -264,8 +264,10 @@ Review of the corners work
      - One bit takes 1.435 ns at slow_cold and 1.448 ns at slow_hot, and the timeout delay
        follows temperature.
      - serious
-     - Not yet (compact array).
-     - ``timing`` at every corner on the extracted array: 1.47 and 1.46 ns a bit.
+     - The timeout delay is an RC, 2.96 and 2.94 ns at slow_cold and slow_hot. A bit of 1.1 ns:
+       not yet (compact array).
+     - ``timing`` at every corner on the extracted array: 1.31 ns a bit at both slow corners;
+       ``clock_timeout``.
    * - R4.5
      - The drawn array is 0.107 mm2, its lines heavy, and power at tt 2.25 mW.
      - serious
@@ -294,3 +296,9 @@ Review of the corners work
        With the output register in d_cosim one extracted run takes 4037 to 4994 s.
      - ``make solver-table`` on the present circuit: not yet (listed as ``cpu-budget``). CI's
        wall time is in the README.
+   * - SNDR at 45 % duty
+     - slow_hot, 45 % duty: LSB undecided in every conversion, 29.80 dB at -1 dBFS of the
+       codes' full scale.
+     - serious
+     - Fire path from the comparator outputs, RC timeout, lighter replica.
+     - ``sndr_codes`` rows; ``no_timeout``.

@@ -124,8 +124,8 @@ Wide single-finger PMOS
 A single-finger sg13_lv_pmos wider than about 12 um gave three to five times less current per
 micron than a narrow one in these runs, so wide PMOS devices are drawn with fingers.
 
-Conversion too slow for the timeout (open)
-------------------------------------------
+Conversion too slow for the timeout
+-----------------------------------
 The first circuit took about 1.3 ns a bit at tt and 1.97 ns at slow_cold, so every slow_cold
 conversion was ended by the timeout. Three attempts were made on the bit loop, each measured
 with the ``timing`` bench (DC input, schematic, nominal devices):
@@ -152,6 +152,10 @@ which the comparator's decision was about 0.5 ns. The rest of the bit (0.76 ns) 
 1.50 ns, and the conversion ended by itself only at 55 % duty, 8.36 ns after the edge. The
 ``conversion_time`` and ``no_timeout`` rows stay open at slow_cold, and so do
 ``undecided_bits`` and ``capture_integrity`` there.
+
+The fifth attempt ended the conversions before the timeout at both slow corners. It is
+described in the entry on the SNDR below 30 dB at slow_hot with 45 % duty, below. The
+``conversion_time`` row (7.0 ns) stays open at both slow corners.
 
 Leakage read as charge from the unselected node
 -----------------------------------------------
@@ -795,16 +799,27 @@ are mended. The stretch row ``sndr_150msps`` cannot stand in: in a patched copy 
 to 34.65 dB at tt (three samples, ``signoff sim model --corner tt``), above its 33 dB, while
 ``dnl`` there reads 1.19 to 1.61 LSB.
 
-The output register's co-simulation doubles the sndr run time (open)
---------------------------------------------------------------------
+The output register's co-simulation doubled the sndr run time
+-------------------------------------------------------------
 With ``sar_out`` in d_cosim, one ``sndr`` run on the extracted array took 4037 to 4994 s of
-analysis at the four corners, against 2715 to 2833 s without it. A shortened copy of the tt
-deck (the full-scale transient and 9 conversions, raw ngspice, one thread) took 898 s with the
-register's bridges and d_cosim instance and 476 s without them, so the co-simulation itself
-costs the time, not the model's characterisation in the post script. The bridges have no
-hysteresis (both thresholds at VDD/2) and 1 ps delays, and every event of the fourteen inputs
-sets a breakpoint for the analog solver; which of these costs the most was not measured. The
-``sndr`` bench's limit is 120 minutes, and the cost is listed under ``cpu-budget``.
+analysis at the four corners, against 2715 to 2833 s without it. The first 31 ns of the tt deck
+(raw ngspice, one thread, the present circuit) show why: with the register the run took 3318
+timepoints, 793 of them rejected, and without its output bridges and d_cosim instance still
+3301 (787 rejected). With only the clock and rst_n bridged, or only rst_n, which changes once
+at 4 ns, it still took 3311 (794). Hysteresis on the bridges (40 and 60 % of VDD) left 766
+rejected. Without any bridge the same stretch takes about 1620 timepoints. So an XSPICE bridge
+in the deck doubles the analog timepoints by its presence, not by its events, and no setting of
+the bridges mends it.
+
+The register draws no current from the converter (the input bridges are ideal, and the pins'
+capacitance stays in the deck), so the ``sndr`` deck now records its clock, D and DEC pins, and
+the post script replays the register in d_cosim on those waveforms (``sndr_register.sp``, with
+the same bridges, about a second). Its codes are the ones that are scored. On the eight
+conversions of the ``sar_out_cosim`` deck's patterns the replay gives that deck's expected
+codes and META. The ``sndr`` deck also takes KLU, which gave the same full scale as Sparse 1.3 to
+six digits over the same 31 ns in 0.84 of the time, and repeats its ``save`` list after
+``reset``, which dropped it: the second transient had kept every node of the extraction, up to
+4.9 GB a run.
 
 Slow decision-latch clear shortened the next fire pulse
 -------------------------------------------------------
@@ -883,3 +898,70 @@ the full scale that ``timing`` reads at tt falls to 0.549 Vpp from the double-ta
 below the 0.57 Vpp that ``full_scale_typical`` allows. The first cut is therefore not in the
 converter: it would miss a met row at tt and lengthen the slow bit loop that already misses. It comes back with the bit loop's new levers, where the DAC's packet can be
 sized for the heavier comparator.
+
+SNDR below 30 dB at slow_hot with 45 % duty
+-------------------------------------------
+The ``sndr`` bench drives -1 dBFS of the full scale that it reads from the MSB event, and only
+at 50 % duty. That full scale is a few percent below the one that the converter's codes show,
+and at both slow corners the bit loop was slower than the timeout, so comparator 0 had not
+decided when TRACK rose and the output register set the LSB in every code. A 64-point record of
+a 5-bit quantiser at -1 dBFS reads between about 29.7 and 32 dB, depending on the level and the
+input's phase, so the ``sndr`` row held by chance.
+
+The ``sndr_codes`` bench fits a sine to 24 conversions of the register's codes, sets the input
+to -1 dBFS of the full scale that the fit gives and scores 64 coherent conversions. Before the
+fix it read 29.80 dB at slow_hot with 45 % duty (full scale 0.615 Vpp, the record at -0.94 dBFS
+by its own fit) and 30.86 dB at slow_cold with 50 % duty (0.563 Vpp, -0.84 dBFS), with the LSB
+undecided in all 64 conversions at both (``signoff sim``, extracted array, nominal devices).
+
+The segments of one bit at slow_hot (probed ``timing`` run) were 374 to 469 ps from the
+comparator clock to its output, 265 ps from the output to the fire line through the decision
+latch, a 284 ps pulse, and 378 ps from the fire line's fall to the next comparator's clock,
+most of it the replica's end path. The fix, in the order that it went in:
+
+#. The fire NANDs and the one-shot start from the comparator outputs, and the decision latch
+   holds the pulse once the comparator resets (``pulse_gen``). The comparator output reaches
+   the fire line in 140 to 150 ps at the slow corners. The comparator's output PMOS went from
+   3 to 8 um for the added 26 um of gate, and the stage control's qp and qn pull the
+   comparator clock down a gate ahead of ``valid``.
+#. The clock generator's timeout is an rppd and cap_cmim RC charged from the clock pin and read
+   by a PMOS-strong inverter, and the end of conversion and the timeout clear the conversion
+   latch directly. t_d is 2.96 ns at slow_cold and 2.94 ns at slow_hot (2.43 and 2.87 ns with
+   the inverter chain), 2.33 ns at tt and 2.02 ns at fast_hot, and the edge to comparator 5's
+   clock takes 0.38 ns instead of 0.48 ns at the slow corners.
+#. The replica's wiring is 8 fF on its drive node and its gate (22 and 18 fF before, where the
+   drawn cell's extraction shows 9.5 and 8.4 fF), and its next_b stack has 8 um devices. Probes
+   of the ``timing`` run show the next comparator clocked 26 to 36 ps after the injector gates
+   of cells 14 and 15 are below 50 mV at fast_hot and 76 to 85 ps after at slow_hot (34 to 49
+   and 127 to 136 ps before).
+#. The comparator's sense inverters are 4.5 um over 1.5 um, and the comparator clock NOR's
+   PMOS 16 um.
+
+``timing`` (extracted array, nominal devices) then gives no timeout at 45 % and 55 % duty at
+any corner. At 45 % duty comparator 0 decides 6.99 ns after the edge at slow_cold and 7.23 ns at
+slow_hot, 0.47 and 0.21 ns before the timeout. One bit takes 1.31 ns at both slow corners,
+0.86 ns at tt and 0.66 ns at fast_hot.
+
+Tried and not kept (probed copies of the ``timing`` run at slow_hot, 45 % duty, unless stated):
+
+* one-shot started by an 8 um device on the comparator output: a 301 ps pulse at slow_cold;
+* with the 12 um device but the comparator reset only through ``valid``: the MSB step 6.6 % short
+  at comparator 4's clock at slow_cold, against 1.7 % before;
+* benches that drive the comparator-output and qp inputs from one source: pulses narrower than
+  the converter's, and ``event_weight`` at 1.011;
+* a balanced inverter reading the timeout RC: t_d 0.19 ns longer at slow_cold than at slow_hot;
+* a faster clear path to comparator 5's clock: the clock 3 to 8 ps after the samplers had opened;
+* a faster injector turn-off in the CIC cell (4 um assist pull-down, 8 um gate pull-down, 6 um
+  VCIC PMOS, VCIC at 0.73 V, the array redrawn): 0.06 ns a bit saved at slow_hot, but
+  ``event_weight`` read 1.027 at slow_cold and 1.016 at slow_hot, and the full scale 0.514 Vpp
+  at slow_cold; with 12 um select devices 0.928 and 0.951. The cell was left as it was;
+* a 4 um comparator fall-node reset: the DAC difference at comparator 4's clock moved by 2.5 %
+  of the MSB step at slow_hot and 6.4 % at fast_hot, where 400 ps later it was unchanged;
+* a 3 um decision latch input: 10 ps slower; 12 um comparator output PMOS: slower, because the
+  sense inverter then drives more; a 32 um fire-driver NMOS: 67 ps sooner but the full scale
+  6 % lower and the pulses 265 ps; a 3 um pre-amplifier tail: 96 ps sooner but the full scale
+  1.8 % lower and the pre-amplifier's gain, which divides the latch's offset, lower; a 6/3 um
+  clock inverter or 3 um NMOS latch: slower; a 32 um latch tail: 43 ps sooner, not taken for
+  its offset share;
+* sense inverters of 6 um over 2 um: 11 ps sooner than 4.5 over 1.5, but the offset sigma at
+  fast_hot rose to 3.01 mV at cm_drop 0.15 (2.94 mV with 4.5 over 1.5, 2.88 before).

@@ -121,9 +121,17 @@ def read_register(path, vdd):
     Each row is "time code5 code4 code3 code2 code1 code0 valid meta" in seconds and volts.
     A level between the logic levels is an error.
     """
+    return register_from_levels(read_rows(path, columns=REGISTER_COLUMNS)[:, 1:], vdd)
+
+
+def register_from_levels(levels, vdd):
+    """Codes, VALID and META from levels code5 .. code0, valid, meta in volts, one row a conversion."""
     if not vdd > 0:
         raise ValueError("vdd must be positive")
-    levels = logic_levels(read_rows(path, columns=REGISTER_COLUMNS)[:, 1:], vdd)
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 2 or levels.shape[1] != BITS + 2 or levels.shape[0] == 0:
+        raise ValueError(f"expected rows of {BITS + 2} levels, got an array of shape {levels.shape}")
+    levels = logic_levels(levels, vdd)
     weights = 2 ** np.arange(BITS - 1, -1, -1)
     return Register(codes=levels[:, :BITS] @ weights, valid=levels[:, BITS].astype(bool),
                     meta=levels[:, BITS + 1].astype(bool))

@@ -44,6 +44,25 @@ def log(message):
     print(f"characterise: {message}", file=sys.stderr, flush=True)
 
 
+def environment(name):
+    """A variable that signoff sets for a command bench; a missing one fails."""
+    value = os.environ.get(name)
+    if not value:
+        raise CharacterisationError(f"{name} is not set")
+    return value
+
+
+def run_bench(main, name):
+    """Run a command bench's main, print its figures as 'name = value', and exit 1 on a failure."""
+    try:
+        figures = main()
+    except (CharacterisationError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+
+
 def spiceinit(pdk_root):
     """ngspice start-up lines: one thread and the kit's compiled device models."""
     osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"

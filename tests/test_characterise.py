@@ -95,3 +95,31 @@ def test_group_sigma_is_slope_times_width_spread():
 def test_garbled_pulse_spread_raises(widths, steps):
     with pytest.raises(characterise.CharacterisationError):
         characterise.group_sigma(widths, *steps)
+
+
+# command bench helpers
+
+
+def test_missing_environment_variable_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.environment("SIGNOFF_CORNER")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert characterise.environment("SIGNOFF_CORNER") == "tt"
+
+
+def test_run_bench_prints_figures(capsys):
+    characterise.run_bench(lambda: {"sndr_db": 36.123456, "undecided_bits": 0}, "bench")
+    assert capsys.readouterr().out == "sndr_db = 36.1235\nundecided_bits = 0\n"
+
+
+def test_run_bench_exits_on_a_failed_simulation(capsys):
+    def failing():
+        raise characterise.CharacterisationError("ngspice exited with 1")
+
+    with pytest.raises(SystemExit) as stop:
+        characterise.run_bench(failing, "bench")
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "bench: ngspice exited with 1" in captured.err

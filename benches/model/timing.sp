@@ -56,7 +56,7 @@ Cwire_rst rst 0 20f
 .control
 set num_threads=1
 save clk track capture clk5 clk4 clk3 valid5 vdd
-tran 20p 19.5n
+tran 20p 20.5n
 let half = v(vdd)[0]/2
 
 * second conversion: clock edge to each comparator clock, and the timeout

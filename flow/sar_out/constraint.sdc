@@ -5,10 +5,12 @@ set clk_period 10.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
-# The converter changes D and DEC only at CAPTURE, 3 to 8.5 ns after the clock edge, and holds
-# them until the next CAPTURE. Its capture latch is about as strong as the smallest buffer.
+# The converter changes D and DEC only at CAPTURE and holds them until the next CAPTURE: from
+# 3 ns after the clock edge, and at the latest 9.0 ns after it, where the timeout ends a
+# conversion at 55 % duty at the slow corners (5.5 ns, t_d of 2.96 ns and 0.50 ns from TRACK to
+# the captured outputs). Its capture latch is about as strong as the smallest buffer.
 set converter_ports [get_ports {d[*] dec[*]}]
-set_input_delay -clock clk -max 8.5 $converter_ports
+set_input_delay -clock clk -max 9.0 $converter_ports
 set_input_delay -clock clk -min 3.0 $converter_ports
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $converter_ports
 
