@@ -115,12 +115,12 @@ Performance
 Every figure below names its source: *extracted* is a transistor-level run with the CIC array's
 C-only extraction and the other blocks as schematics, *schematic* a run with every block as a
 schematic, *model* the model bench, *RTL* and *flow* the output register's benches. Unless a
-sample count is given the devices are nominal. The runs are ``signoff sim
-signoff/mouflon.toml BENCH`` at the four corners on the present circuit, one run a corner, or,
-where a row says *run*, that bench in one ``signoff run -j 5 signoff/mouflon.toml`` of the present
-circuit, stopped once the benches named here had run. Both run the same decks and post scripts
-as ``make test``. Min and Max are over the four corners;
-Typ is tt.
+sample count is given the devices are nominal. *sim* is ``signoff sim signoff/mouflon.toml
+BENCH`` at the four corners on the present circuit, one run a corner (``sndr_codes``: ``signoff
+sim signoff/mouflon_duty.toml sndr_codes``), and *run* is that bench in one ``signoff run
+signoff/mouflon.toml`` of the present circuit, which was stopped before its ``sndr`` runs had
+ended. Both run the same decks and post scripts as ``make test``. Min and Max are over the four
+corners; Typ is tt.
 
 .. list-table::
    :header-rows: 1
@@ -136,78 +136,85 @@ Typ is tt.
    * - SNDR, 31/64 of the clock, -1 dBFS, 64 points, tt (``sndr_typical``)
      - 33 min
      - 
-     - 36.55
+     - 37.03
      - 
      - dB
-     - extracted, ``sndr`` run, register codes
+     - extracted, ``sndr`` sim, register codes
    * - SNDR on the same bench at every corner (``sndr_corners``)
      - 30 min
-     - 32.14 (slow_cold)
-     - 36.55
-     - 37.70 (slow_hot)
+     - 35.95 (fast_hot)
+     - 37.03
+     - 37.03 (tt)
      - dB
-     - extracted, ``sndr`` run
+     - extracted, ``sndr`` sim
+   * - SNDR at -1 dBFS of the full scale that a sine fit of the codes gives, slow_cold and slow_hot at 45, 50 and 55 % duty
+     - 30 min
+     - 37.35 (slow_hot, 55 %)
+     - 
+     - 37.54 (slow_hot, 45 %)
+     - dB
+     - extracted, ``sndr_codes`` sim (slow_hot at 50 %: not run)
    * - Unit CIC step sigma/mean, 20 samples (``cic_step_spread``)
      - 5 % max
-     - 0.97 (fast_hot)
-     - 1.06
-     - 2.62 (slow_cold)
+     - 1.18 (fast_hot)
+     - 1.19
+     - 2.64 (slow_cold)
      - %
      - extracted, ``cic_step`` run
    * - Comparator offset sigma, 20 samples, cm_drop 0, 0.15, 0.30 V (``comparator_offset``)
      - 3 max
-     - 1.48 (slow_cold, cm_drop 0.30)
-     - 1.71 to 2.22
-     - 3.86 (fast_hot, cm_drop 0), unmet
+     - 1.50 (slow_cold, cm_drop 0.30)
+     - 1.73 to 2.26
+     - 3.98 (fast_hot, cm_drop 0), unmet
      - mV
      - schematic, ``comp_offset`` run
    * - DNL, 95th percentile over 200 draws, 3 samples (``dnl``)
      - 1.3 max
-     - 0.70 (tt)
-     - 0.70 to 1.00
-     - 1.84 (slow_cold), unmet; 1.69 at fast_hot
+     - 0.64 (slow_cold)
+     - 0.67 to 1.07
+     - 1.78 (fast_hot), unmet
      - LSB
-     - model, ``model`` sim (slow_hot: run)
+     - model, ``model`` run (slow_cold: sim)
    * - SFDR near Nyquist, 4096 points, median over 200 draws, 3 samples (``sfdr``)
      - 42 min
-     - 40.60 (slow_cold), unmet
-     - 47.9 to 50.0
-     - 50.0 (tt)
+     - 43.6 (fast_hot)
+     - 47.4 to 49.4
+     - 50.0 (slow_cold)
      - dB
-     - model, ``model`` sim (slow_hot: run)
+     - model, ``model`` run (slow_cold: sim)
    * - Power at 100 MS/s, VDD and VCIC (``power``)
      - 3 max at tt
-     - 2.01 (slow_cold)
-     - 2.59
-     - 3.38 (fast_hot)
+     - 2.12 (slow_cold)
+     - 2.75
+     - 3.65 (fast_hot)
      - mW
-     - extracted, ``sndr`` run
+     - extracted, ``sndr`` sim
    * - INL, 95th percentile (``inl``, stretch)
      - 0.8 max
-     - 0.72 (tt)
-     - 0.72 to 1.08
-     - 1.87 (fast_hot)
+     - 0.69 (slow_cold)
+     - 0.75 to 1.18
+     - 2.05 (fast_hot)
      - LSB
-     - model, ``model`` sim (slow_hot: run)
+     - model, ``model`` run (slow_cold: sim)
    * - SNDR at 150 MS/s, tt (``sndr_150msps``, stretch)
      - 33 min
      - 
-     - 34.67 to 35.56
+     - 34.70 to 35.71
      - 
      - dB
-     - model, ``model`` sim
+     - model, ``model`` run
    * - Model against transistors, 64-point record (``model_agreement``)
      - 1.5 max
-     - 0.37 (slow_cold)
-     - 1.11
-     - 1.11 (tt)
+     - 0.14 (slow_hot)
+     - 1.23
+     - 1.23 (tt)
      - dB
-     - model against extracted: the ``sndr`` run's post script model, converting the deck's input
+     - model against extracted: the ``sndr`` sim's post script model, converting the deck's input
    * - Start-up, cycles to a correct code (``startup``)
      - 4 max
      - 2
      - 2
-     - no settled code at slow_cold, unmet; 3 at slow_hot
+     - 2
      - cycles
      - extracted, ``startup`` run
    * - Output register testbench failures and unknown outputs after reset (``logic_bench``, ``logic_reset``)
@@ -216,21 +223,21 @@ Typ is tt.
      - 0 and 0
      - 
      - 
-     - RTL, ``logic`` (Icarus)
+     - RTL, ``logic`` run (Icarus)
    * - Route violations of the register (``flow_violations``)
      - 0
      - 
      - 0
      - 
      - 
-     - flow, ``flow``
+     - flow, ``flow`` run
    * - Setup and hold slack, slow and fast Liberty, 5 % derate (four slack rows)
      - 0 min
      - 0.183 (hold, fast)
      - 
-     - 1.358 (setup, fast)
+     - 0.858 (setup, fast)
      - ns
-     - flow, ``flow``; setup 1.281 and hold 0.374 at slow
+     - flow, ``flow`` run, D and DEC arriving 3 to 9.0 ns after the edge; setup 0.781 and hold 0.374 at slow
 
 Unmet rows are listed under Open items below with their corners.
 
@@ -238,8 +245,9 @@ Full scale and timing by corner
 -------------------------------
 
 Full scale is measured from the MSB event in every ``sndr`` run, and the input of that run is
-set to -1 dBFS of it. Because the charge-injection DAC's gain follows process, the full scale
-moves with the corner.
+set to -1 dBFS of it. The ``sndr_codes`` bench instead fits a sine to the codes of a first
+record and sets its input to -1 dBFS of the full scale of that fit. Because the
+charge-injection DAC's gain follows process, the full scale moves with the corner.
 
 .. list-table::
    :header-rows: 1
@@ -250,73 +258,105 @@ moves with the corner.
      - slow_hot
      - fast_hot
      - Source and run
-   * - Full scale, differential
-     - 0.613 Vpp
-     - 0.541 Vpp
-     - 0.594 Vpp
-     - 0.636 Vpp
-     - extracted, ``sndr`` run
+   * - Full scale, differential, from the MSB event
+     - 0.619 Vpp
+     - 0.552 Vpp
+     - 0.603 Vpp
+     - 0.639 Vpp
+     - extracted, ``sndr`` sim
+   * - Full scale from a sine fit of the codes
+     - 
+     - 0.563 Vpp (45 to 55 % duty)
+     - 0.620 Vpp (45 % duty), 0.618 Vpp (55 %)
+     - 
+     - extracted, ``sndr_codes`` sim
    * - SNDR / SFDR
-     - 36.55 / 46.0 dB
-     - 32.14 / 39.6 dB
-     - 37.70 / 46.6 dB
-     - 36.00 / 44.4 dB
-     - extracted, ``sndr`` run
+     - 37.03 / 46.5 dB
+     - 36.23 / 43.9 dB
+     - 36.41 / 45.3 dB
+     - 35.95 / 45.3 dB
+     - extracted, ``sndr`` sim
+   * - SNDR / SFDR at -1 dBFS of the fitted full scale
+     - 
+     - 37.37 / 46.7 dB (45, 50 and 55 % duty)
+     - 37.54 / 46.2 dB (45 %), 37.35 / 44.7 dB (55 %)
+     - 
+     - extracted, ``sndr_codes`` sim
    * - Undecided bits / capture mismatches, 64 conversions
      - 0 / 0
-     - 64 / 7
-     - 4 / 92
      - 0 / 0
-     - extracted, ``sndr`` run
+     - 0 / 0
+     - 0 / 0
+     - extracted, ``sndr`` sim (``sndr_codes``: 0 undecided at every point)
    * - DAC common-mode drop, worst comparator start
-     - 206 mV
-     - 170 mV
-     - 187 mV
-     - 238 mV
-     - extracted, ``sndr`` run
+     - 210 mV
+     - 173 mV
+     - 190 mV
+     - 243 mV
+     - extracted, ``sndr`` sim
    * - One bit
-     - 0.96 ns
-     - 1.44 ns
-     - 1.47 ns
-     - 0.74 ns
-     - extracted, ``timing``
-   * - Clock edge to TRACK rising, DC input
-     - 5.69 ns
-     - 7.42 ns, timeout
-     - 7.86 ns, timeout
-     - 4.40 ns
-     - extracted, ``timing``
+     - 0.86 ns
+     - 1.31 ns
+     - 1.31 ns
+     - 0.66 ns
+     - extracted, ``timing`` run
+   * - Clock edge to TRACK rising, DC input, 50 % duty
+     - 4.96 ns
+     - 7.22 ns
+     - 7.45 ns
+     - 3.86 ns
+     - extracted, ``timing`` run
+   * - Clock edge to TRACK rising over the sine record, longest
+     - 
+     - 7.45, 7.79 and 7.79 ns (45, 50 and 55 % duty)
+     - 7.42 and 7.89 ns (45 and 55 % duty)
+     - 
+     - extracted, ``sndr_codes`` sim
+   * - Timeout delay t_d, clock fall to the clear
+     - 2.33 ns
+     - 2.96 ns
+     - 2.94 ns
+     - 2.02 ns
+     - extracted, ``clock_timeout`` run
    * - Track time at 50 % duty
-     - 4.31 ns
-     - 2.58 ns
-     - 2.14 ns
-     - 5.60 ns
-     - extracted, ``timing``
+     - 5.05 ns
+     - 2.78 ns
+     - 2.55 ns
+     - 6.14 ns
+     - extracted, ``timing`` run
    * - Transfer pulse
-     - 203 to 207 ps
-     - 288 to 292 ps
-     - 283 to 286 ps
-     - 156 to 159 ps
-     - extracted, ``timing``
+     - 206 to 209 ps
+     - 294 to 296 ps
+     - 289 to 291 ps
+     - 157 to 161 ps
+     - extracted, ``timing`` run
    * - MSB-event over bit-event weight per cell
      - 0.993
-     - 1.007
      - 0.998
+     - 0.992
      - 0.991
-     - extracted, ``event_weight``
+     - extracted, ``event_weight`` run
    * - Charge from the unselected node
-     - 0.27 %
-     - 0.24 %
-     - 0.26 %
+     - 0.28 %
+     - 0.23 %
+     - 0.28 %
      - 0.16 %
-     - extracted, ``unselected``
+     - extracted, ``unselected`` run
+
+At slow_hot with 45 % duty the conversions of the ``sndr_codes`` record end 7.36 to 7.42 ns
+after the edge, and 15 of the 63 timed ones lie between 7.414 and 7.422 ns, against the 7.44 ns
+at which the ``clock_timeout`` run raises TRACK by the timeout alone: there the clear and the end
+of conversion arrive together. At slow_cold with 45 % duty, 5 of 63 end within 10 ps of
+7.45 ns, where the timeout is. Every bit of those records was decided. With 50 % duty the
+``sndr_codes`` record at slow_cold ends 7.19 to 7.79 ns after the edge (median 7.26 ns),
+against a timeout at 7.96 ns.
 
 Power
 -----
 
 Power at 100 MS/s is measured by the ``sndr`` bench over its 64 conversions, each block from
 its own VDD source (the deck instantiates ``mouflon_core``, whose blocks have their own VDD
-pins; ``mouflon_adc`` ties them) and the VCIC rail apart (extracted, the ``sndr`` run at each
+pins; ``mouflon_adc`` ties them) and the VCIC rail apart (extracted, the ``sndr`` sim at each
 corner, nominal devices), in mW.
 
 .. list-table::
@@ -328,54 +368,54 @@ corner, nominal devices), in mW.
      - slow_hot
      - fast_hot
    * - Pulse generators (5)
-     - 0.902
-     - 0.708
-     - 0.708
-     - 1.153
+     - 0.943
+     - 0.739
+     - 0.739
+     - 1.211
    * - CIC array, VDD (cell logic and gate-drive inputs)
-     - 0.809
-     - 0.629
-     - 0.640
-     - 1.046
+     - 0.811
+     - 0.631
+     - 0.641
+     - 1.054
    * - Comparators (6)
-     - 0.416
-     - 0.297
-     - 0.313
-     - 0.585
+     - 0.447
+     - 0.317
+     - 0.336
+     - 0.628
    * - Stage controls (6)
-     - 0.215
-     - 0.167
-     - 0.168
-     - 0.280
+     - 0.263
+     - 0.196
+     - 0.201
+     - 0.355
    * - Clock generator
-     - 0.079
-     - 0.060
-     - 0.060
-     - 0.101
+     - 0.126
+     - 0.093
+     - 0.095
+     - 0.188
    * - Samplers (2)
      - 0.034
      - 0.025
      - 0.026
      - 0.045
    * - VDD, sum
-     - 2.455
-     - 1.886
-     - 1.914
-     - 3.211
+     - 2.624
+     - 2.000
+     - 2.038
+     - 3.481
    * - VCIC (injector gates)
-     - 0.132
-     - 0.125
-     - 0.132
-     - 0.166
+     - 0.129
+     - 0.123
+     - 0.130
+     - 0.165
    * - Total
-     - 2.587
-     - 2.011
-     - 2.047
-     - 3.376
+     - 2.753
+     - 2.124
+     - 2.168
+     - 3.646
 
-The pulse generators and the array take two thirds of the power: every event switches a
+The pulse generators and the array take 64 % of the power at tt: every event switches a
 48 um / 20 um fire driver into the drawn fire line and sixteen cell gate drivers, real or
-dummy. At tt the figure of merit is 2.59 mW / (2^5.78 x 100 MS/s), about 470 fJ a conversion
+dummy. At tt the figure of merit is 2.75 mW / (2^5.86 x 100 MS/s), about 474 fJ a conversion
 step.
 
 Area
@@ -395,10 +435,10 @@ Noise
 ngspice's transient has no device noise, and it has no periodic noise analysis, so the
 comparator's noise is an estimate: the model bench runs ``.noise`` on the comparator's tail and
 input pair at the start of evaluation and integrates it over the integration time measured in
-its own comparator deck. At tt it gives 129 to 130 uV rms per decision, 111 to 113 uV at slow_cold, 149 to 152 uV at
-slow_hot and 148 to 149 uV at fast_hot (``model`` sim, slow_hot from the run), about 0.015 LSB, against a budget of 0.06 LSB. Its
-cost in the model, the median SNDR without noise less that with it over 200 draws, is within
-0.013 dB of zero at every corner, below what the median resolves. The latch's noise is not in the estimate. kT/C of one DAC node, 991 to 1088 fF with
+its own comparator deck. At tt it gives 129 to 131 uV rms per decision, 111 to 113 uV at slow_cold, 149 to 152 uV at
+slow_hot and 148 to 149 uV at fast_hot (``model`` run; slow_cold: sim), about 0.015 LSB, against a budget of
+0.06 LSB. Its cost in the model, the median SNDR without noise less that with it over 200 draws,
+is within 0.026 dB of zero at every corner, below what the median resolves. The latch's noise is not in the estimate. kT/C of one DAC node, 991 to 1088 fF with
 the comparators and the switch on it (model bench, extracted array), is 62 to 65 uV rms per
 side, and the model draws it at every conversion.
 
@@ -407,16 +447,16 @@ Plots
 
 .. image:: plots/sndr_tt.png
 
-Output spectrum at tt, 64 points, extracted array (``scripts/plot_spectrum.py`` on the ``sndr``
-run's register codes).
+Output spectrum at tt, 64 points, extracted array (``scripts/plot_spectrum.py`` on the register
+codes that the tt ``sndr`` sim's post script printed).
 
 .. image:: plots/corners.png
 
-SNDR and full scale against corner (``scripts/plot_datasheet.py corners`` on the ``sndr`` runs).
+SNDR and full scale against corner (``scripts/plot_datasheet.py corners`` on the four ``sndr`` sims).
 
 .. image:: plots/model_linearity.png
 
-DNL and INL of the model at tt over 200 mismatch draws of one characterisation sample
+DNL and INL of the model at tt over 200 mismatch draws of one characterisation sample (sample 1 of the ``model`` run)
 (``scripts/plot_datasheet.py linearity`` on that sample's ``model_parameters.json``).
 
 .. image:: plots/cic_array_layout.png
@@ -428,20 +468,20 @@ Open items
 
 These are listed with their figures in ``signoff/pending``, which the test command prints.
 
-* The bit loop is too slow at slow_cold and slow_hot (1.44 to 1.47 ns a bit), so every
-  conversion there is ended by the timeout: ``conversion_time``, ``no_timeout``,
-  ``undecided_bits`` and ``capture_integrity`` are unmet there, ``startup`` and
-  ``comparator_starts`` at slow_cold, and the model's ``dnl`` and ``sfdr`` miss at slow_cold.
-  The SNDR rows hold.
-* The comparator's offset sigma is 3.86 mV at fast_hot with the DAC at VDD - 0.2 V, and the
-  model's ``dnl`` reaches 1.69 LSB in one fast_hot sample.
+* A conversion takes 7.22 ns at slow_cold and 7.45 ns at slow_hot (1.31 ns a bit,
+  ``timing`` run), above the 7.0 ns of ``conversion_time``. It still ends before the timeout at
+  45 to 55 % duty at every corner, and every bit of the ``sndr`` and ``sndr_codes`` records is
+  decided; with a sine input the longest conversions at 45 % duty reach the timeout after
+  every bit has been decided. At tt and fast_hot, ``sndr`` was not run at 45 or 55 % duty.
+* The comparator's offset sigma is 3.98 mV at fast_hot with the DAC at VDD - 0.2 V, and the
+  model's ``dnl`` reaches 1.78 LSB in one fast_hot sample.
 * The comparators are double-tail comparators, not the specification's StrongARM. A first cut
   with a StrongARM latch behind the pre-amplifier meets ``comparator_offset`` at every point
   but decides 7 mV in 752 ps at slow_cold and lowers the full scale at tt to 0.549 Vpp
   (``timing``), so it is not in the converter.
 * The model has no term yet for the DAC capacitance that a clocked comparator adds (about
-  195 fF a node at tt); ``model_agreement`` reads 1.11 dB at tt against 1.5.
-* The planted circuit fault for a model figure is not entered, because ``dnl`` and ``sfdr`` fail
-  without it.
+  195 fF a node at tt); ``model_agreement`` reads 1.23 dB at tt against 1.5.
+* The planted circuit fault for a model figure is not entered, because ``dnl`` fails at
+  fast_hot without it.
 * The crossings were not rerun with the extracted array, and the solver table was not rerun
   on the present circuit.

@@ -504,8 +504,10 @@ Output register
 ``rtl/sar_out.sv`` registers D[5:0] and DEC[5:0] at the rising CLK edge after CAPTURE and gives
 CODE[5:0] (offset binary, D5 the MSB), VALID and META. D and DEC change only at CAPTURE, about
 0.5 ns after TRACK rises at the slow corners. A conversion that ends by itself changes them
-between 3 and 8 ns after the clock edge (TRACK rises 3.86 ns after the edge at fast_hot and 7.38
-ns at slow_hot), which leaves the register 2 ns of setup and 3 ns of hold. A conversion that the
+between 3 and about 8.4 ns after the clock edge (TRACK rises 3.86 ns after the edge at fast_hot
+and 7.45 ns at slow_hot in ``timing`` at 50 % duty, and up to 7.89 ns at slow_hot in the
+``sndr_codes`` record at 55 % duty), which leaves the register at least 1.6 ns of setup and
+3 ns of hold. A conversion that the
 timeout ends changes them later: up to 9.0 ns after the edge at the slow corners with 55 % duty
 (5.5 ns, t_d of 2.96 ns and the capture), which leaves 1.0 ns of setup, and the flow's
 constraints take that arrival.
@@ -549,11 +551,16 @@ a reference model written as a loop over the bits, with every one of the 64 DEC 
 fixed-seed random stimulus, and by a reset test that counts unknown outputs after reset at
 power-up and in operation (``benches/logic_bench.py``). ``scripts/flow_sar_out.py`` takes it
 through the kit's stock OpenROAD flow with the slow and fast Liberty and reports route
-violations and each corner's slack with a 5 % derate, from ``flow/sar_out/``. In the ``sndr``
-bench the register runs in ngspice's d_cosim as a Verilator library, and the codes that the
-bench scores are the register's. The bridges take their threshold (50 % of VDD), delay (253 ps)
-and edges (172 and 131 ps) from the kit's typical Liberty of ``sg13g2_dfrbpq_1``, the flip-flop
-that synthesis uses.
+violations and each corner's slack with a 5 % derate, from ``flow/sar_out/``. The ``sndr``
+bench scores the register's codes. Its deck records the clock pin and every D and DEC output,
+each loaded by 3 fF for the register's inputs, and its post script replays the register on
+those waveforms in ngspice's d_cosim as a Verilator library (``benches/sndr_register.sp``),
+reading each code one clock edge after its conversion. The register runs apart from the
+converter's deck because an XSPICE bridge there doubles the accepted timepoints of the whole
+transient; its input bridges draw no current, so the converter sees the same load either way.
+The bridges take their threshold (50 % of VDD), delay (253 ps) and output edges (172 and
+131 ps) from the kit's typical Liberty of ``sg13g2_dfrbpq_1``, the flip-flop that synthesis
+uses.
 
 Model of errors and noise
 -------------------------

@@ -293,12 +293,13 @@ Review of the corners work
        40 (1 mV then 0.1 mV); at fast_hot, cm_drop 0 its sigma reads 3.86 mV against 3.87 mV
        over the same 20 samples, at about 10 CPU-s a run against about 14 s with the long
        ramps. The solver table: not yet.
-       With the output register in d_cosim one extracted run takes 4037 to 4994 s.
+       The output register replays after the converter's deck, which has no XSPICE bridge;
+       one extracted run then takes 2569 to 2731 s of analysis.
      - ``make solver-table`` on the present circuit: not yet (listed as ``cpu-budget``). CI's
        wall time is in the README.
    * - SNDR at 45 % duty
      - slow_hot, 45 % duty: LSB undecided in every conversion, 29.80 dB at -1 dBFS of the
        codes' full scale.
      - serious
-     - Fire path from the comparator outputs, RC timeout, lighter replica.
+     - Fire path from comparator outputs, RC timeout, lighter replica: 37.54 dB.
      - ``sndr_codes`` rows; ``no_timeout``.

@@ -686,8 +686,8 @@ The rows once met on the schematic array that the extraction misses are ``unsele
 (conversion too slow for the timeout), so these stay open with their figures until the bit loop
 is redesigned.
 
-The fourth corner, slow_hot (open)
-----------------------------------
+The fourth corner, slow_hot
+---------------------------
 At ss, 1.08 V, 85 C the bit loop is as slow as at slow_cold (1.46 ns a bit on the extracted
 array) and the timeout delay is longest (2.87 ns), so every conversion of the 50 % duty runs is
 ended by the timeout 7.86 ns after the edge. ``timing`` at 45 % duty ends all 4 conversions by
@@ -699,8 +699,9 @@ slow_hot has an undecided bit, so the code is not counted as settled, although i
 the third edge on. Every other row holds there: ``cic_step_spread`` 2.39 %, ``event_weight_ratio``
 0.998, ``unselected_charge`` 0.26 %, ``timeout_delay`` 2.87 ns with 1.63 ns of track left at 55 %
 duty, and the array's ``dac_balance`` 0.052 % and ``step_balance`` 0.060 %. The misses are in
-``signoff/pending``. They share the slow_cold cause, the bit loop's speed, which comes back with
-new levers in a later step of work.
+``signoff/pending``. They share the slow_cold cause, the bit loop's speed. The repair in the
+entry on the SNDR below 30 dB at slow_hot with 45 % duty ends every conversion of ``timing``
+there before the timeout at 45 to 55 % duty; only ``conversion_time`` (7.45 ns) stays open.
 
 Output register in the sndr run with Icarus
 -------------------------------------------
@@ -819,7 +820,8 @@ conversions of the ``sar_out_cosim`` deck's patterns the replay gives that deck'
 codes and META. The ``sndr`` deck also takes KLU, which gave the same full scale as Sparse 1.3 to
 six digits over the same 31 ns in 0.84 of the time, and repeats its ``save`` list after
 ``reset``, which dropped it: the second transient had kept every node of the extraction, up to
-4.9 GB a run.
+4.9 GB a run. The four ``sndr`` runs then took 2569 to 2731 s of analysis and about 270 MB each
+(``signoff sim`` beside two ``sndr_codes`` runs), with the register's replay under a second.
 
 Slow decision-latch clear shortened the next fire pulse
 -------------------------------------------------------
@@ -940,7 +942,12 @@ most of it the replica's end path. The fix, in the order that it went in:
 ``timing`` (extracted array, nominal devices) then gives no timeout at 45 % and 55 % duty at
 any corner. At 45 % duty comparator 0 decides 6.99 ns after the edge at slow_cold and 7.23 ns at
 slow_hot, 0.47 and 0.21 ns before the timeout. One bit takes 1.31 ns at both slow corners,
-0.86 ns at tt and 0.66 ns at fast_hot.
+0.86 ns at tt and 0.66 ns at fast_hot. ``sndr_codes`` then read 37.37 dB at slow_cold with 50 %
+duty (full scale 0.563 Vpp, the record at -0.98 dBFS by its own fit) and 37.54 dB at slow_hot
+with 45 % duty (0.620 Vpp, -1.00 dBFS), with every bit decided, and ``sndr`` 36.23 and 36.41 dB
+at the slow corners with no undecided bit, capture mismatch or missing comparator clock
+(``signoff sim``, extracted array, nominal devices). The ``conversion_time`` row (7.0 ns) stays
+open: 7.22 ns at slow_cold and 7.45 ns at slow_hot.
 
 Tried and not kept (probed copies of the ``timing`` run at slow_hot, 45 % duty, unless stated):
 

@@ -10,7 +10,6 @@ from mouflon import model
 
 BITS = 6
 COLUMNS = 1 + 2 * BITS
-REGISTER_COLUMNS = 1 + BITS + 2
 HIGH_FRACTION = 0.7
 LOW_FRACTION = 0.3
 
@@ -113,15 +112,6 @@ class Register(NamedTuple):
     codes: np.ndarray
     valid: np.ndarray
     meta: np.ndarray
-
-
-def read_register(path, vdd):
-    """Codes (offset binary, code5 the MSB), VALID and META of the output register per row.
-
-    Each row is "time code5 code4 code3 code2 code1 code0 valid meta" in seconds and volts.
-    A level between the logic levels is an error.
-    """
-    return register_from_levels(read_rows(path, columns=REGISTER_COLUMNS)[:, 1:], vdd)
 
 
 def register_from_levels(levels, vdd):

@@ -13,25 +13,36 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from mouflon import capture, measure  # noqa: E402
+from mouflon import measure  # noqa: E402
 
 SIGNAL_BIN = 31
+CONVERSIONS = 64
+
+
+def registered_codes(post_log):
+    """The output register's codes that the sndr post script printed ('codes: c1 c2 ...')."""
+    lines = [line for line in post_log.read_text().splitlines() if line.startswith("codes: ")]
+    if len(lines) != 1:
+        raise SystemExit(f"{post_log}: expected one 'codes:' line, found {len(lines)}")
+    try:
+        codes = np.array([int(word) for word in lines[0].split()[1:]])
+    except ValueError:
+        raise SystemExit(f"{post_log}: a code is not an integer") from None
+    if codes.size != CONVERSIONS or codes.min() < 0 or codes.max() > 63:
+        raise SystemExit(f"{post_log}: expected {CONVERSIONS} codes from 0 to 63, read {codes.size}")
+    return codes
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run_dir", type=Path, help="folder of one sndr run (holds code.txt)")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("run_dir", type=Path, help="folder of one sndr run (holds post.log)")
     parser.add_argument("--label", required=True, help="corner and source, printed in the title")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
 
-    # read the output register's 64 codes and take their spectrum
-    print(f"reading {args.run_dir / 'code.txt'}")
-    register = capture.read_register(args.run_dir / "code.txt", args.vdd)
-    if not register.valid.all():
-        raise SystemExit("the register's VALID is low in the record")
-    codes = register.codes
+    # the output register's 64 codes, as the post script scored them, and their spectrum
+    print(f"reading {args.run_dir / 'post.log'}")
+    codes = registered_codes(args.run_dir / "post.log")
     result = measure.spectrum(codes - codes.mean(), signal_bin=SIGNAL_BIN)
     power_dbfs = 10 * np.log10(np.maximum(result.power, 1e-20) / (32.0**2 / 2))
 

@@ -130,33 +130,6 @@ def test_clean_record_has_no_mid_levels():
     assert result.codes.tolist() == [0, 63, 32, 31, 1, 62, 21, 42]
 
 
-def register_row(time, code, valid, meta, high=VDD):
-    bits = [(code >> (5 - index)) & 1 for index in range(6)]
-    levels = [high if value else 0.0 for value in (*bits, valid, meta)]
-    return " ".join(f"{value:.6e}" for value in (time, *levels))
-
-
-def test_register_codes_msb_first(tmp_path):
-    path = tmp_path / "code.txt"
-    path.write_text("# time code5 code4 code3 code2 code1 code0 valid meta\n"
-                    + register_row(1e-8, 1, 1, 0) + "\n" + register_row(2e-8, 32, 1, 1) + "\n"
-                    + register_row(3e-8, 44, 0, 0) + "\n")
-    result = capture.read_register(path, VDD)
-    assert result.codes.tolist() == [1, 32, 44]
-    assert result.valid.tolist() == [True, True, False]
-    assert result.meta.tolist() == [False, True, False]
-
-
-def test_register_refuses_a_mid_level_and_a_short_row(tmp_path):
-    path = tmp_path / "code.txt"
-    path.write_text(register_row(1e-8, 5, 1, 0).replace("1.200000e+00", "6.000000e-01", 1) + "\n")
-    with pytest.raises(ValueError, match="neither 0 nor 1"):
-        capture.read_register(path, VDD)
-    path.write_text("1e-8 1.2 0 0 0 0 0 1.2\n")
-    with pytest.raises(ValueError, match="columns"):
-        capture.read_register(path, VDD)
-
-
 def test_printed_figure_is_read(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Circuit: sndr\nfull_scale_vpp = 0.613735\npower_mw = 2.5\nfull_scale_vpp = 9\n")
