@@ -167,7 +167,7 @@ the CIC array extracted.
 
 | Bench | Runs in `make test` | Time per run |
 |---|---|---|
-| `sndr` | 4 | 2569 to 2731 s of analysis (four `signoff sim` runs beside two `sndr_codes` runs), then about 315 CPU-s of block characterisation for the model in its post script; the register's replay takes under a second |
+| `sndr` | 4 | 2569 to 2731 s of analysis (four `signoff sim` runs beside two `sndr_codes` runs; 3664 to 3801 s in the clean-clone CI run), then about 315 to 367 CPU-s of block characterisation for the model in its post script; the register's replay takes under a second |
 | `sndr_codes` | 2 (`signoff/mouflon_duty.toml`) | 3478 to 3595 CPU-s beside the four `sndr` runs, of which 846 to 863 s are the 26 conversions of the fit (3963 to 4101 CPU-s for four runs beside three `model` runs) |
 | `timing` | 12 (4 corners, 3 duties) | 196 s of analysis at tt |
 | `startup` | 4 | 344 to 408 s of analysis |
@@ -191,4 +191,8 @@ takes its step limit, tolerances and linear solver as parameters (`tstep`, `solv
 `solver_chgtol`, `solver_klu`), and `make solver-table` runs four settings at tt against a
 10 ps reference and prints, for each, the analysis time, the full scale and the codes unlike the
 reference; it was not run on the present circuit, so the deck keeps the 20 ps step.
-`.ci/run` prints its own wall time as its last line but one (`ci wall time`).
+`.ci/run` prints its own wall time as its last line (`ci wall time`). A clean-clone run of
+commit 2fe0fc7 (empty HOME) took 5631 s on 8 cores, most of it the four `sndr` runs, which took
+3664 to 3801 s of analysis each while ten ngspice runs shared the 8 cores, and the two
+`sndr_codes` runs beside them (about 4040 CPU-s each); they read the same figures as the
+`signoff sim` runs above.
