@@ -130,6 +130,28 @@ def test_clean_record_has_no_mid_levels():
     assert result.codes.tolist() == [0, 63, 32, 31, 1, 62, 21, 42]
 
 
+def register_levels(code, valid, meta, high=VDD):
+    bits = [(code >> (5 - index)) & 1 for index in range(6)]
+    return [high if value else 0.0 for value in (*bits, valid, meta)]
+
+
+def test_register_codes_msb_first():
+    levels = [register_levels(1, 1, 0), register_levels(32, 1, 1), register_levels(44, 0, 0)]
+    result = capture.register_from_levels(levels, VDD)
+    assert result.codes.tolist() == [1, 32, 44]
+    assert result.valid.tolist() == [True, True, False]
+    assert result.meta.tolist() == [False, True, False]
+
+
+def test_register_refuses_a_mid_level_and_a_short_row():
+    levels = register_levels(5, 1, 0)
+    levels[levels.index(VDD)] = VDD / 2
+    with pytest.raises(ValueError, match="neither 0 nor 1"):
+        capture.register_from_levels([levels], VDD)
+    with pytest.raises(ValueError, match="rows of 8 levels"):
+        capture.register_from_levels([[VDD, 0, 0, 0, 0, 0, VDD]], VDD)
+
+
 def test_printed_figure_is_read(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Circuit: sndr\nfull_scale_vpp = 0.613735\npower_mw = 2.5\nfull_scale_vpp = 9\n")
